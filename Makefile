@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------
+# Makefile  build, simulate and sign off amrhalfrail
+# ----------------------------------------------------------------
+SHELL       := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+export PDK_ROOT
+
+.PHONY: all setup build sim check test pending clean controller-test cosim-check controller-power
+SCRATCH ?= /tmp
+
+all: build
+
+# ---------------------------------------------------------------- set-up
+setup: build/.setup
+build/.setup: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice iverilog yosys sta signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
+	@touch $@
+
+# ---------------------------------------------------------------- build from source
+build: setup build/controller.vvp build/controller.syn.v benches/include/trim_nominal.sp
+
+build/controller.vvp: rtl/controller_cosim.sv rtl/controller.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/controller_cosim.sv rtl/controller.sv
+
+build/controller.syn.v: rtl/controller.sv tools/synth.tcl
+	@mkdir -p build
+	LIBERTY=$(LIBERTY) yosys -q -l build/controller.syn.log -c tools/synth.tcl
+
+benches/include/trim_nominal.sp: tools/nominal_trim.json tools/trimcode.py
+	$(PYTHON) -m tools.trimcode tools/nominal_trim.json $@
+
+# ---------------------------------------------------------------- main job
+# The whole converter at the typical corner and 50 uA.
+sim: build
+	signoff sim signoff/amrhalfrail.toml steady --corner tt --at iload=50e-6 \
+	  | grep -E "^steady|Not a sign-off" | tr ',' '\n' \
+	  | grep -E "vout_ratio|ripple_mv|efficiency_pct|pulse_density|Not a sign-off|run"
+
+# ---------------------------------------------------------------- tests and sign-off
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+check: build test
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+# ---------------------------------------------------------------- controller
+controller-test: setup
+	$(PYTHON) -m pytest -q tests/test_controller.py tests/test_power.py
+
+# Runs benches/include/cosim_check.sp from a scratch copy that adds the kit's
+# typical MOS models and standard cells, outside the project tree.
+cosim-check: build/controller.vvp
+	@run=$$(mktemp -d $(SCRATCH)/cosim_check.XXXXXX); \
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/; \
+	sed 's|\$$ROOT|$(CURDIR)|' top/controller_cosim.spice > $$run/controller_cosim.spice; \
+	sed 's|^\.include \.\./\.\./top/controller_cosim\.spice|.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n.include controller_cosim.spice|' \
+	  benches/include/cosim_check.sp > $$run/cosim_check.sp; \
+	cd $$run && PDK=ihp-sg13g2 ngspice -b cosim_check.sp > cosim_check.log 2>&1; \
+	grep -E "^(pas_cycles|update_cycles|burst_cycles|burst_to_update_cycles) = " cosim_check.log; \
+	echo "run folder: $$run"
+
+# Energy of one PAS period of a cosim-check run, e.g.
+#   make controller-power VCD=/tmp/cosim_check.XXXXXX/controller.vcd START=1.655e-6 STOP=3.255e-6
+controller-power: build/controller.syn.v
+	$(PYTHON) -m tools.power $(VCD) $(START) $(STOP) --corner $(or $(CORNER),tt)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* ----------------------------------------------------------------
+* converter_record.sp  records the converter run for the post script
+* ----------------------------------------------------------------
+* Charges are integrated on ngspice's own time points, before the
+* record is resampled, so narrow current spikes are counted in full.
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let qin   = integ(-i(vvin))
+let eload = integ(v(vout)*i(vsense))
+let vin   = v(vin)
+let vout  = v(vout)
+let ck    = v(ck)
+let en    = v(xdut.en)
+let fire  = v(xdut.fire)
+let update = v(xdut.update)
+let trimsel = v(xdut.trimsel)
+linearize vin vout qin eload ck en fire update trimsel
+wrdata converter.dat vin vout qin eload ck en fire update trimsel
+.endc

@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------
+* converter_rig.sp  supply, clock, pins and load of the converter
+* ----------------------------------------------------------------
+
+* device under test
+XDUT vin vout 0 ck rst t4 t3 t2 t1 t0 m2 m1 m0 padnow padpast testout amrhalfrail
+
+* supply, ramped from vin0 so that start-up can begin at 0 V
+VVIN vin 0 pwl(0 {vin0} 100n {vdd})
+
+* 20 MHz clock from a 50 ohm pad driver with 200 ps edges
+VCK  ckpad 0 pulse(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
+RCK  ckpad ck 50
+
+* reset, released after trst
+VRST rstpad 0 pwl(0 0 {trst} 0 {trst+0.5n} {vdd})
+RRST rstpad rst 200
+
+* static trim code
+VT4  t4 0 {trim4*vdd}
+VT3  t3 0 {trim3*vdd}
+VT2  t2 0 {trim2*vdd}
+VT1  t1 0 {trim1*vdd}
+VT0  t0 0 {trim0*vdd}
+
+* pads, unconnected in operation
+CPADN padnow  0 1p
+CPADP padpast 0 1p
+RPADN padnow  0 100meg
+RPADP padpast 0 100meg
+CTEST testout 0 2p
+
+* load: 1 nF decap and a 1:1 NMOS mirror sink
+XDECAP vout 0 cap_cmim w=816.5u l=816.5u
+VSENSE vout sink 0
+IREF   0 mref {iload}
+XMREF  mref mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
+XMSINK sink mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8

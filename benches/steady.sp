@@ -1,0 +1,24 @@
+amrhalfrail steady state at one load current
+* ----------------------------------------------------------------
+* steady.sp  converter in regulation at one load current
+* ----------------------------------------------------------------
+.include ../top/amrhalfrail.spice
+.include include/trim_nominal.sp
+.include include/converter_rig.sp
+.include include/converter_normal_mode.sp
+
+.param iload = 50u
+.param vin0  = {vdd}
+.param trst  = 22n
+* Five or more bursts after 0.6 us of settling, one burst being the
+* droop to dV plus four switching periods, or the periodic activation.
+.param tburst = {min(1.6u, 25p/iload + 0.25u)}
+.param tstop  = {0.6u + 6.5*tburst}
+
+.options reltol=1e-3
+.tran 0.25n {tstop}
+.param vstart = {0.485*vdd}
+.ic v(vout)={vstart}
+.include include/converter_phase_a.sp
+.include include/converter_record.sp
+.end

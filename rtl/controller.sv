@@ -1,0 +1,164 @@
+// ----------------------------------------------------------------
+// controller.sv  pulse expander, PAS counter, update strobe, modes
+// ----------------------------------------------------------------
+
+// ---------------------------------------------------------------- clock gate
+// Synthesis takes the kit's integrated clock gate. The model below is the
+// same latch, transparent while clk is low, and an AND gate.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clock
+);
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 kit_gate (
+        .CLK (clk),
+        .GATE(enable),
+        .GCLK(gated_clock)
+    );
+`else
+    logic enable_latched;
+
+    always_latch
+        if (!clk) enable_latched = enable;
+
+    assign gated_clock = clk & enable_latched;
+`endif
+endmodule
+
+// ---------------------------------------------------------------- controller
+module controller (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fire,
+    input  logic [2:0] mode,
+    output logic       en,
+    output logic       update,
+    output logic       trimsel,
+    output logic       obssel,
+    output logic       test_out
+);
+    localparam int BURST_CYCLES = 4;
+    localparam int PAS_CYCLES   = 32;
+
+    // PAS counter value at the falling edge that starts a forced burst,
+    // and at the rising edge that forces the update
+    localparam logic [4:0] PAS_START = 5'(PAS_CYCLES - BURST_CYCLES);
+    localparam logic [4:0] PAS_LAST  = 5'(PAS_CYCLES - 1);
+
+    localparam logic [2:0] MODE_NORMAL   = 3'b000;
+    localparam logic [2:0] MODE_CONSTANT = 3'b001;
+    localparam logic [2:0] MODE_FREEZE   = 3'b010;
+    localparam logic [2:0] MODE_OBSERVE  = 3'b011;
+    localparam logic [2:0] MODE_TRIM     = 3'b100;
+
+    logic [2:0] mode_meta;
+    logic [2:0] mode_sync;
+    logic [4:0] pas_count;
+    logic [1:0] burst_left;
+    logic       update_strobe;
+    logic       update_taken;
+
+    // ------------------------------------------------------------ mode decode
+    logic constant_mode, freeze_mode, observe_mode, trim_mode, loop_mode;
+
+    assign constant_mode = (mode_sync == MODE_CONSTANT);
+    assign freeze_mode   = (mode_sync == MODE_FREEZE);
+    assign observe_mode  = (mode_sync == MODE_OBSERVE);
+    assign trim_mode     = (mode_sync == MODE_TRIM);
+    assign loop_mode     = !constant_mode && !trim_mode;
+
+    // ------------------------------------------------------------ sequence terms
+    logic burst, pas_start, trigger, burst_end, mode_change, quarter, update_other, update_set;
+
+    assign burst        = (burst_left != 2'd0);
+    assign pas_start    = (pas_count == PAS_START) && !burst;
+    assign trigger      = loop_mode && (fire || pas_start);
+    assign burst_end    = (burst_left == 2'd1) && !trigger;
+    assign mode_change  = (mode_meta != mode_sync);
+    assign quarter      = pas_count[1] && pas_count[0];
+    assign update_other = burst_end || (pas_count == PAS_LAST);
+    assign update_set   = update_other || (mode_change && quarter);
+
+    // ------------------------------------------------------------ outputs
+    // en is combinational in fire: the enable latch of the non-overlap
+    // generator takes it at the falling edge plus D, before any register here.
+    assign en       = constant_mode || (loop_mode && (fire || burst || pas_start));
+    assign update   = trim_mode || (update_strobe && !update_taken && !constant_mode && !freeze_mode);
+    assign trimsel  = trim_mode;
+    assign obssel   = observe_mode;
+    assign test_out = trim_mode && fire;
+
+    // ------------------------------------------------------------ clock gates
+    // quarter_clock ticks when pas_count[1:0] is 3 or on an update. It runs
+    // the mode synchroniser and ticks at least every fourth cycle, because
+    // updates are at least four cycles apart.
+    logic quarter_clock, mode_clock, sequence_clock;
+
+    clock_gate quarter_gate (
+        .clk        (clk),
+        .enable     (quarter || update_set),
+        .gated_clock(quarter_clock)
+    );
+
+    clock_gate mode_gate (
+        .clk        (quarter_clock),
+        .enable     (mode_change),
+        .gated_clock(mode_clock)
+    );
+
+    clock_gate sequence_gate (
+        .clk        (clk),
+        .enable     (trigger || burst || update_strobe || update_set),
+        .gated_clock(sequence_clock)
+    );
+
+    // ------------------------------------------------------------ PAS counter
+    // Bit 0 is synchronous, bits 1 to 4 ripple on the falling edge of the
+    // bit below. The update strobe clears them asynchronously for the one
+    // cycle after each update, so the count after the k-th rising edge
+    // from an update is k, as for a synchronous counter.
+    logic pas_clear_n;
+
+    assign pas_clear_n = rst_n && !update_strobe;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) pas_count[0] <= 1'b0;
+        else        pas_count[0] <= !update_set && !pas_count[0];
+
+    for (genvar bit_index = 1; bit_index < 5; bit_index++) begin : ripple
+        always_ff @(negedge pas_count[bit_index - 1] or negedge pas_clear_n)
+            if (!pas_clear_n) pas_count[bit_index] <= 1'b0;
+            else              pas_count[bit_index] <= !pas_count[bit_index];
+    end
+
+    // ------------------------------------------------------------ mode synchroniser
+    always_ff @(posedge quarter_clock or negedge rst_n)
+        if (!rst_n) mode_meta <= MODE_NORMAL;
+        else        mode_meta <= mode;
+
+    always_ff @(posedge mode_clock or negedge rst_n)
+        if (!rst_n) mode_sync <= MODE_NORMAL;
+        else        mode_sync <= mode_meta;
+
+    // ------------------------------------------------------------ expander and update strobe
+    // The strobe is set during reset, so V_PAST is taken at the first
+    // falling edge after release.
+    always_ff @(posedge sequence_clock or negedge rst_n)
+        if (!rst_n) begin
+            burst_left    <= 2'd0;
+            update_strobe <= 1'b1;
+        end else begin
+            burst_left    <= trigger ? 2'(BURST_CYCLES - 1) : burst ? burst_left - 2'd1 : 2'd0;
+            update_strobe <= update_set;
+        end
+
+    // ------------------------------------------------------------ update end
+    // UPDATE drops just after the falling edge that holds V_PAST, so it is
+    // low again before the next rising edge. Falling with the strobe at that
+    // rising edge would reopen the sampler for a moment without its
+    // bottom-plate sequence.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) update_taken <= 1'b0;
+        else        update_taken <= update_strobe;
+endmodule

@@ -1,0 +1,315 @@
+// ----------------------------------------------------------------
+// controller_tb.sv  self-checking testbench of the controller
+// ----------------------------------------------------------------
+`timescale 1ns/1ps
+
+module controller_tb;
+    localparam real PERIOD   = 50.0;
+    localparam real T_DEC    = 4.0;
+    localparam real D        = 9.0;
+    localparam int  LOG_SIZE = 2048;
+    localparam int  MODE_LATENCY = 8;
+
+    logic       clk = 1'b1;
+    logic       rst_n = 1'b0;
+    logic       fire = 1'b0;
+    logic [2:0] mode = 3'b000;
+    logic       en, update, trimsel, obssel, test_out;
+
+    controller dut (.*);
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // ------------------------------------------------------------ cycle log
+    // Index n is the n-th falling edge. update is taken at the edge, where
+    // the V_PAST sampler holds, the other outputs at the edge plus D, where
+    // the enable latch of the non-overlap generator closes.
+    int   cycle = 0;
+    logic en_log       [LOG_SIZE];
+    logic update_log   [LOG_SIZE];
+    logic trimsel_log  [LOG_SIZE];
+    logic obssel_log   [LOG_SIZE];
+    logic test_out_log [LOG_SIZE];
+    logic fire_log     [LOG_SIZE];
+    logic [2:0] mode_log [LOG_SIZE];
+
+    int checks   = 0;
+    int failures = 0;
+    int mode_cycle;
+
+    task automatic expect_bit(input string what, input int at, input logic got, input logic want);
+        checks++;
+        if (got !== want) begin
+            failures++;
+            $display("FAIL %s at cycle %0d: %b, expected %b", what, at, got, want);
+        end
+    endtask
+
+    task automatic step(input logic fire_value);
+        logic [4:0] outputs;
+
+        @(negedge clk);
+        cycle++;
+        update_log[cycle] = update;
+        #(T_DEC) fire = fire_value;
+        #(D - T_DEC);
+        en_log[cycle]       = en;
+        trimsel_log[cycle]  = trimsel;
+        obssel_log[cycle]   = obssel;
+        test_out_log[cycle] = test_out;
+        fire_log[cycle]     = fire;
+        mode_log[cycle]     = dut.mode_sync;
+        outputs = {en, update_log[cycle], trimsel, obssel, test_out};
+        checks++;
+        if ($isunknown(outputs)) begin
+            failures++;
+            $display("FAIL unknown output at cycle %0d: en update trimsel obssel test_out = %b", cycle, outputs);
+        end
+    endtask
+
+    task automatic run(input int cycles, input logic fire_value);
+        repeat (cycles) step(fire_value);
+    endtask
+
+    // Mode pins change after the decision of the current cycle, before its
+    // rising edge. The synchroniser runs on every fourth clock at least, so
+    // the new mode takes effect within MODE_LATENCY cycles.
+    task automatic set_mode(input logic [2:0] value);
+        mode = value;
+    endtask
+
+    task automatic wait_mode(input logic [2:0] value);
+        int waited;
+
+        waited = 0;
+        do begin
+            step(1'b0);
+            waited++;
+        end while (mode_log[cycle] !== value && waited < MODE_LATENCY + 1);
+        mode_cycle = cycle;
+        checks++;
+        if (mode_log[cycle] !== value) begin
+            failures++;
+            $display("FAIL mode %b not in effect %0d cycles after the pins changed", value, waited);
+        end
+    endtask
+
+    // ------------------------------------------------------------ log checks
+    task automatic expect_en(input int first, input int last, input logic want);
+        for (int n = first; n <= last; n++) expect_bit("en", n, en_log[n], want);
+    endtask
+
+    task automatic expect_update(input int first, input int last, input logic want);
+        for (int n = first; n <= last; n++) expect_bit("update", n, update_log[n], want);
+    endtask
+
+    task automatic expect_selects(input int first, input int last, input logic trim_want, input logic observe_want);
+        for (int n = first; n <= last; n++) begin
+            expect_bit("trimsel", n, trimsel_log[n], trim_want);
+            expect_bit("obssel", n, obssel_log[n], observe_want);
+            expect_bit("test_out", n, test_out_log[n], trim_want & fire_log[n]);
+        end
+    endtask
+
+    // A single decision fires a burst of four enabled cycles and an update
+    // at the falling edge after the last one.
+    task automatic expect_single_burst(input string what, input int start);
+        $display("check %s", what);
+        expect_en(start, start + 3, 1'b1);
+        expect_en(start + 4, start + 4, 1'b0);
+        expect_update(start, start + 3, 1'b0);
+        expect_update(start + 4, start + 4, 1'b1);
+        expect_update(start + 5, start + 5, 1'b0);
+    endtask
+
+    // ------------------------------------------------------------ sequence
+    int base, start, last_update, hold_start;
+
+    initial begin
+        $display("check reset release and PAS without fire");
+        repeat (3) @(posedge clk);
+        #10 rst_n = 1'b1;
+        run(70, 1'b0);
+        base = 1;
+        expect_update(base, base, 1'b1);
+        expect_update(base + 1, base + 31, 1'b0);
+        expect_update(base + 32, base + 32, 1'b1);
+        expect_update(base + 33, base + 63, 1'b0);
+        expect_update(base + 64, base + 64, 1'b1);
+        expect_en(base, base + 27, 1'b0);
+        expect_en(base + 28, base + 31, 1'b1);
+        expect_en(base + 32, base + 59, 1'b0);
+        expect_en(base + 60, base + 63, 1'b1);
+        expect_en(base + 64, base + 69, 1'b0);
+        expect_selects(base, base + 69, 1'b0, 1'b0);
+
+        // single decision
+        step(1'b1);
+        start = cycle;
+        run(7, 1'b0);
+        expect_single_burst("burst of four from one decision", start);
+
+        // three decisions in a row restart the count each time
+        $display("check burst extension");
+        run(3, 1'b1);
+        start = cycle - 2;
+        run(6, 1'b0);
+        expect_en(start, start + 5, 1'b1);
+        expect_en(start + 6, start + 6, 1'b0);
+        expect_update(start, start + 5, 1'b0);
+        expect_update(start + 6, start + 6, 1'b1);
+        expect_update(start + 7, start + 7, 1'b0);
+
+        // a decision in the last burst cycle extends it with no update
+        $display("check extension from the last burst cycle");
+        step(1'b1);
+        start = cycle;
+        run(2, 1'b0);
+        step(1'b1);
+        run(5, 1'b0);
+        expect_en(start, start + 6, 1'b1);
+        expect_en(start + 7, start + 7, 1'b0);
+        expect_update(start, start + 6, 1'b0);
+        expect_update(start + 7, start + 7, 1'b1);
+        expect_update(start + 8, start + 8, 1'b0);
+
+        // forced burst and update 32 cycles after the last update
+        $display("check PAS interval after a fired burst");
+        last_update = start + 7;
+        run(40, 1'b0);
+        expect_update(last_update + 1, last_update + 31, 1'b0);
+        expect_update(last_update + 32, last_update + 32, 1'b1);
+        expect_en(last_update + 1, last_update + 27, 1'b0);
+        expect_en(last_update + 28, last_update + 31, 1'b1);
+        expect_en(last_update + 32, last_update + 32, 1'b0);
+
+        // fire held high: updates forced in mid-burst every 32 cycles
+        $display("check forced update in a continuous burst");
+        last_update = last_update + 32;
+        run(3, 1'b0);
+        hold_start = cycle + 1;
+        run(75, 1'b1);
+        run(6, 1'b0);
+        expect_en(hold_start, hold_start + 77, 1'b1);
+        for (int n = last_update + 1; n < hold_start + 75; n++)
+            expect_update(n, n, ((n - last_update) % 32) == 0);
+        // The burst outlives fire by three cycles and ends in an update of
+        // its own, 26 cycles after the last forced one.
+        expect_en(hold_start + 78, hold_start + 80, 1'b0);
+        expect_update(hold_start + 78, hold_start + 78, 1'b1);
+        expect_update(hold_start + 79, hold_start + 80, 1'b0);
+
+        // A fired burst that is still running when the PAS counter would
+        // start one ends on time, with no forced extension.
+        $display("check fired burst over the PAS start");
+        last_update = hold_start + 78;
+        run(last_update + 24 - cycle, 1'b0);
+        step(1'b1);
+        start = cycle;
+        run(6, 1'b0);
+        expect_single_burst("fired burst over the PAS start", start);
+        expect_en(start + 5, start + 5, 1'b0);
+
+        // trim
+        $display("check trim mode");
+        set_mode(3'b100);
+        wait_mode(3'b100);
+        for (int n = 0; n < 40; n++) step(n % 3 == 0);
+        expect_en(mode_cycle, mode_cycle + 40, 1'b0);
+        expect_update(mode_cycle, mode_cycle + 40, 1'b1);
+        expect_selects(mode_cycle, mode_cycle + 40, 1'b1, 1'b0);
+
+        // trim back to normal forces one update
+        $display("check update after trim to normal");
+        set_mode(3'b000);
+        wait_mode(3'b000);
+        run(6, 1'b0);
+        expect_update(mode_cycle, mode_cycle, 1'b1);
+        expect_update(mode_cycle + 1, mode_cycle + 6, 1'b0);
+        expect_en(mode_cycle, mode_cycle + 6, 1'b0);
+        expect_selects(mode_cycle, mode_cycle + 6, 1'b0, 1'b0);
+        step(1'b1);
+        start = cycle;
+        run(6, 1'b0);
+        expect_single_burst("burst after trim", start);
+
+        // constant density
+        $display("check constant density mode");
+        set_mode(3'b001);
+        wait_mode(3'b001);
+        for (int n = 0; n < 42; n++) step(n % 5 == 0);
+        expect_en(mode_cycle, mode_cycle + 42, 1'b1);
+        expect_update(mode_cycle, mode_cycle + 42, 1'b0);
+        expect_selects(mode_cycle, mode_cycle + 42, 1'b0, 1'b0);
+
+        // freeze V_PAST
+        $display("check freeze mode");
+        set_mode(3'b010);
+        wait_mode(3'b010);
+        step(1'b0);
+        step(1'b1);
+        start = cycle;
+        run(40, 1'b0);
+        expect_en(mode_cycle, mode_cycle + 1, 1'b0);
+        expect_en(start, start + 3, 1'b1);
+        expect_en(start + 4, start + 4, 1'b0);
+        expect_update(mode_cycle, start + 40, 1'b0);
+        expect_selects(mode_cycle, start + 40, 1'b0, 1'b0);
+
+        $display("check update after freeze to normal");
+        set_mode(3'b000);
+        wait_mode(3'b000);
+        run(4, 1'b0);
+        expect_update(mode_cycle, mode_cycle, 1'b1);
+        expect_update(mode_cycle + 1, mode_cycle + 4, 1'b0);
+
+        // observe
+        $display("check observe mode");
+        set_mode(3'b011);
+        wait_mode(3'b011);
+        step(1'b0);
+        expect_selects(mode_cycle - 1, mode_cycle - 1, 1'b0, 1'b0);
+        expect_selects(mode_cycle, mode_cycle + 1, 1'b0, 1'b1);
+        expect_update(mode_cycle, mode_cycle, 1'b1);
+        expect_update(mode_cycle + 1, mode_cycle + 1, 1'b0);
+        step(1'b1);
+        start = cycle;
+        run(6, 1'b0);
+        expect_single_burst("burst in observe mode", start);
+        expect_selects(start, start + 6, 1'b0, 1'b1);
+
+        // spare codes decode as normal
+        for (int code = 5; code <= 7; code++) begin
+            $display("check spare mode %b", 3'(code));
+            set_mode(3'(code));
+            wait_mode(3'(code));
+            step(1'b0);
+            expect_update(mode_cycle, mode_cycle, 1'b1);
+            expect_update(mode_cycle + 1, mode_cycle + 1, 1'b0);
+            step(1'b1);
+            start = cycle;
+            run(6, 1'b0);
+            expect_single_burst("burst in a spare mode", start);
+            expect_selects(mode_cycle, start + 6, 1'b0, 1'b0);
+        end
+
+        // reset in mid-burst
+        $display("check reset during a burst");
+        set_mode(3'b000);
+        run(3, 1'b0);
+        step(1'b1);
+        @(posedge clk);
+        #10 rst_n = 1'b0;
+        fire = 1'b0;
+        repeat (2) @(posedge clk);
+        #10 rst_n = 1'b1;
+        start = cycle + 1;
+        run(6, 1'b0);
+        expect_update(start, start, 1'b1);
+        expect_update(start + 1, start + 5, 1'b0);
+        expect_en(start, start + 5, 1'b0);
+
+        $display("controller_tb: checks = %0d failures = %0d", checks, failures);
+        $finish;
+    end
+endmodule

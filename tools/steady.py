@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------
+# steady.py  steady-state figures of a converter run
+# ----------------------------------------------------------------
+import argparse
+
+from . import record
+from .bench import main_guard, report, run_folder, setting
+
+# Settling allowed before the window opens
+SETTLE_SECONDS = 0.6e-6
+
+
+def figures(run, corner, capacitor_corner, noload=False):
+    """The steady-state figures of one run, the controller's energy included."""
+    from .power import controller_energy
+
+    data = record.read(run / "converter.dat")
+    start, stop, bursts = record.window(data, SETTLE_SECONDS, 4 if noload else 5)
+    supplied, delivered = record.energies(data, start, stop, capacitor_corner)
+    controller = controller_energy(run / "controller.vcd", start, stop, corner)
+    density, cycles = record.pulse_density(data, start, stop)
+    low, high = record.extremes_over(data["time"], data["vout"], start, stop)
+    found = {
+        "vout_ratio": record.mean_over(data["time"], data["vout"], start, stop) / record.mean_over(data["time"], data["vin"], start, stop),
+        "ripple_mv": (high - low) * 1e3,
+        "pulse_density": density,
+        "window_cycles": cycles,
+        "window_bursts": bursts,
+        "controller_pj_per_cycle": controller / cycles * 1e12,
+    }
+    if noload:
+        found["pin_uw"] = (supplied + controller - delivered) / (stop - start) * 1e6
+    else:
+        found["efficiency_pct"] = record.finite("efficiency", delivered / (supplied + controller) * 100)
+        found["burst_spread"] = record.burst_spread(data, start, stop)
+    return found
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m tools.steady")
+    parser.add_argument("--noload", action="store_true", help="report input power in place of efficiency")
+    args = parser.parse_args(argv)
+    report(figures(run_folder(), setting("CORNER"), setting("CAP"), args.noload))
+
+
+if __name__ == "__main__":
+    main_guard(main)
