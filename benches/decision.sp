@@ -2,10 +2,11 @@
 * decision.sp  comparator decision time behind two samplers
 * ----------------------------------------------------------------
 * FIRE alternates each cycle: the differential steps 2 mV above and 2 mV below
-* the comparator offset at mid-scale trim, taken per corner from the drift run.
+* the comparator offset at the nominal trim code 10010, taken per corner from
+* the drift run.
 
 .param vcm    = {0.48*vdd}
-.param dvnom  = {vdd < 1.14 ? 12.0m : (vdd > 1.26 ? 3.75m : 15.75m)}
+.param dvnom  = {vdd < 1.14 ? 11.0m : (vdd > 1.26 ? 18.5m : 15.2m)}
 .param dvhigh = {dvnom + 2m}
 .param dvlow  = {dvnom - 2m}
 
@@ -28,7 +29,7 @@ rpast  past_src in_past 1k
 * ---------------------------------------------------------------- device under test
 xsnow  in_now  v_now  ck vin vin 0 sample_hold
 xspast in_past v_past ck vin vin 0 sample_hold
-xcmp   v_past v_now ck vin 0 0 0 0 fire vin 0 comparator
+xcmp   v_past v_now ck vin 0 0 vin 0 fire vin 0 comparator
 cfire  fire   0      10f
 
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}

@@ -18,10 +18,10 @@ VM1 m1 0 0
 VM0 m0 0 0
 
 * tester on the pads: V_PAST is left 15 mV above V_NOW
-VPADN testnow  0 {0.48*vdd}
-VPADP testpast 0 {0.48*vdd + 15m}
-RPADN testnow  padnow  1k
-RPADP testpast padpast 1k
+VTESTN testnow  0 {0.48*vdd}
+VTESTP testpast 0 {0.48*vdd + 15m}
+RTESTN testnow  padnow  1k
+RTESTP testpast padpast 1k
 
 .options reltol=1e-3
 .tran 0.25n {tstop}

@@ -5,6 +5,7 @@
 
 .param iload  = 200u
 .param period = 50n
+.param vstart = {0.486*vdd}
 
 * ---------------------------------------------------------------- supplies and clock
 VIN    vin    0      {vdd}
@@ -23,26 +24,27 @@ Xphase  ck en offa offb pa pb vin 0 nonoverlap
 Iload  vout   0      {iload}
 Xdecap vout   0      cap_cmim w=816.5u l=816.5u
 
-* phase A with the output near its loaded level
-.ic v(vout)={0.487*vdd} v(xmatrix.t1)={vdd} v(xmatrix.b1)={0.487*vdd}
-+   v(xmatrix.t2)={0.487*vdd} v(xmatrix.b2)=0
+* phase A with the output and fly capacitors near their loaded levels
+.ic v(vout)={vstart} v(xmatrix.t1)={vdd} v(xmatrix.b1)={vstart}
++   v(xmatrix.t2)={vstart} v(xmatrix.b2)=0
 
 * The NOR latch and the enable latch have no reset pin, so they start
 * from phase A through initial conditions.
 .ic v(pa)={vdd} v(pb)=0 v(offa)=0 v(offb)={vdd} v(xphase.lat)={vdd}
 
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 .save v(vin) v(vout) i(VIN) v(xmatrix.t1) v(xmatrix.b1) v(xmatrix.t2) v(xmatrix.b2)
 
 .control
-* 20 periods to settle, then a window of 10 whole periods
+* Six periods settle from the initial conditions, ten are measured. Twenty
+* settling periods moved rout_ohm by less than 0.2 Ohm.
 let iout   = 200u
 let window = 10
-let tstart = 35n + 20*50n
+let tstart = 35n + 6*50n
 let tstop  = tstart + window*50n
 let tend   = tstop + 1n
 
-* Output resistance: (vdd/2 - mean Vout) / Iload over whole periods.
+* ---------------------------------------------------------------- output resistance
 tran 0.1n $&tend 0 0.5n
 meas tran vin_mean avg v(vin) from=$&tstart to=$&tstop
 meas tran vout_mean avg v(vout) from=$&tstart to=$&tstop
@@ -51,10 +53,12 @@ echo "rout_ohm = $&rout_ohm"
 echo "vout_mean_v = $&vout_mean"
 set vin_level = "$&vin_mean"
 
-* Switching energy: with no output current every joule drawn from VIN is
-* loss, less the change of energy stored on the output and fly capacitors
-* (nominal values) between two instants of the same clock phase.
-alterparam iload = 0
+* ---------------------------------------------------------------- switching energy
+* With no output current every joule drawn from VIN is loss, less the change
+* of energy stored on the output and fly capacitors (nominal values) between
+* two instants of the same clock phase.
+alterparam iload  = 0
+alterparam vstart = {0.499*vdd}
 reset
 tran 0.1n $&tend 0 0.5n
 meas tran qin integ i(VIN) from=$&tstart to=$&tstop
@@ -66,10 +70,11 @@ meas tran vc10 find vc1 at=$&tstart
 meas tran vc11 find vc1 at=$&tstop
 meas tran vc20 find vc2 at=$&tstart
 meas tran vc21 find vc2 at=$&tstop
-let ein     = -qin*$vin_level
-let estored = 0.5*1.3n*(vo1^2 - vo0^2) + 0.5*100p*(vc11^2 - vc10^2 + vc21^2 - vc20^2)
+let ein       = -qin*$vin_level
+let estored   = 0.5*1.3n*(vo1^2 - vo0^2) + 0.5*100p*(vc11^2 - vc10^2 + vc21^2 - vc20^2)
 let energy_pj = (ein - estored)/window*1e12
 echo "energy_pj = $&energy_pj"
+rusage time
 .endc
 
 .end

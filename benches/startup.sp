@@ -13,7 +13,7 @@ amrhalfrail start-up from 0 V with a 200 uA sink
 .param trst  = 200n
 .param tstop = 11u
 
-.options reltol=1e-3
+.options method=gear reltol=1e-3
 .tran 0.25n {tstop}
 .include include/converter_record.sp
 .end

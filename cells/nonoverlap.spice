@@ -4,30 +4,33 @@
 .subckt nonoverlap CK EN OFFA OFFB PA PB VIN VSS
 
 * ---------------------------------------------------------------- clock buffer
-XNCK1  CKB   CK    VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-XPCK1  CKB   CK    VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
-XNCK2  CKI   CKB   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-XPCK2  CKI   CKB   VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
+XNCK1  CKB   CK    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPCK1  CKB   CK    VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
+XNCK2  CKI   CKB   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPCK2  CKI   CKB   VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- delay D
-* Long-channel stages set D. Every stage drives the next one only, so D
-* follows the drive current and the gate capacitance of the chain itself.
-XND1   D1    CKI   VSS VSS sg13_lv_nmos w=0.3u l=2u    ng=1
-XPD1   D1    CKI   VIN VIN sg13_lv_pmos w=0.6u l=2u    ng=1
-XND2   D2    D1    VSS VSS sg13_lv_nmos w=0.3u l=2u    ng=1
-XPD2   D2    D1    VIN VIN sg13_lv_pmos w=0.6u l=2u    ng=1
-XND3   D3    D2    VSS VSS sg13_lv_nmos w=0.3u l=2u    ng=1
-XPD3   D3    D2    VIN VIN sg13_lv_pmos w=0.6u l=2u    ng=1
-XND4   D4    D3    VSS VSS sg13_lv_nmos w=0.3u l=2u    ng=1
-XPD4   D4    D3    VIN VIN sg13_lv_pmos w=0.6u l=2u    ng=1
-XND5   D5    D4    VSS VSS sg13_lv_nmos w=0.3u l=2u    ng=1
-XPD5   D5    D4    VIN VIN sg13_lv_pmos w=0.6u l=2u    ng=1
-XND6   D6    D5    VSS VSS sg13_lv_nmos w=0.3u l=2u    ng=1
-XPD6   D6    D5    VIN VIN sg13_lv_pmos w=0.6u l=2u    ng=1
+* Minimum-width, long-channel stages set D. Every stage drives the next one
+* only, so D follows the drive current and the gate capacitance of the chain
+* itself and does not depend on the width.
+XND1   D1    CKI   VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
+XPD1   D1    CKI   VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
+XND2   D2    D1    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
+XPD2   D2    D1    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
+XND3   D3    D2    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
+XPD3   D3    D2    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
+XND4   D4    D3    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
+XPD4   D4    D3    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
+XND5   D5    D4    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
+XPD5   D5    D4    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
+XND6   D6    D5    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
+XPD6   D6    D5    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
 
 * square-up, CKDB and CKD
-XNSQ1  CKDB  D6    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XPSQ1  CKDB  D6    VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
+* The first square-up inverter is minimum size because the slow D6 edge
+* runs a through current in it.
+XNSQ1  CKDB  D6    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPSQ1  CKDB  D6    VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNSQ2  CKD   CKDB  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
 XPSQ2  CKD   CKDB  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 
@@ -47,33 +50,39 @@ XPLF   LATF  LATB  VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNLH   LATF  CKDB  LAT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPLH   LATF  CKD   LAT VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
 
+* The gating reads a buffered copy. With LAT itself on the NAND gates, the
+* falling stack nodes kicked LAT low at the closing edge while only the
+* pass NMOS held it, and the latch stored 0 with EN high.
+XNLQ   LATQ  LATB  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPLQ   LATQ  LATB  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
+
 * ---------------------------------------------------------------- phase requests
-* REQA = NAND(LAT, CKDB) is low only while phase B is requested
-XNRA1  REQA  LAT   NRA VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+* REQA = NAND(LATQ, CKDB) is low only while phase B is requested
+XNRA1  REQA  LATQ  NRA VSS sg13_lv_nmos w=1u   l=0.13u ng=1
 XNRA2  NRA   CKDB  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-XPRA1  REQA  LAT   VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
+XPRA1  REQA  LATQ  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
 XPRA2  REQA  CKDB  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- NOR-latch non-overlap
-* PA needs REQA and OFFB, PB needs LAT, CKDB and OFFA
+* PA needs REQA and OFFB, PB needs LATQ, CKDB and OFFA
 XNPA1  PAN   REQA  NPA VSS sg13_lv_nmos w=2u   l=0.13u ng=1
 XNPA2  NPA   OFFB  VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1
 XPPA1  PAN   REQA  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 XPPA2  PAN   OFFB  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 
 XNPB1  PBN   OFFA  NPB1 VSS sg13_lv_nmos w=3u  l=0.13u ng=1
-XNPB2  NPB1  LAT   NPB2 VSS sg13_lv_nmos w=3u  l=0.13u ng=1
+XNPB2  NPB1  LATQ  NPB2 VSS sg13_lv_nmos w=3u  l=0.13u ng=1
 XNPB3  NPB2  CKDB  VSS VSS sg13_lv_nmos w=3u   l=0.13u ng=1
 XPPB1  PBN   OFFA  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
-XPPB2  PBN   LAT   VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
+XPPB2  PBN   LATQ  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 XPPB3  PBN   CKDB  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- phase buffers
-* sized for five driver inputs of switch_matrix and the phase wiring
-XNBA   PA    PAN   VSS VSS sg13_lv_nmos w=4u   l=0.13u ng=2
-XPBA   PA    PAN   VIN VIN sg13_lv_pmos w=8u   l=0.13u ng=2
-XNBB   PB    PBN   VSS VSS sg13_lv_nmos w=4u   l=0.13u ng=2
-XPBB   PB    PBN   VIN VIN sg13_lv_pmos w=8u   l=0.13u ng=2
+* sized for the four driver inputs of each phase and the phase wiring
+XNBA   PA    PAN   VSS VSS sg13_lv_nmos w=3u   l=0.13u ng=1
+XPBA   PA    PAN   VIN VIN sg13_lv_pmos w=6u   l=0.13u ng=2
+XNBB   PB    PBN   VSS VSS sg13_lv_nmos w=3u   l=0.13u ng=1
+XPBB   PB    PBN   VIN VIN sg13_lv_pmos w=6u   l=0.13u ng=2
 
 * ---------------------------------------------------------------- wire loads
 XWCKD  CKD   VSS   cparasitic c=5f

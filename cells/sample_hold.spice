@@ -34,9 +34,9 @@ xh3n   trk    trk_b  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xh3p   trk    trk_b  VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * ---------------------------------------------------------------- switches
-* Channels of 0.3 um cut the subthreshold leakage that comparator kickback
-* drives through the open gate at ff_hot. The width settles the hold
-* capacitor within half a cycle at ss_cold.
+* Channels of 0.3 um keep the subthreshold current of the open switch off the
+* held node at ff_hot. The width settles the hold capacitor within half a
+* cycle at ss_cold.
 xs1n   IN     trk    OUT  VSS sg13_lv_nmos w=2u   l=0.3u ng=1
 xs1p   IN     trk_b  OUT  VIN sg13_lv_pmos w=4u   l=0.3u ng=2
 xs2    bot    bot_on VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1

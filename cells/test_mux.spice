@@ -24,9 +24,9 @@ xppp   PAD_PAST trim_b  IN_PAST VIN sg13_lv_pmos w=4u l=0.13u ng=2
 
 * ---------------------------------------------------------------- held-node T-switches
 * The middle node is shunted to VOUT, not VSS, so the held-side devices see
-* almost no drain-source voltage and a gate well below both terminals. With
-* the middle node at VSS their subthreshold current drew V_PAST down by about
-* 0.3 mV a cycle at ff_hot. Observe mode shows levels only.
+* almost no drain-source voltage and gates driven about 0.6 V past off on both
+* terminals. With the middle node at VSS their subthreshold current drew
+* V_PAST down by about 0.3 mV a cycle at ff_hot. Observe mode shows levels only.
 xhnn1  HELD_NOW  OBSSEL mid_now  VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 xhnp1  HELD_NOW  obs_b  mid_now  VIN sg13_lv_pmos w=0.6u l=0.5u ng=1
 xhnn2  mid_now   OBSSEL PAD_NOW  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -12,19 +12,33 @@ The matrix is a series-parallel 2:1 stage with two 100 pF fly capacitors
 (C1, C2, each four cap_cmim of 129.1 um x 129.1 um) and a 300 pF output
 capacitor (twelve such instances). In phase A C1 sits between VIN and VOUT
 and C2 between VOUT and VSS, and phase B swaps them. Each capacitor has a
-full-drive PMOS from VIN, a full-drive NMOS to VSS, a half-drive NMOS from
-the top plate to VOUT driven between VOUT and VIN, a half-drive PMOS from the
-bottom plate to VOUT driven between VSS and VOUT, and a 24 um full-swing
-NMOS beside that PMOS which carries start-up from 0 V. Bottom-plate
-parasitics of 7 aF/um2 (117 fF per instance) and estimated wire loads are
-placed on the plate and gate nets.
+full-drive PMOS from VIN (96 um), a half-drive NMOS from the top plate to
+VOUT (480 um) whose gate swings between VOUT and VIN, an NMOS from the bottom
+plate to VOUT (320 um) with a full-swing gate, and a full-drive NMOS to VSS
+(48 um). Bottom-plate parasitics of 7 aF/um2 (117 fF per instance) and
+estimated wire loads are placed on the plate and gate nets.
+
+The bottom-to-VOUT switch was a 960 um PMOS driven between VSS and VOUT in
+the first cut. An NMOS with a full-swing gate has about the same product of
+Ron and gate energy (table in 1.2), a third of the width on the bottom plate
+and no lower-domain driver, and it conducts from VOUT = 0, so it also
+carries start-up. The top NMOS keeps the split-rail gate. Its driver is a
+pair of PMOS with full-swing gates, one from VIN and one to VOUT, so the
+turn-off keeps at least VOUT of gate drive at ss_cold.
 
 OFFA and OFFB are read at the switch gates. Full-swing gates go straight into
-the sense logic. Upper-domain gates are read by a PMOS from VIN, which
-conducts only while the gate sits at VOUT, and lower-domain gates by an NMOS
-to VSS, each in a cross-coupled shifter with weak long-channel loads. Below
-about 0.3 V of VOUT a start-up detector (VLOW) forces the lower-domain
-reading to off, because the bottom PMOS cannot conduct there.
+the sense logic, whose NOR has 2 um NMOS on those gates, so that they read
+off closer to VSS. The top NMOS gate is read by a 2 um PMOS whose source and
+well sit on the gate and whose gate sits on VOUT. It passes the gate level
+to a node ON while the gate is more than one threshold above VOUT, so the
+reading follows the switch threshold at every VOUT, from start-up to the
+operating level. A 0.3 um / 2 um NMOS enabled by the off command pulls ON
+low once that PMOS has nearly stopped, and a minimum inverter turns ON into
+OU, which is high when the switch is off. Each of these two read PMOS needs
+an n-well of its own on its gate net.
+
+The drivers taper by 4 to 10 a stage from PA and PB. The first stages are
+0.5 um to 2 um NMOS, so each phase input carries about 25 fF of gates.
 
 1.2 Device figures at ss_cold
 -----------------------------
@@ -45,75 +59,108 @@ PMOS from VIN, gate at 0                    2 670      1.51         4.0
 ==========================================  =========  ===========  ==========
 
 The same deck at tt (1.2 V, 27 C) gives 4 660, 13 500, 626 and 2 030 Ohm um.
-The output resistance follows the slow switching limit (62.5 Ohm for
-2 x 100 pF at 20 MHz) and the fast switching limit, which is about the mean
-of the four switch resistances. The widths in the schematic (96, 48, 480 and
-960 um) give about 28, 16, 42 and 103 Ohm at ss_cold, a fast switching limit
-near 47 Ohm.
+A half-drive gate costs about a quarter of a full swing, so the PMOS to VOUT
+and the full-swing NMOS to VOUT cost about the same energy for one Ron.
 
 1.3 Figures of merit
 --------------------
 
-R_out is (VIN/2 - mean Vout) / Iload over ten whole clock periods after
-twenty periods of settling, with EN held high, a 200 uA sink and a 1 nF
-decap (benches/rout.sp). The switching energy per period is the energy drawn
-from VIN in a second transient of the same deck with no output current, over
-the same window, less the change of energy stored on the output and fly
-capacitors (nominal values), divided by the number of periods. With no load
-every joule from VIN is loss in gates, drivers, the non-overlap generator,
-bottom plates and leakage.
+R_out is (VIN/2 - mean Vout) / Iload over ten whole clock periods after six
+periods of settling from initial conditions near the loaded level, with EN
+held high, a 200 uA sink and a 1 nF decap (benches/rout.sp). Twenty settling
+periods changed R_out by less than 0.2 Ohm at tt and ss_cold in plain
+ngspice runs. The switching energy per period is the energy drawn from VIN
+in a second transient with no output current, over the same window, less
+the change of energy stored on the output and fly capacitors (nominal
+values), divided by the number of periods. It includes the non-overlap
+generator, the gate sense, the bottom plates and leakage.
 
-The results of the first cut (schematic, signoff sim) are listed below. The
-ss_cold figure comes from the present cells in the bench before its
-initial-condition fix, and a short ngspice transient of the same cells at
-ss_cold shows the same stall.
+The following figures come from signoff sim on the schematic (rout bench).
 
-=========  ==============  ==================  =============================
-Corner     R_out (Ohm)     Energy (pJ)         Remark
-=========  ==============  ==================  =============================
-tt         72.4            6.22                switches regularly
-ss_cold    808             not measured        lower-domain drivers stall
-ff_hot     not run         not run
-=========  ==============  ==================  =============================
+=========  ==========  ===========
+Corner     R_out (Ohm) Energy (pJ)
+=========  ==========  ===========
+tt         51.9        4.66
+ss_cold    76.4        3.61
+ff_hot     54.0        5.89
+=========  ==========  ===========
 
-1.4 Open points
----------------
+A run of benches/rout.sp took 21 to 29 CPU-seconds in plain ngspice.
 
-At ss_cold the lower-domain driver, whose PMOS sees only VOUT (about 0.5 V)
-of gate drive, needs about 18 ns to turn the bottom PMOS off, so OFFA never
-rises in time and phase B is lost; R_out then reads 808 Ohm. The upper-domain
-driver has the same weakness on its NMOS. A pull-up to VOUT by an NMOS with a
-full-swing gate in the last lower-domain stage, and the mirror change in the
-upper domain, is the next step. The energy ceiling of 0.8 pJ cannot be met
-with widths that meet R_out at ss_cold: with the figures of 1.2 the optimum
-split for 47 Ohm costs about 2.4 pJ of switch gates at tt before drivers, and
-the bottom plates alone cost about 0.34 pJ.
+1.4 Energy
+----------
+
+The earlier figure of 4.54 pJ at tt was read while the enable latch lost EN
+in one period out of five, so it counted too few switching periods. With
+the latch corrected, the former drivers and gate sense read 4.94 pJ at tt
+(plain ngspice, schematic). A scratch copy with nonoverlap on a separate
+VIN source (tt, no load, ten periods, before the last trim of the phase
+buffers and the top-gate pull-downs) put 4.19 pJ in the matrix and 0.46 pJ
+in nonoverlap. Estimates of C V^2 from the gate capacitance in 1.2 put
+about 1.9 pJ of the matrix share in the full-swing switch gates, about
+0.5 pJ in the top NMOS gates and about 0.9 pJ in the pre-drivers, and an
+earlier split of the same kind put 0.43 pJ in the plate parasitics.
+
+At 50 uA the loop runs about 6.7 M periods per second (the architecture,
+section 4), so each pJ costs about 6.7 uW against 29.5 uW delivered. The
+period count is set by dV and the output capacitance, not by R_out, so the
+best balance for efficiency at 50 uA is the smallest switches that hold
+R_out below 90 Ohm at ss_cold. Widening the bottom switch from 240 um to
+320 um lowered R_out at ss_cold from 87.7 to 78.6 Ohm for about 0.2 pJ,
+twice the effect of widening the top NMOS by the same energy.
+
+The 0.8 pJ ceiling is not met. With the products of Ron and energy in 1.2,
+the switch gates alone need about 1.4 pJ at tt for a fast switching limit
+of 65 Ohm. Reaching 0.8 pJ would take charging each full-swing gate in two
+steps through VOUT (about half of 1.9 pJ), larger fly capacitors so that the
+slow switching limit leaves more room for switch resistance, and fewer
+pre-driver stages. R_out at ss_cold (76.4 Ohm) leaves about 13 Ohm that the
+switch widths could still give back for energy.
 
 2. Non-overlap generator
 ========================
 
-CK is buffered and delayed by six long-channel inverters (L = 2 um) to give
-CKD. The delay D is defined from CK falling at the pin to CKD falling, the
-instant at which the enable latch closes, as in the architecture, section 3.
-An enable latch, transparent while CKD is high, holds EN. Phase B is
-requested while the latch holds EN high and CKD is low, so a switching period
-is phase B from F + D to R + D, and with EN low the matrix stays in phase A.
-PA is REQA AND OFFB and PB is the request AND OFFA, so a phase starts only
-after every switch of the other phase reads off at its gate. The phase
-buffers drive the five driver inputs of each phase and 20 fF of wiring.
+CK is buffered and delayed by six long-channel inverters of minimum width
+(0.15 um / 2 um NMOS, 0.3 um / 2 um PMOS) to give CKD. The delay of such a
+self-loaded chain depends on the channel length, not on the width, so the
+narrow devices keep D and cut the energy of the chain. The first square-up
+inverter is also minimum size, because the slow D6 edge drives a through
+current in it. The delay D is defined from CK falling at the pin to CKD
+falling, the instant at which the enable latch closes, as in the
+architecture, section 3. An enable latch, transparent while CKD is high,
+holds EN, and the gating reads LATQ, an inverter behind the latch, so that
+no gate load sits on the storage node. Phase B is requested while the latch
+holds EN high and CKD is low, so a switching period is phase B from F + D
+to R + D, and with EN low the matrix stays in phase A. PA is REQA AND OFFB
+and PB is the request AND OFFA, so a phase starts only after every switch
+of the other phase reads off at its gate. The phase buffers (3 um / 6 um)
+drive the four driver inputs of each phase and 20 fF of wiring.
 
 The deck benches/deadtime.sp runs two bursts with EN toggling while CKD is
-high and prints delay_ns (CK to CKD), phase_delay_ns (CK to PB rising) and
-the dead time at the gates. A switch counts as conducting while its gate
-drive against its own source exceeds 0.25 V, and for each plate node and swap
-the dead time is the opposing switch's entry less the leaving switch's exit.
-At tt (schematic, signoff sim) D is 9.95 ns, CK to PB is 13.0 ns and the
-dead times span 0.78 to 4.00 ns. At ff_hot D is 9.45 ns, CK to PB 10.6 ns and
-the dead times 0.36 to 1.41 ns. At ss_cold the bench stalls in phase A, as
-in 1.4, so no dead time is measured there. The long cases are the top plate at the swap
-to B (the upper-domain driver turns the NMOS to VOUT on late) and the bottom
-plate at the swap to A (the lower-domain driver turns the PMOS to VOUT on
-late), so dead_time_max is not met.
+high, and then a start-up case with VOUT at 0.1 V. It prints delay_ns (CK to
+CKD), phase_delay_ns (CK to PB rising) and the dead time at the gates. A
+switch counts as conducting while its gate drive exceeds 0.25 V against the
+lower of its channel terminals, and for each plate node and swap the dead
+time is the opposing switch's entry less the leaving switch's exit. Each
+crossing is searched from 4 ns after the CK edge that starts its swap.
+
+The following figures come from signoff sim on the schematic (deadtime
+bench). Every corner is inside the 0.3 to 2 ns window and D is inside 7 to
+15 ns.
+
+=========  ========  ===============  ==============  ==============
+Corner     D (ns)    CK to PB (ns)    Dead min (ns)   Dead max (ns)
+=========  ========  ===============  ==============  ==============
+tt         9.54      10.38            0.49            0.63
+ss_cold    11.50     12.79            0.75            0.94
+ff_hot     8.91      9.44             0.33            0.50
+=========  ========  ===============  ==============  ==============
+
+The ff_hot minimum is the start-up case, at the swap that turns the top
+NMOS of C2 off and the PMOS from VIN on. It is set by the last 0.1 V of the
+top gate's fall to VOUT, which the 12 um NMOS of the driver carries, and
+its margin is 0.03 ns. A run of benches/deadtime.sp took 14 to 17
+CPU-seconds in plain ngspice.
 
 3. Comparator
 =============
@@ -123,40 +170,111 @@ resets while CK is high and evaluates after CK falls, through a four-stage
 clock delay that lets both samplers finish their hold sequence first. FIRE
 is high when INP - INN (V_PAST - V_NOW) exceeds the built-in offset dV.
 
-The offset is a width ratio. Every INP device is 1.37 times its INN twin,
-and a dummy PMOS on the INN drain node evens the two drain capacitances;
-without it the wider side also charges more capacitance and the offset
-collapses. TRIM[4:0] is offset binary. Each bit moves a binary-weighted
-segment from the INN side to the INP side through source switches, so dV
-rises with the code. The cross-coupled PMOS sit in n-wells tied to their
-sources to shorten the decision.
+The offset is a width ratio. Each side is built from fingers of one width,
+2 um in the main devices and 0.34 um (INP) or 0.25 um (INN) in the trim
+segments, and bit n of the trim has 2^n fingers, so the trim weights follow
+the finger count. At the nominal code 10010 the INP side is 1.44 times the
+INN side. A dummy PMOS on the INN drain node evens the two drain
+capacitances. Without it the wider side also charges more capacitance and
+the offset collapses. TRIM[4:0] is offset binary. Each bit moves its segment
+from the INN side to the INP side through source switches, so dV rises with
+the code. The cross-coupled PMOS sit in n-wells tied to their sources to
+shorten the decision.
 
-The following figures come from the schematic, in the trim staircase of
-``python3 -m tools.trim --nominal`` at tt, 1.2 V and 27 C, through the test
-multiplexer and both samplers.
+3.1 Offset and trim range
+-------------------------
+
+The table gives dV at a few codes from single staircases of the trim deck
+of tools/trim.py in 0.25 mV steps, run in ngspice at tt, 1.2 V and 27 C on
+the typical models without mismatch, through the test multiplexer and both
+samplers, on the schematic.
 
 ==========  ==========
 Code        dV (mV)
 ==========  ==========
-00111       4.10
-01011       9.00
-01101       11.45
-01110       12.30
-01111       13.40
-10000       15.75
+00000       -9.10
+00111       0.60
+01000       1.95
+01111       11.15
+10000       12.75
+10001       13.85
+10010       15.20
+11110       31.00
+11111       32.50
 ==========  ==========
 
-The step from 01111 to 10000 is 2.35 mV, above the 1.7 mV budget of the
-architecture, section 4. The decision time of benches/decision.sp, on the
-schematic, is 1.48 ns at tt and 3.54 ns at ss_cold. At ff_hot FIRE did not
-toggle around the measured dV of 3.75 mV, so no figure was read there.
+``python3 -m tools.trim --nominal`` on the same models finds the nominal
+code 10010 at 15.20 mV, and gives the 10001 and 10010 rows of the table.
+The other rows come from earlier forms of the deck with a single settling
+cycle, which at code 10000 agreed with the present deck to its 0.5 mV
+step. The measured steps lie between about 0.9 and 1.6 mV, inside the
+1.7 mV of the architecture, section 4, but the range of -9.1 to 32.5 mV
+falls short of the -10 to +40 mV planned there. Thirty-one steps of at most
+1.7 mV span 50 mV only if every step is at least 1.61 mV, and the steps are
+not that even.
+
+3.2 Decision time and drift
+---------------------------
+
+The table gives the decision time of benches/decision.sp and dV at the
+nominal code from the drift bench (``python3 -m tools.trim --drift``, in
+0.5 mV steps, or 0.25 mV at ss_cold, where the first staircase started above
+the threshold), both from ``signoff sim`` on the schematic, beside the dV
+that a pair in weak inversion would give.
+
+=========  ===========  ==========  ==============
+Corner     t_dec (ns)   dV (mV)     Planned (mV)
+=========  ===========  ==========  ==============
+tt         1.53         15.5        15.0
+ss_cold    3.69         11.0        13.6
+ff_hot     0.94         18.5        17.2
+=========  ===========  ==========  ==============
+
+The decision bench steps the differential 2 mV above and below the dV of
+its corner at the nominal code, so FIRE toggles every cycle at every
+corner. At ss_cold the decision leaves 0.31 ns to the 4 ns limit, and the
+wider trim segments added about 0.15 ns there. A plain ngspice run of the
+decision deck at tt with the comparator on its own supply gave 0.149 pJ a
+cycle (0.141 pJ for the first cut), above the 0.08 pJ of the architecture,
+section 4.
 
 The input pair is not in weak inversion at every corner. A tail that keeps
 it there cannot charge the StrongARM drain nodes within 4 ns at ss_cold, so
-the tail is a 1 um switch and the pair runs in moderate inversion at tt.
-dV therefore drifts with the corner (12.0 mV at ss_cold, 15.75 mV at tt and
-3.75 mV at ff_hot in the drift runs on the schematic), and the row on dV at
+the tail is a 1 um switch and the pair runs in moderate inversion at tt. dV
+therefore follows the overdrive as well as the temperature and misses the
+planned values by 2.6 mV at ss_cold and 1.3 mV at ff_hot. The row on dV at
 the nominal code is held at tt only.
+
+3.3 Trim procedure
+------------------
+
+``python3 -m tools.trim`` runs the tester procedure of the architecture,
+section 3, on the transistor netlist, one transient per staircase. The
+first staircase, at the nominal code, climbs from 12 mV in 0.5 mV steps and
+gives the untrimmed dV. The code is then predicted from a mean step of
+1.35 mV, and a staircase in 0.25 mV steps at that code, starting 1.25 mV
+below its expected dV, measures it. If that dV lies more than 0.4 mV from
+15 mV, the search strides away from the code, doubling the stride until
+15 mV is bracketed, and then bisects. A staircase that misses the
+threshold is repeated from -12 to 42 mV in 1 mV steps and refined.
+
+Each transient stops at the first decision that sets FIRE high, so a
+staircase costs only the cycles up to its threshold. Two settling cycles
+precede it. The first, 10 mV below the first step, leaves FIRE low, since
+at ss_cold a step entered with FIRE high read high up to 1 mV below the
+threshold. The second, 1 mV below the first step, takes up the jump, since
+at ss_cold a hold capacitor keeps about 8 % of a jump into the next cycle.
+Breakpoints hold the time step to 0.1 ns for 4.5 ns after each falling
+clock edge, and elsewhere it may grow to 2 ns, with the trapezoidal method
+at reltol 1e-3. A longer step in the decision window moved the threshold by
+several mV.
+
+``signoff sim signoff/amrhalfrail.toml trim --corner tt --samples 2`` took
+two transients a sample, 20 and 18 clock cycles, and 15.2 and 15.7 s of
+ngspice CPU time on a shared machine. Both samples trimmed to code 10001
+with errors of 0.15 and 0.35 mV from an untrimmed dV of 16.5 mV. The first
+staircase reads dV in 0.5 mV steps, so the untrimmed figures of these two
+samples coincide and offset_spread is not read from them.
 
 4. Sample-and-hold
 ==================
@@ -168,16 +286,42 @@ plate returns to VSS after the long-channel stages of the clock chain, so
 OUT carries the held voltage with a pedestal that does not depend on the
 signal. A bottom-plate parasitic of 7 aF/um2 is included.
 
-The droop row is not met. benches/droop.sp at ff_hot on the schematic gave
-17.8 mV over 32 cycles with 200 fF and 9.5 mV with 400 fF, against a limit
-of 1 mV. The loss scales with the inverse of the hold capacitance, and a
-longer input switch did not change it, so the charge is drawn through the
-comparator inputs, whose kickback moves the held node by about 60 mV during
-each evaluation. The path has not yet been isolated.
+The controller raises UPDATE, the SAMPLE of the V_PAST sampler, just after a
+rising CK edge and drops it about 1 ns after the next falling edge, so
+SAMPLE stays high across one whole CK-high phase and is low before CK rises
+again. SAMPLE then falls after the input switch has opened, and at the
+latest returns the bottom plate to VSS itself, so the held value is the
+bottom-plate sample of that falling edge. SAMPLE must not fall much
+sooner. In short plain ngspice runs of the droop deck, a SAMPLE falling
+1 ns or 10 ns after CK held the same V_PAST, while one falling 0.3 ns after
+CK held it 0.5 mV higher at tt and 0.17 mV higher at ss_cold, which points
+to the bottom plate being grounded again before the input switch had fully
+opened. A SAMPLE
+that fell just after a rising CK edge would briefly reopen the input switch
+and end the sample without the bottom-plate sequence.
 
-SAMPLE must not fall while CK is high. A strobe that falls just after a
-rising edge, as the architecture, section 3, allows, briefly reopens the
-input switch and ends the sample without the bottom-plate sequence.
+The table gives the droop of the held V_PAST over 32 cycles from
+benches/droop.sp (``signoff sim``, schematic), with the strobe timed as
+above, the pads at 0 V and the comparator deciding every cycle.
+
+=========  ============
+Corner     Droop (mV)
+=========  ============
+tt         0.040
+ss_cold    0.012
+ff_hot     0.332
+=========  ============
+
+The comparator kickback moves the held node by about 60 mV in each
+evaluation and returns the charge in reset, so it adds nothing to the
+droop. The droop of the first cut (9.5 mV at ff_hot) was leakage through
+the held-node T-switch of the test multiplexer, described in section 5.
+
+At ss_cold the hold capacitor settles through the input switch and the test
+multiplexer with a time constant of about 9 ns, so one CK-high phase leaves
+about 8 % of a jump, from a plain ngspice run of the trim deck at ss, 1.08 V
+and 0 C. The trim deck allows for it. In operation V_NOW moves by the droop
+of one cycle, about 6 mV at ss_cold, so V_NOW lags by about 0.5 mV there.
 
 5. Test multiplexer
 ===================
@@ -185,9 +329,15 @@ input switch and ends the sample without the bottom-plate sequence.
 Transmission gates of equal size feed IN_NOW and IN_PAST from VOUT when
 TRIMSEL is low and from PAD_NOW and PAD_PAST when it is high, so a trim
 made from the pads includes the pedestal of the path used in operation.
-The held nodes reach the pads through T-switches whose middle node is
-shunted to VSS when OBSSEL is low. The held-side gates use 0.5 um channels
-to limit leakage. TRIMSEL and OBSSEL are inverted inside.
+TRIMSEL and OBSSEL are inverted inside.
+
+The held nodes reach the pads through T-switches whose middle node is tied
+to VOUT by a transmission gate when OBSSEL is low. The held-side devices
+then see only the few tens of mV between the held node and VOUT, with their
+gates outside both terminals. With the middle node at VSS, as in the first
+cut, the held-side NMOS stood at zero gate voltage with 0.6 V across it,
+and a plain ngspice run of the droop deck at ff_hot lost 1.19 mV of V_PAST
+in four cycles. The held-side gates use 0.5 um channels to limit leakage.
 
 
 3. Controller

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------
 # test_trim.py  staircase reader and trim code search
 # ----------------------------------------------------------------
+import re
+
 import pytest
 
 from tools import trim
@@ -8,68 +10,134 @@ from tools import trim
 VDD = 1.2
 
 
-def fire_record(first_high_step, steps):
-    """FIRE low before the given step and high from it on, sampled every 1 ns."""
+def fire_record(first_high_step, steps, settle_high=False):
+    """FIRE as the deck writes it, sampled every 1 ns.
+
+    FIRE goes high 2 ns after CK falls in the cycle of the given step and
+    the record ends there, as the transient stops at that decision.
+    """
     times, values = [], []
     stop = (trim.SETTLE_CYCLES + steps) * trim.PERIOD
     instant = 0.0
-    while instant <= stop:
-        cycle = int(instant / trim.PERIOD) - trim.SETTLE_CYCLES
-        late = (instant / trim.PERIOD) % 1 > 0.6
-        high = cycle > first_high_step or (cycle == first_high_step and late)
+    while instant <= stop + 1e-12:
+        cycle = int(instant // trim.PERIOD)
+        phase = instant - cycle * trim.PERIOD
+        step = cycle - trim.SETTLE_CYCLES
+        decided = phase >= trim.FALL + 2e-9
+        high = step > first_high_step or (step == first_high_step and decided)
+        if step < 0:
+            high = settle_high and decided
+        elif step == 0 and settle_high and not decided:
+            high = True
         times.append(instant)
         values.append(VDD if high else 0.0)
+        read = instant > trim.SETTLE_CYCLES * trim.PERIOD + trim.FALL + trim.DECIDED
+        if high and read:
+            break
         instant += 1e-9
     return times, values
 
 
 # ---------------------------------------------------------------- staircase reader
 def test_threshold_is_first_high_step():
-    times, fire = fire_record(first_high_step=37, steps=60)
-    assert trim.threshold_mv(times, fire, 10.0, 0.25, 60, VDD) == pytest.approx(19.25)
+    levels = trim.staircase_levels(10.0, 0.25, 24.75)
+    times, fire = fire_record(first_high_step=37, steps=len(levels))
+    assert trim.threshold_mv(times, fire, levels, VDD) == pytest.approx(19.25)
 
 
 def test_threshold_follows_negative_start():
-    times, fire = fire_record(first_high_step=8, steps=20)
-    assert trim.threshold_mv(times, fire, -3.0, 0.5, 20, VDD) == pytest.approx(1.0)
+    levels = trim.staircase_levels(-3.0, 0.5, 6.5)
+    times, fire = fire_record(first_high_step=8, steps=len(levels))
+    assert trim.threshold_mv(times, fire, levels, VDD) == pytest.approx(1.0)
+
+
+def test_settling_decision_is_not_read():
+    levels = trim.staircase_levels(0.0, 1.0, 9.0)
+    times, fire = fire_record(first_high_step=4, steps=len(levels), settle_high=True)
+    assert trim.threshold_mv(times, fire, levels, VDD) == pytest.approx(4.0)
 
 
 def test_staircase_without_crossing_fails():
-    times, fire = fire_record(first_high_step=99, steps=20)
+    levels = trim.staircase_levels(0.0, 0.25, 4.75)
+    times, fire = fire_record(first_high_step=99, steps=len(levels))
     with pytest.raises(trim.NoCrossing, match="stays low"):
-        trim.threshold_mv(times, fire, 0.0, 0.25, 20, VDD)
-    times, fire = fire_record(first_high_step=-5, steps=20)
+        trim.threshold_mv(times, fire, levels, VDD)
+    times, fire = fire_record(first_high_step=0, steps=len(levels))
     with pytest.raises(trim.NoCrossing, match="already high"):
-        trim.threshold_mv(times, fire, 0.0, 0.25, 20, VDD)
+        trim.threshold_mv(times, fire, levels, VDD)
+
+
+def test_rise_while_clock_high_fails():
+    levels = trim.staircase_levels(0.0, 1.0, 9.0)
+    times, fire = fire_record(first_high_step=5, steps=len(levels))
+    shifted = [instant - trim.FALL for instant in times]
+    with pytest.raises(trim.TrimError, match="CK was high"):
+        trim.threshold_mv(shifted, fire, levels, VDD)
 
 
 # ---------------------------------------------------------------- code search
 TABLE = [-9.0 + 1.45 * code + 0.005 * code * code for code in range(32)]
 
 
+def closest(table):
+    return min(range(32), key=lambda code: abs(table[code] - 15.0))
+
+
 def test_search_picks_closest_from_below():
     table = list(TABLE)
-    table[15], table[16] = 14.6, 15.9
-    code, known = trim.search_code(lambda c: table[c], nominal=16)
+    table[15], table[16] = 14.3, 15.9
+    code, known = trim.search_code(lambda c: table[c], first=16)
     assert code == 15
-    assert len(known) <= 6
+    assert len(known) <= 4
 
 
 def test_search_picks_closest_from_above():
     table = list(TABLE)
-    table[15], table[16] = 13.7, 15.2
-    code, _ = trim.search_code(lambda c: table[c], nominal=16)
+    table[15], table[16] = 13.7, 15.5
+    code, _ = trim.search_code(lambda c: table[c], first=15)
     assert code == 16
 
 
-def test_search_from_off_centre_nominal():
-    code, _ = trim.search_code(lambda c: TABLE[c], nominal=21)
-    assert code == min(range(32), key=lambda c: abs(TABLE[c] - 15.0))
+def test_search_stops_at_a_close_prediction():
+    table = list(TABLE)
+    table[16] = 15.2
+    code, known = trim.search_code(lambda c: table[c], first=16)
+    assert code == 16
+    assert len(known) == 1
+
+
+def test_search_from_far_predictions():
+    for first in (0, 3, 21, 31):
+        code, _ = trim.search_code(lambda c: TABLE[c], first=first)
+        assert code == closest(TABLE)
 
 
 def test_search_at_range_ends():
-    assert trim.search_code(lambda c: 40.0 + c, nominal=16)[0] == 0
-    assert trim.search_code(lambda c: -20.0 + c, nominal=16)[0] == 31
+    assert trim.search_code(lambda c: 40.0 + c, first=16)[0] == 0
+    assert trim.search_code(lambda c: -20.0 + c, first=16)[0] == 31
+
+
+def test_prediction_moves_toward_target():
+    assert trim.predicted_code(16, 13.0, lsb_mv=1.2) == 18
+    assert trim.predicted_code(16, 17.5, lsb_mv=1.2) == 14
+    assert trim.predicted_code(16, -40.0, lsb_mv=1.2) == 31
+    assert trim.predicted_code(16, 80.0, lsb_mv=1.2) == 0
+
+
+# ---------------------------------------------------------------- deck
+def test_deck_settles_below_and_climbs(tmp_path):
+    levels = [12.0, 12.5, 13.0]
+    deck = tmp_path / "stair.sp"
+    trim.write_deck(deck, tmp_path / "header.spice", tmp_path / "cells.spice", 18, levels, VDD)
+    text = deck.read_text()
+    body = re.search(r"vpadpast past_src 0 pwl\((.*?)\)", text, re.S).group(1)
+    values = [float(v) for v in body.replace("+", " ").split()[1::2]]
+    vcm = 0.48 * VDD
+    assert values[0] == pytest.approx(vcm + 2.0e-3)
+    assert values[-1] == pytest.approx(vcm + 13.0e-3)
+    assert values == sorted(values)
+    assert "vtrim4 trim4 0 1.2" in text and "vtrim1 trim1 0 1.2" in text
+    assert "vtrim3 trim3 0 0" in text and "vtrim0 trim0 0 0" in text
 
 
 # ---------------------------------------------------------------- simulation output
@@ -90,4 +158,4 @@ def test_short_wrdata_fails(tmp_path):
     path.write_text("0.0 0.0\n1e-9 0.0\n")
     times, fire = trim.read_wrdata(path)
     with pytest.raises(trim.TrimError, match="ends at"):
-        trim.threshold_mv(times, fire, 0.0, 0.25, 10, VDD)
+        trim.threshold_mv(times, fire, [0.0, 0.25, 0.5], VDD)

@@ -1,6 +1,11 @@
 # ----------------------------------------------------------------
 # modechange.py  update latency after leaving trim mode
 # ----------------------------------------------------------------
+"""Cycles from the mode pins leaving trim mode to the first V_PAST hold in normal mode.
+
+UPDATE is high all through trim mode, and the forced update on leaving it can follow with no
+low cycle between, so the update is found by its falling edge, just after V_PAST is held.
+"""
 import numpy
 
 from . import record
@@ -18,7 +23,7 @@ def figures(run):
     left = left[left > CHANGE_SECONDS]
     if len(left) == 0:
         raise record.RecordError("TRIMSEL never fell after the mode pins left trim mode")
-    updates = record.crossings(time, data["update"], level)
+    updates = record.crossings(time, data["update"], level, rising=False)
     updates = updates[updates > left[0]]
     if len(updates) == 0:
         raise record.RecordError("no V_PAST update after the converter left trim mode")

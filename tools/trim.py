@@ -17,16 +17,28 @@ import sys
 import time
 from pathlib import Path
 
-TARGET_MV = 15.0
-CODES = 32
-LSB_MV = 1.6
-PERIOD = 50e-9
-SETTLE_CYCLES = 2
-FINE_STEP_MV = 0.25
-COARSE_STEP_MV = 1.0
-COARSE_HALF_WINDOW_MV = 24.0
-PREDICTED_HALF_WINDOW_MV = 3.0
-NOMINAL_FILE = Path(__file__).with_name("nominal_trim.json")
+TARGET_MV        = 15.0
+CODES            = 32
+LSB_MV           = 1.35
+ACCEPT_MV        = 0.4
+PERIOD           = 50e-9
+FALL             = 25e-9
+SETTLE_BELOW_MV  = (10.0, 1.0)
+SETTLE_CYCLES    = len(SETTLE_BELOW_MV)
+MAX_STEP         = 2e-9
+FINE_STEP        = 0.1e-9
+FINE_WINDOW      = (-0.1e-9, 4.5e-9)
+DECIDED          = 5e-9
+FIRST_STEP_MV    = 0.5
+FIRST_BELOW_MV   = 3.0
+FIRST_ABOVE_MV   = 10.0
+FINE_STEP_MV     = 0.25
+FINE_BELOW_MV    = 1.25
+FINE_ABOVE_MV    = 3.0
+WIDE_LOW_MV      = -12.0
+WIDE_HIGH_MV     = 42.0
+WIDE_STEP_MV     = 1.0
+NOMINAL_FILE     = Path(__file__).with_name("nominal_trim.json")
 
 
 class TrimError(RuntimeError):
@@ -38,13 +50,9 @@ class NoCrossing(TrimError):
 
 
 # ---------------------------------------------------------------- staircase
-def staircase_levels(low_mv, step_mv, steps):
+def staircase_levels(low_mv, step_mv, high_mv):
+    steps = int(round((high_mv - low_mv) / step_mv)) + 1
     return [low_mv + k * step_mv for k in range(steps)]
-
-
-def sample_times(steps, settle_cycles=SETTLE_CYCLES, period=PERIOD):
-    """Instants at which FIRE is read: late in the one cycle of each step."""
-    return [(settle_cycles + k + 0.9) * period for k in range(steps)]
 
 
 def read_wrdata(path):
@@ -67,39 +75,38 @@ def read_wrdata(path):
     return times, values
 
 
-def value_at(times, values, instant):
-    if instant < times[0] or instant > times[-1]:
-        raise TrimError(f"the waveform ends at {times[-1]:.4g} s, before {instant:.4g} s")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= instant:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    share = 0.0 if span == 0 else (instant - times[low]) / span
-    return values[low] + share * (values[high] - values[low])
+def threshold_mv(times, fire, levels, vdd):
+    """Level of the first step whose decision sets FIRE high.
 
-
-def threshold_mv(times, fire, low_mv, step_mv, steps, vdd):
-    """Differential of the first step whose decision is FIRE high."""
-    levels = staircase_levels(low_mv, step_mv, steps)
-    decisions = [value_at(times, fire, instant) > vdd / 2 for instant in sample_times(steps)]
-    if decisions[0]:
-        raise NoCrossing(f"FIRE is already high at {levels[0]:.2f} mV, the bottom of the staircase")
-    for level, decision in zip(levels, decisions):
-        if decision:
-            return level
+    The transient stops at that decision, so the waveform may end there. The
+    decisions of the settling cycles are not read. A rise outside the evaluation half of a cycle is not a decision
+    and fails.
+    """
+    stop = (SETTLE_CYCLES + len(levels)) * PERIOD
+    first_read = SETTLE_CYCLES * PERIOD + FALL + DECIDED
+    for instant, value in zip(times, fire):
+        if instant < first_read or value <= vdd / 2:
+            continue
+        cycle = int(instant // PERIOD)
+        if instant - cycle * PERIOD < FALL:
+            raise TrimError(f"FIRE rose at {instant:.4g} s, while CK was high")
+        step = cycle - SETTLE_CYCLES
+        if step == 0:
+            raise NoCrossing(f"FIRE is already high at {levels[0]:.2f} mV, the bottom of the staircase")
+        return levels[step]
+    if times[-1] < stop - PERIOD + FALL:
+        raise TrimError(f"the waveform ends at {times[-1]:.4g} s with FIRE low, before the last step")
     raise NoCrossing(f"FIRE stays low up to {levels[-1]:.2f} mV, the top of the staircase")
 
 
 # ---------------------------------------------------------------- code search
-def search_code(measure, nominal, target=TARGET_MV, codes=CODES):
+def search_code(measure, first, target=TARGET_MV, codes=CODES, accept=ACCEPT_MV):
     """Binary search for the code whose offset is closest to target.
 
     measure(code) returns the offset in mV and must rise with the code. The
-    first split is at the nominal code, so its offset is measured first.
+    search starts at the predicted code and ends there if its offset is
+    within accept of the target; otherwise it strides away from it, doubling
+    the stride, until the target is bracketed, and then bisects.
     """
     known = {}
 
@@ -108,14 +115,35 @@ def search_code(measure, nominal, target=TARGET_MV, codes=CODES):
             known[code] = measure(code)
         return known[code]
 
+    first = min(max(first, 0), codes - 1)
+    if abs(offset(first) - target) <= accept:
+        return first, known
+
     low, high = -1, codes
-    split = nominal
+    upward = offset(first) <= target
+    if upward:
+        low = first
+    else:
+        high = first
+    stride = 1
+    while True:
+        probe = first + stride if upward else first - stride
+        if not 0 <= probe < codes:
+            break
+        if offset(probe) <= target:
+            low = max(low, probe)
+        else:
+            high = min(high, probe)
+        if (offset(probe) > target) == upward:
+            break
+        stride *= 2
+
     while high - low > 1:
+        split = (low + high) // 2
         if offset(split) <= target:
             low = split
         else:
             high = split
-        split = (low + high) // 2
     candidates = [code for code in (low, high) if 0 <= code < codes]
     best = min(candidates, key=lambda code: (abs(offset(code) - target), code))
     return best, known
@@ -126,18 +154,35 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4, -1, -1)]
 
 
-def write_deck(path, header, netlist, code, low_mv, step_mv, steps, vdd):
-    """One transient: two settling cycles, then one cycle per staircase step."""
+def pwl(points):
+    return "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+
+
+def write_deck(path, header, netlist, code, levels, vdd):
+    """One transient: two settling cycles, then one cycle per staircase level.
+
+    The first settling cycle sits well below the staircase, so its decision
+    from the operating point leaves FIRE low, and every step is met with
+    FIRE low. At ss_cold a step entered with FIRE high read high up to 1 mV
+    below the threshold seen from below. The second sits just below the
+    first step, since at ss_cold a hold capacitor keeps about 8 % of a jump
+    from the cycle before.
+    """
     vcm = 0.48 * vdd
-    points = [f"0 {vcm + low_mv * 1e-3:.7f}"]
-    for k in range(1, steps):
-        edge = (SETTLE_CYCLES + k) * PERIOD + 2e-9
-        points.append(f"{edge:.4e} {vcm + (low_mv + (k - 1) * step_mv) * 1e-3:.7f}")
-        points.append(f"{edge + 0.5e-9:.4e} {vcm + (low_mv + k * step_mv) * 1e-3:.7f}")
-    stop = (SETTLE_CYCLES + steps) * PERIOD
+    held = [levels[0] - below for below in SETTLE_BELOW_MV] + list(levels)
+    points = [f"0 {vcm + held[0] * 1e-3:.7f}"]
+    for k in range(1, len(held)):
+        edge = k * PERIOD + 2e-9
+        points.append(f"{edge:.4e} {vcm + held[k - 1] * 1e-3:.7f}")
+        points.append(f"{edge + 0.5e-9:.4e} {vcm + held[k] * 1e-3:.7f}")
+    cycles = SETTLE_CYCLES + len(levels)
+    grid = []
+    for cycle in range(cycles):
+        instant = cycle * PERIOD + FALL + FINE_WINDOW[0]
+        for k in range(int(round((FINE_WINDOW[1] - FINE_WINDOW[0]) / FINE_STEP)) + 1):
+            grid.append(f"{instant + k * FINE_STEP:.5e} {1e-3 * (k % 2):g}")
     trim_sources = "\n".join(
         f"vtrim{4 - index} trim{4 - index} 0 {vdd * bit}" for index, bit in enumerate(bits(code)))
-    staircase = "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
     path.write_text(f"""* trim staircase, code {code:05b}
 .include {header}
 .include {netlist}
@@ -149,7 +194,7 @@ vout     vout_src 0 {vcm}
 rout     vout_src vout 1k
 vpadnow  now_src  0 {vcm}
 rpadnow  now_src  pad_now 1k
-vpadpast past_src 0 pwl({staircase})
+vpadpast past_src 0 pwl({pwl(points)})
 rpadpast past_src pad_past 1k
 {trim_sources}
 
@@ -159,11 +204,18 @@ xspast in_past held_past ck vin vin 0 sample_hold
 xcmp   held_past held_now ck trim4 trim3 trim2 trim1 trim0 fire vin 0 comparator
 cfire  fire 0 10f
 
+* Breakpoints every 0.1 ns for 4.5 ns after the falling edge hold the step
+* there, where the decision needs it; elsewhere 2 ns steps suffice. A coarser
+* step in the decision window moved the offset by several mV.
+vgrid  grid 0 pwl({pwl(grid)})
+rgrid  grid 0 1meg
+
 .ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
-.options method=gear reltol=1e-3
+.options reltol=1e-3
 .control
 set num_threads=1
-tran 0.1n {stop:.4e}
+stop when time > {SETTLE_CYCLES * PERIOD + FALL + DECIDED:.4e} when v(fire) > {vdd / 2:.4f}
+tran {MAX_STEP:.3g} {cycles * PERIOD:.4e}
 wrdata {path.with_suffix('.fire')} v(fire)
 .endc
 .end
@@ -174,32 +226,33 @@ class Bench:
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
         self.runs = 0
+        self.cycles = 0
 
-    def staircase(self, code, low_mv, step_mv, steps):
+    def staircase(self, code, levels):
         self.runs += 1
         deck = self.folder / f"trim_{self.runs:02d}_{code:02d}.sp"
-        write_deck(deck, self.header, self.netlist, code, low_mv, step_mv, steps, self.vdd)
+        write_deck(deck, self.header, self.netlist, code, levels, self.vdd)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                 capture_output=True, text=True)
         deck.with_suffix(".log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "simulation interrupted" in result.stdout.lower():
             raise TrimError(f"ngspice failed on {deck.name}; see {deck.with_suffix('.log').name}")
         times, fire = read_wrdata(deck.with_suffix(".fire"))
-        return threshold_mv(times, fire, low_mv, step_mv, steps, self.vdd)
+        self.cycles += int(times[-1] // PERIOD) + 1
+        return threshold_mv(times, fire, levels, self.vdd)
 
-    def offset(self, code, expected_mv, half_window_mv):
-        """Fine staircase around an expected offset, widened once if it misses."""
-        steps = int(round(2 * half_window_mv / FINE_STEP_MV)) + 1
+    def offset(self, code, expected_mv, step_mv, below_mv, above_mv):
+        """Staircase from below an expected offset, widened once if it misses."""
+        levels = staircase_levels(expected_mv - below_mv, step_mv, expected_mv + above_mv)
         try:
-            return self.staircase(code, expected_mv - half_window_mv, FINE_STEP_MV, steps)
+            return self.staircase(code, levels)
         except NoCrossing:
             return self.wide_offset(code)
 
     def wide_offset(self, code):
-        steps = int(round(2 * COARSE_HALF_WINDOW_MV / COARSE_STEP_MV)) + 1
-        coarse = self.staircase(code, TARGET_MV - COARSE_HALF_WINDOW_MV, COARSE_STEP_MV, steps)
-        steps = int(round(COARSE_STEP_MV / FINE_STEP_MV)) + 3
-        return self.staircase(code, coarse - COARSE_STEP_MV - FINE_STEP_MV, FINE_STEP_MV, steps)
+        coarse = self.staircase(code, staircase_levels(WIDE_LOW_MV, WIDE_STEP_MV, WIDE_HIGH_MV))
+        return self.staircase(code, staircase_levels(
+            coarse - WIDE_STEP_MV - FINE_STEP_MV, FINE_STEP_MV, coarse))
 
 
 # ---------------------------------------------------------------- procedure
@@ -225,6 +278,10 @@ def nominal_code():
         raise TrimError(f"cannot read the nominal code from {NOMINAL_FILE.name}: {problem}")
 
 
+def predicted_code(start, offset_mv, lsb_mv=LSB_MV, target=TARGET_MV, codes=CODES):
+    return min(max(start + round((target - offset_mv) / lsb_mv), 0), codes - 1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator offset trim search")
     parser.add_argument("--drift", action="store_true", help="offset at the nominal code only")
@@ -235,7 +292,7 @@ def main(argv=None):
         folder, header, netlist, vdd = environment()
         bench = Bench(folder, header, netlist, vdd)
         start = 16 if options.nominal else nominal_code()
-        untrimmed = bench.wide_offset(start)
+        untrimmed = bench.offset(start, TARGET_MV, FIRST_STEP_MV, FIRST_BELOW_MV, FIRST_ABOVE_MV)
         if options.drift:
             print(f"dv_mv = {untrimmed:.3f}")
             return 0
@@ -244,9 +301,10 @@ def main(argv=None):
             if code == start:
                 return untrimmed
             expected = untrimmed + (code - start) * LSB_MV
-            return bench.offset(code, expected, PREDICTED_HALF_WINDOW_MV)
+            return bench.offset(code, expected, FINE_STEP_MV, FINE_BELOW_MV, FINE_ABOVE_MV)
 
-        code, known = search_code(measure, start)
+        code, known = search_code(measure, predicted_code(start, untrimmed))
+        known.setdefault(start, untrimmed)
     except TrimError as problem:
         print(f"trim: {problem}", file=sys.stderr)
         return 1
@@ -256,12 +314,13 @@ def main(argv=None):
     print(f"dv_error_mv = {abs(known[code] - TARGET_MV):.3f}")
     print(f"dv_untrimmed_mv = {untrimmed:.3f}")
     print(f"trim_code = {code}")
-    print(f"transients {bench.runs}, ngspice CPU {children:.1f} s, own CPU {time.process_time() - started:.1f} s")
+    print(f"transients {bench.runs}, clock cycles {bench.cycles}, "
+          f"ngspice CPU {children:.1f} s, own CPU {time.process_time() - started:.1f} s")
     if options.nominal:
         NOMINAL_FILE.write_text(json.dumps({
             "code": code,
             "offset_mv": round(known[code], 3),
-            "generator": "python3 -m tools.trim --nominal, on the nominal die at tt, 1.2 V, 27 C",
+            "generator": "python3 -m tools.trim --nominal at tt, 1.2 V, 27 C, on the typical models without mismatch",
         }, indent=2) + "\n")
     return 0
 
