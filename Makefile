@@ -10,7 +10,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 
 export PDK_ROOT
 
-.PHONY: all setup build sim check test pending clean controller-test cosim-check controller-power
+.PHONY: all setup build sim check test pending clean plots controller-test cosim-check controller-power
 SCRATCH ?= /tmp
 
 all: build
@@ -74,6 +74,17 @@ cosim-check: build/controller.vvp
 #   make controller-power VCD=/tmp/cosim_check.XXXXXX/controller.vcd START=1.655e-6 STOP=3.255e-6
 controller-power: build/controller.syn.v
 	$(PYTHON) -m tools.power $(VCD) $(START) $(STOP) --corner $(or $(CORNER),tt)
+
+# ---------------------------------------------------------------- plots
+# Plots of the steady runs that the last signoff run left in build/signoff.
+RUNS := build/signoff/amrhalfrail/spec/steady
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+	@mkdir -p doc/plots
+	$(PYTHON) -m tools.plot_steady $(RUNS)/tt_iload_5e-05 doc/plots/steady_tt_50ua.png \
+	  --title "Steady state at tt, 50 uA (schematic, signoff run steady)"
+	$(PYTHON) -m tools.plot_steady $(RUNS)/tt_iload_0.0002 doc/plots/steady_tt_200ua.png \
+	  --title "Steady state at tt, 200 uA (schematic, signoff run steady)"
 
 pending:
 	@cat signoff/pending

@@ -23,7 +23,9 @@ VTESTP testpast 0 {0.48*vdd + 15m}
 RTESTN testnow  padnow  1k
 RTESTP testpast padpast 1k
 
-.options reltol=1e-3
+* A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
+* node floats; it leaks 0.6 pA at the output level.
+.options reltol=1e-3 rshunt=1e12
 .tran 0.25n {tstop}
 .param vstart = {0.49*vdd}
 .ic v(vout)={vstart}

@@ -13,7 +13,9 @@ amrhalfrail input power with no load
 * Five periodic activations of 32 cycles after a short settling time.
 .param tstop = 9u
 
-.options reltol=1e-3
+* A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
+* node floats; it leaks 0.6 pA at the output level.
+.options reltol=1e-3 rshunt=1e12
 .tran 0.25n {tstop}
 .param vstart = {0.495*vdd}
 .ic v(vout)={vstart}

@@ -11,9 +11,11 @@ amrhalfrail start-up from 0 V with a 200 uA sink
 * Every node starts at 0 V and the supply ramps in 100 ns.
 .param vin0  = 0
 .param trst  = 200n
-.param tstop = 11u
+.param tstop = 3.5u
 
-.options method=gear reltol=1e-3
+* A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
+* node floats; it leaks 0.6 pA at the output level.
+.options reltol=1e-3 rshunt=1e12
 .tran 0.25n {tstop}
 .include include/converter_record.sp
 .end

@@ -15,7 +15,9 @@ amrhalfrail steady state at one load current
 .param tburst = {min(1.6u, 25p/iload + 0.25u)}
 .param tstop  = {0.6u + 6.5*tburst}
 
-.options reltol=1e-3
+* A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
+* node floats; it leaks 0.6 pA at the output level.
+.options reltol=1e-3 rshunt=1e12
 .tran 0.25n {tstop}
 .param vstart = {0.485*vdd}
 .ic v(vout)={vstart}

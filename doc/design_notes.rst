@@ -77,13 +77,13 @@ generator, the gate sense, the bottom plates and leakage.
 
 The following figures come from signoff sim on the schematic (rout bench).
 
-=========  ==========  ===========
-Corner     R_out (Ohm) Energy (pJ)
-=========  ==========  ===========
-tt         51.9        4.66
-ss_cold    76.4        3.61
-ff_hot     54.0        5.89
-=========  ==========  ===========
+=========  ===========  ===========
+Corner     R_out (Ohm)  Energy (pJ)
+=========  ===========  ===========
+tt         51.9         4.66
+ss_cold    76.4         3.61
+ff_hot     54.0         5.89
+=========  ===========  ===========
 
 A run of benches/rout.sp took 21 to 29 CPU-seconds in plain ngspice.
 
@@ -340,10 +340,10 @@ and a plain ngspice run of the droop deck at ff_hot lost 1.19 mV of V_PAST
 in four cycles. The held-side gates use 0.5 um channels to limit leakage.
 
 
-3. Controller
+6. Controller
 =============
 
-3.1 Sequencing
+6.1 Sequencing
 --------------
 
 The controller (rtl/controller.sv) makes one decision per clock. ``en`` is
@@ -361,7 +361,7 @@ the forced update falls exactly 32 cycles after the last one. At a count of
 release (the strobe is set during reset) and whenever the synchronised mode
 changes, where freeze and constant density mask it at the output.
 
-3.2 Registers and clocks
+6.2 Registers and clocks
 ------------------------
 
 Only bit 0 of the PAS counter sees every clock. The other registers sit
@@ -385,7 +385,7 @@ update_strobe            1     sequence_clock
 Updates are at least four cycles apart, so quarter_clock ticks at least
 every fourth cycle and a mode change takes effect within eight cycles.
 
-3.3 Co-simulation
+6.3 Co-simulation
 -----------------
 
 The wrapper top/controller_cosim.spice passes CK, RST_N, FIRE and MODE2..0
@@ -410,7 +410,7 @@ burst_cycles                4.00    width of the forced burst on EN
 burst_to_update_cycles      4.00    burst start to update rise
 ==========================  ======  ============================================
 
-3.4 Energy
+6.4 Energy
 ----------
 
 tools/power.py cuts the run's VCD to the window, maps every register and
@@ -441,7 +441,7 @@ sg13g2_dfrbpq_1 clock pin to its conditional groups, so each clocked
 flip-flop counts about 54 fJ per cycle at tt where the unconditional group
 alone gives about 32 fJ. The figures are kept as OpenSTA reports them.
 
-3.5 Verification
+6.5 Verification
 ----------------
 
 tests/cases/controller_tb.sv (run by tests/test_controller.py) checks the

@@ -95,3 +95,8 @@ The plan was read by reviewers who had no part in it, and each case below was wo
      - serious
      - The switch gates' states are returned to the non-overlap latch (OFFA, OFFB), and dead time is specified and measured at the switch gates.
      - deadtime (dead_time, dead_time_max) at every corner
+
+2. Changes since the review
+===========================
+
+Two changes to the plan were made while the first cut was built, and neither has had an independent review yet. The switch from each bottom plate to VOUT is an NMOS with a full-swing gate in place of a PMOS on a split-rail driver, because at ss_cold the PMOS had about five times the resistance for the same width and needed a lower-domain driver that stalled the matrix. The switch matrix reports the state of its gates to the non-overlap generator through OFFA and OFFB, which adds two ports to both blocks. Both changes are in the design notes, sections 1 and 2, and the open review is listed in ``signoff/pending``.

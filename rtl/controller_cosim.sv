@@ -21,9 +21,17 @@ module controller_cosim (
     // keeps its last 0 or 1 instead, since 0 to X and X to 1 would count
     // as two rising edges and run the controller at twice the clock.
     logic       clk_held = 1'b0;
-    logic       rst_n_held = 1'b0;
+    logic       rst_n_held;
     logic       fire_held = 1'b0;
     logic [2:0] mode_held = 3'b000;
+
+    // rst_n_held starts low with no edge, so the asynchronous resets would
+    // wait for the first clock. A falling edge just after time zero applies
+    // them at once, as a real reset level does.
+    initial begin
+        rst_n_held = 1'b1;
+        #0.01 if (rst_n !== 1'b1) rst_n_held = 1'b0;
+    end
 
     always @(clk)   if (!$isunknown(clk))   clk_held   = clk;
     always @(rst_n) if (!$isunknown(rst_n)) rst_n_held = rst_n;

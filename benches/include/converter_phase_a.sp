@@ -7,3 +7,7 @@
 +   v(xdut.xmatrix.t2)={vstart} v(xdut.xmatrix.b2)=0
 .ic v(xdut.pa)={vdd} v(xdut.pb)=0 v(xdut.offa)=0 v(xdut.offb)={vdd}
 +   v(xdut.xphase.lat)={vdd}
+* The held nodes float in the operating point, and one tracking phase
+* at ss_cold settles only about 93 % of a large step, so they start at
+* the output level.
+.ic v(xdut.vnow)={vstart} v(xdut.vpast)={vstart}

@@ -40,7 +40,45 @@ OFFA and OFFB report that every switch of a phase is off, sensed at the switch g
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of these sources on the schematic, with the controller in co-simulation. The worst value over the corners is given, with where it occurred. The first nine rows are the whole converter, the next ten are the specification's comparator, model and controller rows, and the last nine are the project's block rows. Rows that are not met are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Regulates by pulse density at 50 uA, typical corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.49331 |  | tt iload=5e-05 | 0.49331 | 0.49331 | met on the schematic |
+| Regulates by pulse density at 50 uA, every corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.49331 |  | tt iload=5e-05 | 0.48786 | 0.49331 | met on the schematic |
+| Mean Vout from 20 to 200 uA (Vout/Vin) | at least 0.46, at most 0.5 |  |  |  |  |  | not measured |
+| Output ripple at 200 uA, peak to peak | at most 30 | 29.706 | mV | ff_hot iload=0.0002 | 19.124 | 29.706 | met on the schematic |
+| Spread of comparator-fired burst intervals at 50 uA, (max - min) / mean | at most 0.5 | 0.21734 |  | tt iload=5e-05 | 0.00051178 | 0.21734 | met on the schematic |
+| Start-up from 0 V with a 200 uA sink, cycle-averaged Vout within 30 mV of final | at most 10 | 1.3051 | us | ff_hot | 0.95513 | 1.3051 | met on the schematic |
+| Efficiency at 50 uA, controller included | at least 55 | 38.216 | % | tt iload=5e-05 | 38.216 | 43.442 | missed on the schematic |
+| Efficiency at 200 uA, controller included | at least 70 | 59.283 | % | ff_hot iload=0.0002 | 59.283 | 62.465 | missed on the schematic |
+| No-load input power, controller included | at most 24 | 29.098 | uW | tt | 29.098 | 29.098 | missed on the schematic |
+| Comparator \|dV - 15 mV\| after trim, mismatch samples at typical | at most 3 | 1.05 | mV | tt sample 25 | 0 | 1.05 | met on the schematic |
+| Comparator dV before trim, standard deviation over mismatch samples | no limit | 2.1238 | mV | tt, sigma of 30 samples | 2.1238 | 2.1238 | measured on the schematic (stretch) |
+| Comparator dV at the nominal trim code, at each corner | no limit | 15.5 | mV | tt | 11 | 18.5 | measured on the schematic (stretch) |
+| Model efficiency at 50 uA against transistors, absolute difference | at most 3 |  | points |  |  |  | not measured |
+| Model efficiency at 10 uA | at least 40 |  | % |  |  |  | not measured (stretch) |
+| Controller self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Controller outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Controller routed by the kit's stock flow, routing violations | at most 0 |  |  |  |  |  | not measured |
+| Controller worst setup and hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller worst setup and hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Switch matrix output resistance in continuous switching | at most 90 | 76.355 | Ohm | ss_cold | 51.883 | 76.355 | met on the schematic |
+| Switch matrix and drivers, energy per switching period | at most 0.8 | 4.6635 | pJ | tt | 4.6635 | 4.6635 | missed on the schematic |
+| Dead time between opposing switches, at the switch gates | at least 0.3 | 0.32561 | ns | ff_hot | 0.32561 | 0.7489 | met on the schematic |
+| Longest dead time between opposing switches | at most 2 | 0.9435 | ns | ss_cold | 0.504 | 0.9435 | met on the schematic |
+| Non-overlap delay D from CK to the phase edge | at least 7, at most 15 | 8.9075 | ns | ff_hot | 8.9075 | 11.502 | met on the schematic |
+| Comparator decision time after the falling clock edge | at most 4 | 3.6878 | ns | ss_cold | 0.93734 | 3.6878 | met on the schematic |
+| Held V_PAST droop over 32 cycles | at most 1 | 0.33228 | mV | ff_hot | 0.011713 | 0.33228 | met on the schematic |
+| Comparator dV at the nominal trim code, typical corner | at least 12.6, at most 18.2 | 15.5 | mV | tt | 15.5 | 15.5 | met on the schematic |
+| Cycles from trim back to normal until the first V_PAST update | at most 33 |  | cycles |  |  |  | not measured |
+
+The steady runs at the typical corner are plotted below (schematic, run steady of the same signoff run, made by `make plots`).
+
+![Steady state at tt and 50 uA](doc/plots/steady_tt_50ua.png)
+
+![Steady state at tt and 200 uA](doc/plots/steady_tt_200ua.png)
+
 
 ## 3. Use
 
@@ -63,7 +101,40 @@ The configuration `signoff/amrhalfrail.toml` includes the locked limits `signoff
 
 Each bench is listed below with the clock cycles it simulates and its measured CPU time per run on one core of this machine.
 
-BENCH_TABLE
+| Bench | Point | Cycles | CPU seconds |
+|---|---|---|---|
+| deadtime | ff_hot |  | 17 |
+| deadtime | ss_cold |  | 15 |
+| deadtime | tt |  | 12 |
+| decision | ff_hot |  | 14 |
+| decision | ss_cold |  | 13 |
+| decision | tt |  | 13 |
+| droop | ff_hot |  | 45 |
+| droop | ss_cold |  | 45 |
+| droop | tt |  | 46 |
+| modechange | tt | 70 | 117 |
+| noload | tt | 180 | 471 |
+| rout | ff_hot |  | 19 |
+| rout | ss_cold |  | 29 |
+| rout | tt |  | 21 |
+| startup | ff_hot | 70 | 260 |
+| startup | ss_cold | 70 | 270 |
+| startup | tt | 70 | 255 |
+| steady | ff_hot_iload_0.0002 | 61 | 240 |
+| steady | ff_hot_iload_2e-05 | 207 | 640 |
+| steady | ff_hot_iload_5e-05 | 110 | 383 |
+| steady | ss_cold_iload_0.0002 | 61 | 244 |
+| steady | ss_cold_iload_2e-05 | 207 | 616 |
+| steady | ss_cold_iload_5e-05 | 110 | 375 |
+| steady | tt_iload_0.0002 | 61 | 249 |
+| steady | tt_iload_2e-05 | 207 | 419 |
+| steady | tt_iload_5e-05 | 110 | 391 |
+| drift | ff_hot |  | 14 |
+| drift | ss_cold |  | 27 |
+| drift | tt |  | 7 |
+| trim | tt, 30 samples | | 453 in all, 6 to 51 a sample |
+
+The runs add up to 95 CPU-minutes. They were timed in the same signoff run as the results, eight at a time on this machine, from the writing of each deck to the last line of its log (`python3 -m tools.benchtable`). The faults check reruns switch_rout at three corners and dv_nominal at tt. Whole-converter runs cost 3 to 5 CPU-seconds a cycle.
 
 ## 6. Measurements
 
