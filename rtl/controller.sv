@@ -27,7 +27,11 @@ module clock_gate (
 endmodule
 
 // ---------------------------------------------------------------- controller
-module controller (
+module controller #(
+    parameter int BURST_CYCLES  = 2,
+    parameter int FORCED_CYCLES = 1,
+    parameter int PAS_CYCLES    = 32
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       fire,
@@ -38,12 +42,11 @@ module controller (
     output logic       obssel,
     output logic       test_out
 );
-    localparam int BURST_CYCLES = 4;
-    localparam int PAS_CYCLES   = 32;
+    localparam int LEFT_BITS = $clog2(BURST_CYCLES > FORCED_CYCLES ? BURST_CYCLES : FORCED_CYCLES) + 1;
 
-    // PAS counter value at the falling edge that starts a forced burst,
-    // and at the rising edge that forces the update
-    localparam logic [4:0] PAS_START = 5'(PAS_CYCLES - BURST_CYCLES);
+    // PAS counter value at the rising edge that starts a forced burst, and
+    // at the rising edge that forces the update
+    localparam logic [4:0] PAS_START = 5'(PAS_CYCLES - FORCED_CYCLES);
     localparam logic [4:0] PAS_LAST  = 5'(PAS_CYCLES - 1);
 
     localparam logic [2:0] MODE_NORMAL   = 3'b000;
@@ -52,12 +55,12 @@ module controller (
     localparam logic [2:0] MODE_OBSERVE  = 3'b011;
     localparam logic [2:0] MODE_TRIM     = 3'b100;
 
-    logic [2:0] mode_meta;
-    logic [2:0] mode_sync;
-    logic [4:0] pas_count;
-    logic [1:0] burst_left;
-    logic       update_strobe;
-    logic       update_taken;
+    logic [2:0]           mode_meta;
+    logic [2:0]           mode_sync;
+    logic [4:0]           pas_count;
+    logic [LEFT_BITS-1:0] burst_left;
+    logic                 update_strobe;
+    logic                 update_taken;
 
     // ------------------------------------------------------------ mode decode
     logic constant_mode, freeze_mode, observe_mode, trim_mode, loop_mode;
@@ -69,48 +72,49 @@ module controller (
     assign loop_mode     = !constant_mode && !trim_mode;
 
     // ------------------------------------------------------------ sequence terms
-    logic burst, pas_start, trigger, burst_end, mode_change, quarter, update_other, update_set;
+    logic burst, pas_start, trigger, active, burst_end, mode_change, quarter, update_set;
+    logic [LEFT_BITS-1:0] left_next;
 
-    assign burst        = (burst_left != 2'd0);
-    assign pas_start    = (pas_count == PAS_START) && !burst;
-    assign trigger      = loop_mode && (fire || pas_start);
-    assign burst_end    = (burst_left == 2'd1) && !trigger;
-    assign mode_change  = (mode_meta != mode_sync);
-    assign quarter      = pas_count[1] && pas_count[0];
-    assign update_other = burst_end || (pas_count == PAS_LAST);
-    assign update_set   = update_other || (mode_change && quarter);
+    assign burst       = (burst_left != '0);
+    assign pas_start   = (pas_count == PAS_START) && !burst;
+    assign trigger     = loop_mode && (fire || pas_start);
+    assign active      = trigger || burst;
+    assign left_next   = trigger ? LEFT_BITS'(fire ? BURST_CYCLES - 1 : FORCED_CYCLES - 1)
+                       : burst   ? burst_left - 1'b1 : '0;
+    assign burst_end   = active && (left_next == '0);
+    assign mode_change = (mode_meta != mode_sync);
+    assign quarter     = pas_count[1] && pas_count[0];
+    assign update_set  = burst_end || (pas_count == PAS_LAST) || (mode_change && quarter);
 
     // ------------------------------------------------------------ outputs
     // en is combinational in fire: the enable latch of the non-overlap
     // generator takes it at the falling edge plus D, before any register here.
-    assign en       = constant_mode || (loop_mode && (fire || burst || pas_start));
+    assign en       = constant_mode || (loop_mode && active);
     assign update   = trim_mode || (update_strobe && !update_taken && !constant_mode && !freeze_mode);
     assign trimsel  = trim_mode;
     assign obssel   = observe_mode;
     assign test_out = trim_mode && fire;
 
     // ------------------------------------------------------------ clock gates
-    // quarter_clock ticks when pas_count[1:0] is 3 or on an update. It runs
-    // the mode synchroniser and ticks at least every fourth cycle, because
-    // updates are at least four cycles apart.
-    logic quarter_clock, mode_clock, sequence_clock;
+    // The sequence gate is the only cell besides the counter's first bit
+    // that sees every clock. The mode synchroniser runs on the falling edge
+    // of pas_count[1], which comes every fourth cycle and at each update
+    // that clears a count of two or more. Updates are at least three cycles
+    // apart, so it never stalls.
+    logic sequence_clock, quarter_clock, mode_clock;
 
-    clock_gate quarter_gate (
+    clock_gate sequence_gate (
         .clk        (clk),
-        .enable     (quarter || update_set),
-        .gated_clock(quarter_clock)
+        .enable     (active || update_strobe || update_set),
+        .gated_clock(sequence_clock)
     );
+
+    assign quarter_clock = !pas_count[1];
 
     clock_gate mode_gate (
         .clk        (quarter_clock),
         .enable     (mode_change),
         .gated_clock(mode_clock)
-    );
-
-    clock_gate sequence_gate (
-        .clk        (clk),
-        .enable     (trigger || burst || update_strobe || update_set),
-        .gated_clock(sequence_clock)
     );
 
     // ------------------------------------------------------------ PAS counter
@@ -146,10 +150,10 @@ module controller (
     // falling edge after release.
     always_ff @(posedge sequence_clock or negedge rst_n)
         if (!rst_n) begin
-            burst_left    <= 2'd0;
+            burst_left    <= '0;
             update_strobe <= 1'b1;
         end else begin
-            burst_left    <= trigger ? 2'(BURST_CYCLES - 1) : burst ? burst_left - 2'd1 : 2'd0;
+            burst_left    <= left_next;
             update_strobe <= update_set;
         end
 
@@ -157,8 +161,9 @@ module controller (
     // UPDATE drops just after the falling edge that holds V_PAST, so it is
     // low again before the next rising edge. Falling with the strobe at that
     // rising edge would reopen the sampler for a moment without its
-    // bottom-plate sequence.
-    always_ff @(negedge clk or negedge rst_n)
+    // bottom-plate sequence. The gated clock ticks in every cycle in which
+    // the strobe is set or clears, so its falling edge serves.
+    always_ff @(negedge sequence_clock or negedge rst_n)
         if (!rst_n) update_taken <= 1'b0;
         else        update_taken <= update_strobe;
 endmodule

@@ -5,7 +5,10 @@
 // at 0 and nothing reports an error.
 `timescale 1ns/1ps
 
-module controller_cosim (
+module controller_cosim #(
+    parameter int BURST_CYCLES  = 2,
+    parameter int FORCED_CYCLES = 1
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       fire,
@@ -43,7 +46,7 @@ module controller_cosim (
     end
 
     // ------------------------------------------------------------ controller
-    controller dut (
+    controller #(.BURST_CYCLES(BURST_CYCLES), .FORCED_CYCLES(FORCED_CYCLES)) dut (
         .clk     (clk_held),
         .rst_n   (rst_n_held),
         .fire    (fire_held),

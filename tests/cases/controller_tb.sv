@@ -9,14 +9,17 @@ module controller_tb;
     localparam real D        = 9.0;
     localparam int  LOG_SIZE = 2048;
     localparam int  MODE_LATENCY = 8;
+    localparam int  N        = 2;
+    localparam int  F        = 1;
+    localparam int  PAS      = 32;
 
     logic       clk = 1'b1;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic       fire = 1'b0;
     logic [2:0] mode = 3'b000;
     logic       en, update, trimsel, obssel, test_out;
 
-    controller dut (.*);
+    controller #(.BURST_CYCLES(N), .FORCED_CYCLES(F), .PAS_CYCLES(PAS)) dut (.*);
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -111,15 +114,15 @@ module controller_tb;
         end
     endtask
 
-    // A single decision fires a burst of four enabled cycles and an update
+    // A single decision fires a burst of N enabled cycles and an update
     // at the falling edge after the last one.
     task automatic expect_single_burst(input string what, input int start);
         $display("check %s", what);
-        expect_en(start, start + 3, 1'b1);
-        expect_en(start + 4, start + 4, 1'b0);
-        expect_update(start, start + 3, 1'b0);
-        expect_update(start + 4, start + 4, 1'b1);
-        expect_update(start + 5, start + 5, 1'b0);
+        expect_en(start, start + N - 1, 1'b1);
+        expect_en(start + N, start + N, 1'b0);
+        expect_update(start, start + N - 1, 1'b0);
+        expect_update(start + N, start + N, 1'b1);
+        expect_update(start + N + 1, start + N + 1, 1'b0);
     endtask
 
     // ------------------------------------------------------------ sequence
@@ -127,88 +130,90 @@ module controller_tb;
 
     initial begin
         $display("check reset release and PAS without fire");
+        // Power-on reset: a falling edge, as the asynchronous resets need.
+        #1 rst_n = 1'b0;
         repeat (3) @(posedge clk);
         #10 rst_n = 1'b1;
         run(70, 1'b0);
         base = 1;
         expect_update(base, base, 1'b1);
-        expect_update(base + 1, base + 31, 1'b0);
-        expect_update(base + 32, base + 32, 1'b1);
-        expect_update(base + 33, base + 63, 1'b0);
-        expect_update(base + 64, base + 64, 1'b1);
-        expect_en(base, base + 27, 1'b0);
-        expect_en(base + 28, base + 31, 1'b1);
-        expect_en(base + 32, base + 59, 1'b0);
-        expect_en(base + 60, base + 63, 1'b1);
-        expect_en(base + 64, base + 69, 1'b0);
+        expect_update(base + 1, base + PAS - 1, 1'b0);
+        expect_update(base + PAS, base + PAS, 1'b1);
+        expect_update(base + PAS + 1, base + 2 * PAS - 1, 1'b0);
+        expect_update(base + 2 * PAS, base + 2 * PAS, 1'b1);
+        expect_en(base, base + PAS - F - 1, 1'b0);
+        expect_en(base + PAS - F, base + PAS - 1, 1'b1);
+        expect_en(base + PAS, base + 2 * PAS - F - 1, 1'b0);
+        expect_en(base + 2 * PAS - F, base + 2 * PAS - 1, 1'b1);
+        expect_en(base + 2 * PAS, base + 69, 1'b0);
         expect_selects(base, base + 69, 1'b0, 1'b0);
 
         // single decision
         step(1'b1);
         start = cycle;
         run(7, 1'b0);
-        expect_single_burst("burst of four from one decision", start);
+        expect_single_burst("burst of N cycles from one decision", start);
 
         // three decisions in a row restart the count each time
         $display("check burst extension");
         run(3, 1'b1);
         start = cycle - 2;
-        run(6, 1'b0);
-        expect_en(start, start + 5, 1'b1);
-        expect_en(start + 6, start + 6, 1'b0);
-        expect_update(start, start + 5, 1'b0);
-        expect_update(start + 6, start + 6, 1'b1);
-        expect_update(start + 7, start + 7, 1'b0);
+        run(N + 4, 1'b0);
+        expect_en(start, start + N + 1, 1'b1);
+        expect_en(start + N + 2, start + N + 2, 1'b0);
+        expect_update(start, start + N + 1, 1'b0);
+        expect_update(start + N + 2, start + N + 2, 1'b1);
+        expect_update(start + N + 3, start + N + 3, 1'b0);
 
         // a decision in the last burst cycle extends it with no update
         $display("check extension from the last burst cycle");
         step(1'b1);
         start = cycle;
-        run(2, 1'b0);
+        run(N - 2, 1'b0);
         step(1'b1);
-        run(5, 1'b0);
-        expect_en(start, start + 6, 1'b1);
-        expect_en(start + 7, start + 7, 1'b0);
-        expect_update(start, start + 6, 1'b0);
-        expect_update(start + 7, start + 7, 1'b1);
-        expect_update(start + 8, start + 8, 1'b0);
+        run(N + 3, 1'b0);
+        expect_en(start, start + 2 * N - 2, 1'b1);
+        expect_en(start + 2 * N - 1, start + 2 * N - 1, 1'b0);
+        expect_update(start, start + 2 * N - 2, 1'b0);
+        expect_update(start + 2 * N - 1, start + 2 * N - 1, 1'b1);
+        expect_update(start + 2 * N, start + 2 * N, 1'b0);
 
         // forced burst and update 32 cycles after the last update
         $display("check PAS interval after a fired burst");
-        last_update = start + 7;
+        last_update = start + 2 * N - 1;
         run(40, 1'b0);
-        expect_update(last_update + 1, last_update + 31, 1'b0);
-        expect_update(last_update + 32, last_update + 32, 1'b1);
-        expect_en(last_update + 1, last_update + 27, 1'b0);
-        expect_en(last_update + 28, last_update + 31, 1'b1);
-        expect_en(last_update + 32, last_update + 32, 1'b0);
+        expect_update(last_update + 1, last_update + PAS - 1, 1'b0);
+        expect_update(last_update + PAS, last_update + PAS, 1'b1);
+        expect_en(last_update + 1, last_update + PAS - F - 1, 1'b0);
+        expect_en(last_update + PAS - F, last_update + PAS - 1, 1'b1);
+        expect_en(last_update + PAS, last_update + PAS, 1'b0);
 
         // fire held high: updates forced in mid-burst every 32 cycles
         $display("check forced update in a continuous burst");
-        last_update = last_update + 32;
+        last_update = last_update + PAS;
         run(3, 1'b0);
         hold_start = cycle + 1;
         run(75, 1'b1);
         run(6, 1'b0);
-        expect_en(hold_start, hold_start + 77, 1'b1);
+        expect_en(hold_start, hold_start + 73 + N, 1'b1);
         for (int n = last_update + 1; n < hold_start + 75; n++)
-            expect_update(n, n, ((n - last_update) % 32) == 0);
-        // The burst outlives fire by three cycles and ends in an update of
-        // its own, 26 cycles after the last forced one.
-        expect_en(hold_start + 78, hold_start + 80, 1'b0);
-        expect_update(hold_start + 78, hold_start + 78, 1'b1);
-        expect_update(hold_start + 79, hold_start + 80, 1'b0);
+            expect_update(n, n, ((n - last_update) % PAS) == 0);
+        // The burst outlives fire by N - 1 cycles and ends in an update of
+        // its own.
+        expect_en(hold_start + 74 + N, hold_start + 76 + N, 1'b0);
+        expect_update(hold_start + 74 + N, hold_start + 74 + N, 1'b1);
+        expect_update(hold_start + 75 + N, hold_start + 76 + N, 1'b0);
 
         // A fired burst that is still running when the PAS counter would
         // start one ends on time, with no forced extension.
         $display("check fired burst over the PAS start");
-        last_update = hold_start + 78;
-        run(last_update + 24 - cycle, 1'b0);
+        last_update = hold_start + 74 + N;
+        run(last_update + PAS - F - N - cycle, 1'b0);
         step(1'b1);
         start = cycle;
-        run(6, 1'b0);
+        run(N + 4, 1'b0);
         expect_single_burst("fired burst over the PAS start", start);
-        expect_en(start + 5, start + 5, 1'b0);
+        expect_en(start + N + 1, start + N + 1, 1'b0);
 
         // trim
         $display("check trim mode");
@@ -251,8 +256,8 @@ module controller_tb;
         start = cycle;
         run(40, 1'b0);
         expect_en(mode_cycle, mode_cycle + 1, 1'b0);
-        expect_en(start, start + 3, 1'b1);
-        expect_en(start + 4, start + 4, 1'b0);
+        expect_en(start, start + N - 1, 1'b1);
+        expect_en(start + N, start + N, 1'b0);
         expect_update(mode_cycle, start + 40, 1'b0);
         expect_selects(mode_cycle, start + 40, 1'b0, 1'b0);
 
