@@ -96,3 +96,45 @@ def test_missing_netlist_fails(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(power.PowerError, match="corner 'nokit'"):
         power.liberty_for("nokit")
+
+
+# ---------------------------------------------------------------- clock pin annotation
+CLOCK_NETLIST = CASES / "clock_pins.v"
+
+
+def clock_vcd(path, with_gated_clock=True):
+    """Eight 50 ns clock periods, the gated clock ticking in every other one."""
+    names = ["clk", "enable", "data"] + (["gated"] if with_gated_clock else [])
+    symbols = dict(zip(names, "!\"#$"))
+    lines = ["$timescale", "  1ns", "$end", "$scope module controller_cosim $end", "$scope module dut $end"]
+    lines += [f"$var wire 1 {symbols[name]} {name} $end" for name in names]
+    lines += ["$upscope $end", "$upscope $end", "$enddefinitions $end", "#0", "$dumpvars"]
+    lines += [f"{1 if name == 'enable' else 0}{symbols[name]}" for name in names] + ["$end"]
+    for cycle in range(8):
+        rise = [f"#{cycle * 50 + 25}", f"1{symbols['clk']}"]
+        if with_gated_clock and cycle % 2 == 0:
+            rise.append(f"1{symbols['gated']}")
+        fall = [f"#{cycle * 50 + 50}", f"0{symbols['clk']}", f"{cycle % 2}{symbols['data']}"]
+        if with_gated_clock:
+            fall.append(f"0{symbols['gated']}")
+        lines += rise + fall
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_inverted_clock_is_annotated_from_its_source(tmp_path):
+    terms = power.controller_power(clock_vcd(tmp_path / "clock.vcd"), 10e-9, 390e-9, "tt",
+                                   netlist=CLOCK_NETLIST)
+    assert terms["signals"] == 5
+    assert terms["total"] > 0
+
+
+def test_unannotated_gated_clock_fails(tmp_path):
+    with pytest.raises(power.PowerError, match="behind_gate/CLK"):
+        power.controller_power(clock_vcd(tmp_path / "clock.vcd", with_gated_clock=False), 10e-9, 390e-9, "tt",
+                               netlist=CLOCK_NETLIST)
+
+
+def test_activity_report_without_its_list_fails():
+    with pytest.raises(power.PowerError, match="unannotated pins"):
+        power.unannotated_clock_pins("Annotated 12 pin activities.\n")

@@ -15,6 +15,8 @@ NETLIST = ROOT / "build" / "controller.syn.v"
 TOP = "controller"
 DUT_SCOPE = ("controller_cosim", "dut")
 CLOCK_PERIOD_NS = 50.0
+INVERTER_CELL = r"sg13g2_inv_\d+"
+CLOCK_PINS = ("CLK", "GCLK")
 STA_TIMEOUT_SECONDS = 300
 
 LIBERTY_FOLDER = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -219,7 +221,8 @@ def _net_name(text):
 
 
 def read_netlist(path, top=TOP):
-    """Ports and the instance pins on every net of a flat Yosys netlist."""
+    """Ports, the instance pins on every net, and the inverters (output net to
+    input net) of a flat Yosys netlist."""
     path = Path(path)
     if not path.is_file():
         raise PowerError(f"netlist {path} does not exist (build it with the Yosys script first)")
@@ -235,23 +238,42 @@ def read_netlist(path, top=TOP):
         alias[_net_name(left)] = _net_name(right)
 
     pins = {}
+    inverters = {}
     for cell, instance, connections in re.findall(r"^\s*(\w+)\s+(\\\S+\s|\w+)\s*\((.*?)\);", body, re.S | re.M):
         if cell in ("input", "output", "wire", "assign", "module"):
             continue
-        for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^\s()]+)\s*\)", connections):
-            pins.setdefault(_net_name(net), []).append(f"{_net_name(instance)}/{pin}")
+        wiring = {pin: _net_name(net) for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^\s()]+)\s*\)", connections)}
+        for pin, net in wiring.items():
+            pins.setdefault(net, []).append(f"{_net_name(instance)}/{pin}")
+        if re.fullmatch(INVERTER_CELL, cell) and {"A", "Y"} <= wiring.keys():
+            inverters[wiring["Y"]] = wiring["A"]
     for left, right in alias.items():
         pins.setdefault(right, []).extend(pins.pop(left, []))
         pins.setdefault(left, pins[right])
     if not pins:
         raise PowerError(f"netlist {path} has no cell instances")
-    return ports, pins
+    inverters = {alias.get(output, output): alias.get(source, source) for output, source in inverters.items()}
+    return ports, pins, inverters
 
 
 # ---------------------------------------------------------------- VCD writing
-def pin_vcd(window, ports, pins, scope=DUT_SCOPE, top=TOP):
-    """The window as a VCD whose variables are the netlist's ports and instance pins."""
+def invert(window, name, inverted_name):
+    """Adds to the window the complement of one of its bits."""
+    flip = {"0": "1", "1": "0"}
+    window.initial[inverted_name] = flip.get(window.initial[name], window.initial[name])
+    window.changes[inverted_name] = [(time, flip.get(value, value)) for time, value in window.changes[name]]
+
+
+def pin_vcd(window, ports, pins, inverters=None, scope=DUT_SCOPE, top=TOP):
+    """The window as a VCD whose variables are the netlist's ports and instance pins.
+
+    The output of an inverter whose input is in the window is written as the
+    complement of that input, so that the clock pins behind the inverters of
+    negative-edge registers carry the run's own activity."""
     prefix = ".".join(scope) + "."
+    for output, source in (inverters or {}).items():
+        if prefix + source in window.initial and prefix + output not in window.initial:
+            invert(window, prefix + source, prefix + output)
     signals = []
     for name in window.initial:
         if not name.startswith(prefix):
@@ -344,6 +366,7 @@ def run_sta(liberty, netlist, vcd_text, folder):
         f"create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports clk]",
         f"read_vcd -scope {TOP} {{{vcd}}}",
         "report_power -digits 6",
+        "report_activity_annotation -report_unannotated",
         "exit",
     ]) + "\n")
     try:
@@ -360,14 +383,32 @@ def run_sta(liberty, netlist, vcd_text, folder):
     annotated = re.search(r"Annotated (\d+) pin activities", report)
     if not annotated or int(annotated.group(1)) == 0:
         raise PowerError("sta annotated no pin from the VCD")
+    missing = unannotated_clock_pins(report)
+    if missing:
+        raise PowerError(f"clock pins without activity from the run: {' '.join(missing)}")
     return report
+
+
+def unannotated_clock_pins(report):
+    """Register clock and gated-clock pins that the activity report lists as unannotated."""
+    heading = re.search(r"^Unannotated pins:\s*$", report, re.M)
+    if not heading:
+        raise PowerError("the OpenSTA report has no list of unannotated pins")
+    missing = []
+    for line in report[heading.end():].splitlines()[1:]:
+        words = line.split()
+        if len(words) != 1:
+            break
+        if words[0].rpartition("/")[2] in CLOCK_PINS:
+            missing.append(words[0])
+    return missing
 
 
 def controller_power(vcd_path, t_start, t_stop, corner, netlist=NETLIST, scope=DUT_SCOPE):
     """Power terms in W of the controller over a window of a run, with the annotation count."""
     window = cut(read_vcd(vcd_path), t_start, t_stop)
-    ports, pins = read_netlist(netlist)
-    vcd_text, annotated = pin_vcd(window, ports, pins, scope)
+    ports, pins, inverters = read_netlist(netlist)
+    vcd_text, annotated = pin_vcd(window, ports, pins, inverters, scope)
     liberty = liberty_for(corner)
     with tempfile.TemporaryDirectory(prefix="controller_power_") as folder:
         terms = parse_report(run_sta(liberty, netlist, vcd_text, folder))
