@@ -5,6 +5,7 @@ amrhalfrail return from trim mode to normal operation
 .include ../top/amrhalfrail.spice
 .include include/trim_nominal.sp
 .include include/converter_rig.sp
+.include include/converter_dut.sp
 
 .param iload   = 50u
 .param vin0    = {vdd}
@@ -22,11 +23,6 @@ VTESTN testnow  0 {0.48*vdd}
 VTESTP testpast 0 {0.48*vdd + 15m}
 RTESTN testnow  padnow  1k
 RTESTP testpast padpast 1k
-
-* A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
-* node floats; it leaks 0.6 pA at the output level.
-.options reltol=1e-3 rshunt=1e12
-.tran 0.25n {tstop}
 .param vstart = {0.49*vdd}
 .ic v(vout)={vstart}
 .include include/converter_phase_a.sp

@@ -5,6 +5,7 @@ amrhalfrail start-up from 0 V with a 200 uA sink
 .include ../top/amrhalfrail.spice
 .include include/trim_nominal.sp
 .include include/converter_rig.sp
+.include include/converter_dut.sp
 .include include/converter_normal_mode.sp
 
 .param iload = 200u
@@ -13,9 +14,5 @@ amrhalfrail start-up from 0 V with a 200 uA sink
 .param trst  = 200n
 .param tstop = 3.5u
 
-* A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
-* node floats; it leaks 0.6 pA at the output level.
-.options reltol=1e-3 rshunt=1e12
-.tran 0.25n {tstop}
 .include include/converter_record.sp
 .end

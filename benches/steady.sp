@@ -5,20 +5,16 @@ amrhalfrail steady state at one load current
 .include ../top/amrhalfrail.spice
 .include include/trim_nominal.sp
 .include include/converter_rig.sp
+.include include/converter_dut.sp
 .include include/converter_normal_mode.sp
 
 .param iload = 50u
 .param vin0  = {vdd}
 .param trst  = 22n
 * Five or more bursts after 0.6 us of settling, one burst being the
-* droop to dV plus four switching periods, or the periodic activation.
+* droop to dV plus the burst, or the periodic activation.
 .param tburst = {min(1.6u, 25p/iload + 0.25u)}
 .param tstop  = {0.6u + 6.5*tburst}
-
-* A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
-* node floats; it leaks 0.6 pA at the output level.
-.options reltol=1e-3 rshunt=1e12
-.tran 0.25n {tstop}
 .param vstart = {0.485*vdd}
 .ic v(vout)={vstart}
 .include include/converter_phase_a.sp

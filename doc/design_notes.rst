@@ -349,24 +349,25 @@ in four cycles. The held-side gates use 0.5 um channels to limit leakage.
 The controller (rtl/controller.sv) makes one decision per clock. ``en`` is
 combinational in ``fire``, because the enable latch of the non-overlap
 generator takes it at the falling edge plus D, before any register could. A
-decision opens a burst of four enabled cycles, and each further decision
-restarts the count. ``update`` rises at the rising edge that ends the last
-burst cycle and stays high for one cycle, so V_PAST is held at the next
-falling edge together with V_NOW.
+decision opens a burst of two enabled cycles (BURST_CYCLES), and each
+further decision restarts the count. ``update`` rises at the rising edge
+that ends the last burst cycle and falls just after the next falling edge,
+where V_PAST is held together with V_NOW.
 
 The PAS counter counts the rising edges since the last update. At a count of
-28 with no burst running it enables the next cycle and starts a burst, so
-the forced update falls exactly 32 cycles after the last one. At a count of
-31 the update is forced even in mid-burst. An update is also forced at reset
-release (the strobe is set during reset) and whenever the synchronised mode
-changes, where freeze and constant density mask it at the output.
+31 with no burst running it enables one cycle (FORCED_CYCLES), so the forced
+update falls exactly 32 cycles after the last one. At a count of 31 the
+update is also forced in mid-burst. An update is forced at reset release
+(the strobe is set during reset) and whenever the synchronised mode changes,
+where freeze and constant density mask it at the output. The choice of two
+periods a burst and one forced period is made in 6.6.
 
 6.2 Registers and clocks
 ------------------------
 
-Only bit 0 of the PAS counter sees every clock. The other registers sit
-behind the kit's integrated clock gate (sg13g2_lgcp_1, taken by synthesis
-from a latch-and-AND model in the RTL) or ripple, as the table shows.
+Only bit 0 of the PAS counter and one clock gate (sg13g2_lgcp_1, taken by
+synthesis from a latch-and-AND model in the RTL) see every clock. The other
+registers sit behind that gate or ripple, as the table shows.
 
 =======================  ====  ===============================================
 Register                 Bits  Clock
@@ -374,16 +375,20 @@ Register                 Bits  Clock
 pas_count[0]             1     clk
 pas_count[4:1]           4     falling edge of the bit below, cleared by the
                                update strobe for one cycle
-mode_meta                3     quarter_clock, when pas_count[1:0] is 3 or on
-                               an update
-mode_sync                3     quarter_clock gated by a mode change
+mode_meta                3     falling edge of pas_count[1]
+mode_sync                3     the same edge, gated by a mode change
 burst_left               2     sequence_clock, while a burst, a trigger or an
                                update is pending
 update_strobe            1     sequence_clock
+update_taken             1     falling edge of sequence_clock
 =======================  ====  ===============================================
 
-Updates are at least four cycles apart, so quarter_clock ticks at least
-every fourth cycle and a mode change takes effect within eight cycles.
+pas_count[1] falls every fourth cycle, and at every update that clears a
+count of two or more. Updates are at least three cycles apart, so the mode
+synchroniser never stalls and a mode change takes effect within eight
+cycles. ``update_taken`` needs the falling clock edge only in the cycles in
+which the strobe sets or clears, and the sequence gate ticks in exactly
+those, so it no longer sees every clock.
 
 6.3 Co-simulation
 -----------------
@@ -394,20 +399,22 @@ d_cosim running build/controller.vvp in Icarus, and returns EN, UPDATE,
 TRIMSEL, OBSSEL and TEST_OUT through dac_bridge outputs (100 ps edges) and
 sg13g2_buf_2 buffers supplied from VIN. rtl/controller_cosim.sv holds each
 input at its last 0 or 1 while the bridge reports X between the thresholds,
-and writes controller.vcd in the run folder.
+and writes controller.vcd in the run folder. Its parameters BURST_CYCLES
+and FORCED_CYCLES pass to the controller, so a sweep can build other
+lengths with ``iverilog -P``.
 
-benches/include/cosim_check.sp clocks the wrapper at 20 MHz with FIRE low.
-It was run in ngspice from a scratch copy that adds the typical MOS models
-and the kit's standard-cell netlists (1.2 V, 27 C, schematic buffers), and
-printed the figures below. The 5.2 us transient took about 19 s.
+``make cosim-check`` clocks the wrapper at 20 MHz with FIRE low, from a
+scratch copy that adds the typical MOS models and the kit's standard-cell
+netlists (1.2 V, 27 C, schematic buffers). It printed the figures below.
 
 ==========================  ======  ============================================
 Figure                      Value   Meaning
 ==========================  ======  ============================================
 pas_cycles                  32      cycles between PAS updates
-update_cycles               1.00    width of an update pulse
-burst_cycles                4.00    width of the forced burst on EN
-burst_to_update_cycles      4.00    burst start to update rise
+update_cycles               0.50    width of an update pulse, rising to falling
+                                    edge
+burst_cycles                1.00    width of the forced burst on EN
+burst_to_update_cycles      1.00    burst start to update rise
 ==========================  ======  ============================================
 
 6.4 Energy
@@ -416,30 +423,35 @@ burst_to_update_cycles      4.00    burst start to update rise
 tools/power.py cuts the run's VCD to the window, maps every register and
 named net of the RTL to the pins of build/controller.syn.v, and runs
 OpenSTA report_power with that activity at the Liberty of the corner. The
-fast Liberty is characterised at -40 C, so its leakage is multiplied by 22
-for ff_hot. That ratio is the supply current of a few kit cells in ngspice
-at ff and 1.32 V, 70 C against -40 C, from a scratch operating-point run.
-The slow Liberty at 125 C overstates the ss_cold leakage and is used as it is.
+clock pins of the rippled and falling-edge registers sit behind inverters
+that synthesis adds, whose output nets have no name in the RTL. Each such
+net is written into the activity file as the complement of its input, and a
+run in which OpenSTA still lists a register clock pin or a gated clock as
+unannotated fails. The fast Liberty is characterised at -40 C, so its
+leakage is multiplied by 22 for ff_hot. That ratio is the supply current of
+a few kit cells in ngspice at ff and 1.32 V, 70 C against -40 C, from a
+scratch operating-point run. The slow Liberty at 125 C overstates the
+ss_cold leakage and is used as it is.
 
-The table gives the synthesised controller's energy per cycle. The PAS-only
-row is one PAS period (1.655 to 3.255 us) of the cosim_check run above. The
-burst row is an Icarus run of the wrapper alone, with one decision every ten
-cycles (a four-cycle burst and an update in every ten), over 90 cycles. No
-whole-converter run has been measured yet.
+The table gives the synthesised controller's energy per cycle over one PAS
+period (1.655 to 3.255 us) of a ``make cosim-check`` run, FIRE low, before
+and after the clocking of 6.2.
 
-======================  =========  =========  =========
-Activity                tt         ss_cold    ff_hot
-                        (pJ)       (pJ)       (pJ)
-======================  =========  =========  =========
-PAS only, FIRE low      0.390      0.316      0.510
-Burst every 10 cycles   0.516      0.417      0.665
-======================  =========  =========  =========
+==========================================  =========  =========  =========
+Controller                                  tt         ss_cold    ff_hot
+                                            (pJ)       (pJ)       (pJ)
+==========================================  =========  =========  =========
+Quarter clock gate, update_taken on clk     0.390      0.316      0.510
+One clock gate, mode synchroniser rippled   0.324      0.264      0.429
+==========================================  =========  =========  =========
 
-The 0.4 pJ budget of the architecture, section 4, is met at tt with FIRE low
-only. OpenSTA adds the unconditional internal-power group of the
-sg13g2_dfrbpq_1 clock pin to its conditional groups, so each clocked
-flip-flop counts about 54 fJ per cycle at tt where the unconditional group
-alone gives about 32 fJ. The figures are kept as OpenSTA reports them.
+By instance at tt, bit 0 of the counter takes 97 fJ a cycle, bit 1 53 fJ,
+the sequence gate 20 fJ and each mode_meta flip-flop 13 fJ. OpenSTA adds
+the unconditional internal-power group of the sg13g2_dfrbpq_1 clock pin to
+its conditional groups, so a flip-flop on every clock counts about 100 fJ
+where the architecture, section 4, assumed 36 fJ. The figures are kept as
+OpenSTA reports them. The budget of 0.4 pJ is met at tt and ss_cold, and
+missed by 0.03 pJ at ff_hot.
 
 6.5 Verification
 ----------------
@@ -448,4 +460,37 @@ tests/cases/controller_tb.sv (run by tests/test_controller.py) checks the
 burst length and its extension, the update edge, the PAS interval with and
 without a continuous burst, a fired burst over the PAS start, the update at
 reset release and after every mode change, every mode's outputs, and known
-outputs after reset. It passed 1961 checks with no failure.
+outputs after reset. It is written for any BURST_CYCLES and FORCED_CYCLES.
+With 2 and 1 it passed 1928 checks with no failure, and copies with 4 and 4,
+3 and 1, 2 and 2, and 4 and 1 passed as well. The reset now starts with a
+falling edge of rst_n, since the asynchronous resets act on the edge in
+simulation.
+
+6.6 Periods per burst
+---------------------
+
+Each burst period closes about half of the remaining deficit, because
+R_out C_out is about 1.6 cycles, so the later periods of a long burst move
+little charge for a whole period's energy. Fewer periods a burst raise the
+efficiency at light load and lower the mean output at heavy load, where the
+loop switches a share N / (N + k) of the cycles. The sweep below ran the
+whole converter with the first-cut switch matrix and front end and the
+controller of 6.2, with the controller built for each N (forced bursts of
+one period), by ``signoff sim`` of the steady bench on the schematic.
+
+====  ==============  ==============  ==============  ==============
+N     ss_cold 200 uA  ss_cold 200 uA  tt 50 uA        tt 50 uA
+      Vout/Vin        efficiency (%)  Vout/Vin        efficiency (%)
+====  ==============  ==============  ==============  ==============
+1     0.4587          69.9            0.4760          53.9
+2     0.4703          67.2            stopped         stopped
+3     0.4745          64.8            0.4924          41.4
+4     0.4767          62.8            0.4933          38.9
+====  ==============  ==============  ==============  ==============
+
+One period a burst misses the 0.46 floor of the specification at ss_cold
+and 200 uA. Two periods keep 10 mV of margin there and lose about 2.7
+points at 200 uA against one, so N = 2 is chosen. The run at tt and 50 uA
+with N = 2 stopped with "timestep too small" at 1.48 us (section 7). At no
+load the forced bursts of one period brought the input power at tt from
+29.1 uW to 18.0 uW with the first-cut blocks (noload bench).

@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from .power import PowerError
 from .record import RecordError
 
 
@@ -31,6 +32,6 @@ def main_guard(function):
     """Run a post script's main; a measurement that cannot be made exits non-zero with its reason."""
     try:
         function(sys.argv[1:])
-    except RecordError as error:
+    except (RecordError, PowerError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

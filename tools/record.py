@@ -19,24 +19,27 @@ class RecordError(Exception):
     """The record is missing, garbled, or too short for the measurement asked."""
 
 
-def read(path):
+SUPPLY_COLUMNS = ("time", "q_matrix", "q_phase", "q_clock", "q_sense", "q_compare", "q_control")
+
+
+def read(path, columns=COLUMNS):
     """The record as a dict of numpy arrays, one for each column."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"no record at {path}: the simulation did not write one")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if tuple(names) != COLUMNS:
-        raise RecordError(f"{path}: header {' '.join(names[:12]) or '(empty)'} is not {' '.join(COLUMNS)}")
+    if tuple(names) != columns:
+        raise RecordError(f"{path}: header {' '.join(names[:12]) or '(empty)'} is not {' '.join(columns)}")
     try:
         table = numpy.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
         raise RecordError(f"{path}: unreadable number ({error})") from None
-    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != len(COLUMNS):
-        raise RecordError(f"{path}: {table.shape[0] if table.ndim == 2 else 0} rows of {len(COLUMNS)} columns is too short a record")
+    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != len(columns):
+        raise RecordError(f"{path}: {table.shape[0] if table.ndim == 2 else 0} rows of {len(columns)} columns is too short a record")
     if not numpy.all(numpy.isfinite(table)):
         raise RecordError(f"{path}: the record holds values that are not finite")
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: table[:, index] for index, name in enumerate(columns)}
 
 
 def crossings(time, signal, level, rising=True):
@@ -132,6 +135,14 @@ def energies(record, start, stop, capacitor_corner="typ"):
     supply = mean_over(time, record["vin"], start, stop)
     load = value_at(time, record["eload"], stop) - value_at(time, record["eload"], start)
     return supply * charge, load + stored_energy_change(record, start, stop, capacitor_corner)
+
+
+def supply_account(record, supplies, start, stop):
+    """Joules drawn by each metered supply group over the window."""
+    supply = mean_over(record["time"], record["vin"], start, stop)
+    time = supplies["time"]
+    return {name[2:]: supply * (value_at(time, supplies[name], stop) - value_at(time, supplies[name], start))
+            for name in SUPPLY_COLUMNS[1:]}
 
 
 def cycle_averages(record, period=50e-9):

@@ -30,9 +30,24 @@ def figures(run, corner, capacitor_corner, noload=False):
     }
     if noload:
         found["pin_uw"] = (supplied + controller - delivered) / (stop - start) * 1e6
+        found.update(account(run, data, start, stop, cycles, density, controller))
     else:
         found["efficiency_pct"] = record.finite("efficiency", delivered / (supplied + controller) * 100)
         found["burst_spread"] = record.burst_spread(data, start, stop)
+    return found
+
+
+def account(run, data, start, stop, cycles, density, controller):
+    """Energy per cycle of each clocked group and per switching period of the matrix.
+
+    The phase group includes its buffers' share of the switching periods."""
+    drawn = record.supply_account(data, record.read(run / "supplies.dat", record.SUPPLY_COLUMNS), start, stop)
+    periods = density * cycles
+    if periods < 1:
+        raise record.RecordError("no switching period in the window")
+    found = {"matrix_pj_per_period": drawn.pop("matrix") / periods * 1e12}
+    found.update({f"{name}_pj_per_cycle": joules / cycles * 1e12 for name, joules in drawn.items()})
+    found["clocked_pj_per_cycle"] = (sum(drawn.values()) + controller) / cycles * 1e12
     return found
 
 

@@ -12,10 +12,10 @@ let eload = integ(v(vout)*i(vsense))
 let vin   = v(vin)
 let vout  = v(vout)
 let ck    = v(ck)
-let en    = v(xdut.en)
-let fire  = v(xdut.fire)
-let update = v(xdut.update)
-let trimsel = v(xdut.trimsel)
+let en    = v(xdut.xcore.en)
+let fire  = v(xdut.xcore.fire)
+let update = v(xdut.xcore.update)
+let trimsel = v(xdut.xcore.trimsel)
 linearize vin vout qin eload ck en fire update trimsel
 wrdata converter.dat vin vout qin eload ck en fire update trimsel
 .endc

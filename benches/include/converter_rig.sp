@@ -2,9 +2,6 @@
 * converter_rig.sp  supply, clock, pins and load of the converter
 * ----------------------------------------------------------------
 
-* device under test
-XDUT vin vout 0 ck rst t4 t3 t2 t1 t0 m2 m1 m0 padnow padpast testout amrhalfrail
-
 * supply, ramped from vin0 so that start-up can begin at 0 V
 VVIN vin 0 pwl(0 {vin0} 100n {vdd})
 
@@ -36,3 +33,9 @@ VSENSE vout sink 0
 IREF   0 mref {iload}
 XMREF  mref mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
 XMSINK sink mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
+
+* ---------------------------------------------------------------- analysis
+* A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
+* node floats; it leaks 0.6 pA at the output level.
+.options reltol=1e-3 rshunt=1e12
+.tran 0.25n {tstop}
