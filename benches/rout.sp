@@ -6,12 +6,13 @@
 .param iload  = 200u
 .param period = 50n
 .param vstart = {0.486*vdd}
+.param enable = {vdd}
 
 * ---------------------------------------------------------------- supplies and clock
 VIN    vin    0      {vdd}
 VCK    cksrc  0      PULSE({vdd} 0 35n 200p 200p {period/2-200p} {period})
 RCK    cksrc  ck     50
-VEN    ensrc  0      {vdd}
+VEN    ensrc  0      {enable}
 REN    ensrc  en     50
 XWEN   en     0      cparasitic c=20f
 XWCK   ck     0      cparasitic c=20f
@@ -74,6 +75,20 @@ let ein       = -qin*$vin_level
 let estored   = 0.5*1.3n*(vo1^2 - vo0^2) + 0.5*100p*(vc11^2 - vc10^2 + vc21^2 - vc20^2)
 let energy_pj = (ein - estored)/window*1e12
 echo "energy_pj = $&energy_pj"
+
+* ---------------------------------------------------------------- clocked energy
+* With EN low the matrix rests in phase A, so the energy drawn per cycle is
+* that of the non-overlap generator and the leakage of the matrix.
+alterparam enable = 0
+reset
+tran 0.1n $&tend 0 0.5n
+meas tran qidle integ i(VIN) from=$&tstart to=$&tstop
+meas tran vi0 find v(vout) at=$&tstart
+meas tran vi1 find v(vout) at=$&tstop
+let eidle      = -qidle*$vin_level
+let eidlestore = 0.5*1.3n*(vi1^2 - vi0^2)
+let clocked_pj = (eidle - eidlestore)/window*1e12
+echo "clocked_pj = $&clocked_pj"
 rusage time
 .endc
 

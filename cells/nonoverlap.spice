@@ -10,29 +10,26 @@ XNCK2  CKI   CKB   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPCK2  CKI   CKB   VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- delay D
-* Minimum-width, long-channel stages set D. Every stage drives the next one
-* only, so D follows the drive current and the gate capacitance of the chain
-* itself and does not depend on the width.
-XND1   D1    CKI   VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
-XPD1   D1    CKI   VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
-XND2   D2    D1    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
-XPD2   D2    D1    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
-XND3   D3    D2    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
-XPD3   D3    D2    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
-XND4   D4    D3    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
-XPD4   D4    D3    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
-XND5   D5    D4    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
-XPD5   D5    D4    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
-XND6   D6    D5    VSS VSS sg13_lv_nmos w=0.15u l=2u   ng=1
-XPD6   D6    D5    VIN VIN sg13_lv_pmos w=0.3u  l=2u   ng=1
+* Two long-channel stages set D. The second stage and the square-up see
+* slow inputs, so they are clocked inverters whose pull-up and pull-down
+* are never enabled together, which removes their through current. Each is
+* clocked so that its edge after a CK edge is the enabled one. D2 and CKDB
+* therefore float for up to D after each CK edge, at their last level.
+XND1   D1    CKI   VSS  VSS sg13_lv_nmos w=0.15u l=4u   ng=1
+XPD1   D1    CKI   VIN  VIN sg13_lv_pmos w=0.15u l=4u   ng=1
+
+XND2   D2    D1    ND2  VSS sg13_lv_nmos w=0.15u l=4u   ng=1
+XNC2   ND2   CKB   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPD2   D2    D1    PD2  VIN sg13_lv_pmos w=0.15u l=4u   ng=1
+XPC2   PD2   CKB   VIN  VIN sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * square-up, CKDB and CKD
-* The first square-up inverter is minimum size because the slow D6 edge
-* runs a through current in it.
-XNSQ1  CKDB  D6    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPSQ1  CKDB  D6    VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNSQ2  CKD   CKDB  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-XPSQ2  CKD   CKDB  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
+XNSQ1  CKDB  D2    NSQ  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XNCSQ  NSQ   CKI   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPSQ1  CKDB  D2    PSQ  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XPCSQ  PSQ   CKI   VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNSQ2  CKD   CKDB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XPSQ2  CKD   CKDB  VIN  VIN sg13_lv_pmos w=0.6u  l=0.13u ng=1
 
 * ---------------------------------------------------------------- enable latch
 XNEN1  ENB   EN    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -58,31 +55,31 @@ XPLQ   LATQ  LATB  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- phase requests
 * REQA = NAND(LATQ, CKDB) is low only while phase B is requested
-XNRA1  REQA  LATQ  NRA VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-XNRA2  NRA   CKDB  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
-XPRA1  REQA  LATQ  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
-XPRA2  REQA  CKDB  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
+XNRA1  REQA  LATQ  NRA VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XNRA2  NRA   CKDB  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XPRA1  REQA  LATQ  VIN VIN sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XPRA2  REQA  CKDB  VIN VIN sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 * ---------------------------------------------------------------- NOR-latch non-overlap
-* PA needs REQA and OFFB, PB needs LATQ, CKDB and OFFA
+* PA needs REQA and OFFB, PB needs REQAN and OFFA
 XNPA1  PAN   REQA  NPA VSS sg13_lv_nmos w=2u   l=0.13u ng=1
 XNPA2  NPA   OFFB  VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1
 XPPA1  PAN   REQA  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 XPPA2  PAN   OFFB  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 
-XNPB1  PBN   OFFA  NPB1 VSS sg13_lv_nmos w=3u  l=0.13u ng=1
-XNPB2  NPB1  LATQ  NPB2 VSS sg13_lv_nmos w=3u  l=0.13u ng=1
-XNPB3  NPB2  CKDB  VSS VSS sg13_lv_nmos w=3u   l=0.13u ng=1
+XNRQ   REQAN REQA  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPRQ   REQAN REQA  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
+XNPB1  PBN   OFFA  NPB VSS sg13_lv_nmos w=2u   l=0.13u ng=1
+XNPB2  NPB   REQAN VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1
 XPPB1  PBN   OFFA  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
-XPPB2  PBN   LATQ  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
-XPPB3  PBN   CKDB  VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
+XPPB2  PBN   REQAN VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- phase buffers
-* sized for the four driver inputs of each phase and the phase wiring
-XNBA   PA    PAN   VSS VSS sg13_lv_nmos w=3u   l=0.13u ng=1
-XPBA   PA    PAN   VIN VIN sg13_lv_pmos w=6u   l=0.13u ng=2
-XNBB   PB    PBN   VSS VSS sg13_lv_nmos w=3u   l=0.13u ng=1
-XPBB   PB    PBN   VIN VIN sg13_lv_pmos w=6u   l=0.13u ng=2
+* sized for the step-command gates of each phase and the phase wiring
+XNBA   PA    PAN   VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1
+XPBA   PA    PAN   VIN VIN sg13_lv_pmos w=4u   l=0.13u ng=1
+XNBB   PB    PBN   VSS VSS sg13_lv_nmos w=2u   l=0.13u ng=1
+XPBB   PB    PBN   VIN VIN sg13_lv_pmos w=4u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- wire loads
 XWCKD  CKD   VSS   cparasitic c=5f

@@ -12,33 +12,46 @@ The matrix is a series-parallel 2:1 stage with two 100 pF fly capacitors
 (C1, C2, each four cap_cmim of 129.1 um x 129.1 um) and a 300 pF output
 capacitor (twelve such instances). In phase A C1 sits between VIN and VOUT
 and C2 between VOUT and VSS, and phase B swaps them. Each capacitor has a
-full-drive PMOS from VIN (96 um), a half-drive NMOS from the top plate to
-VOUT (480 um) whose gate swings between VOUT and VIN, an NMOS from the bottom
-plate to VOUT (320 um) with a full-swing gate, and a full-drive NMOS to VSS
-(48 um). Bottom-plate parasitics of 7 aF/um2 (117 fF per instance) and
+full-drive PMOS from VIN (80 um), a half-drive NMOS from the top plate to
+VOUT (400 um) whose gate swings between VOUT and VIN, an NMOS from the bottom
+plate to VOUT (280 um) with a full-swing gate, and a full-drive NMOS to VSS
+(44 um). Bottom-plate parasitics of 7 aF/um2 (117 fF per instance) and
 estimated wire loads are placed on the plate and gate nets.
 
 The bottom-to-VOUT switch was a 960 um PMOS driven between VSS and VOUT in
 the first cut. An NMOS with a full-swing gate has about the same product of
 Ron and gate energy (table in 1.2), a third of the width on the bottom plate
 and no lower-domain driver, and it conducts from VOUT = 0, so it also
-carries start-up. The top NMOS keeps the split-rail gate. Its driver is a
-pair of PMOS with full-swing gates, one from VIN and one to VOUT, so the
-turn-off keeps at least VOUT of gate drive at ss_cold.
+carries start-up.
 
-OFFA and OFFB are read at the switch gates. Full-swing gates go straight into
-the sense logic, whose NOR has 2 um NMOS on those gates, so that they read
-off closer to VSS. The top NMOS gate is read by a 2 um PMOS whose source and
-well sit on the gate and whose gate sits on VOUT. It passes the gate level
-to a node ON while the gate is more than one threshold above VOUT, so the
-reading follows the switch threshold at every VOUT, from start-up to the
-operating level. A 0.3 um / 2 um NMOS enabled by the off command pulls ON
-low once that PMOS has nearly stopped, and a minimum inverter turns ON into
-OU, which is high when the switch is off. Each of these two read PMOS needs
-an n-well of its own on its gate net.
+The three full-swing gates of each capacitor (the PMOS from VIN, the bottom
+NMOS to VOUT and the NMOS to VSS) are charged in two steps. On each edge of
+its phase a gate is first connected to VOUT, through an NMOS on the way up
+and through a PMOS on the way down, and about 1 ns later to its rail. The
+first step takes its charge from VOUT on the way up and returns it to VOUT
+on the way down, so VIN supplies only the upper half of the swing and the
+net energy of these gates is about half of C VIN^2. The delay comes from a
+copy of the phase passed through two 0.15 um / 0.4 um inverters (PAD, PBD).
+Eight two-input gates per phase turn the phase and its delayed copy into
+the step commands, and these drive the step devices (1 um to 8 um)
+directly, so each driver has two stages. The top NMOS gate keeps its swing
+between VOUT and VIN. Its pull-down to VOUT waits for the delayed phase
+like the full-swing gates. Turned off at once, the top switch left its
+node a whole first step longer in the dead time than the others.
 
-The drivers taper by 4 to 10 a stage from PA and PB. The first stages are
-0.5 um to 2 um NMOS, so each phase input carries about 25 fF of gates.
+OFFA and OFFB are read at the switch gates. A full-swing gate rests near
+VOUT during its first step, where the PMOS from VIN and the NMOS to VSS
+still conduct, so the sense reads off only after the second step. The
+2 um NMOS of the NOR on the bottom and lower gates hold OFF low at VOUT, and
+the NAND that reads the PMOS gate has a 2 um PMOS against a 0.5 um NMOS.
+The top NMOS gate is read by a 2 um PMOS whose source and well sit on the
+gate and whose gate sits on VOUT. It passes the gate level to a node ON
+while the gate is more than one threshold above VOUT, so the reading
+follows the switch threshold at every VOUT, from start-up to the operating
+level. A 0.3 um / 2 um NMOS enabled by the off command pulls ON low once
+that PMOS has nearly stopped, and a minimum inverter turns ON into OU,
+which is high when the switch is off. Each of these two read PMOS needs an
+n-well of its own on its gate net.
 
 1.2 Device figures at ss_cold
 -----------------------------
@@ -59,82 +72,131 @@ PMOS from VIN, gate at 0                    2 670      1.51         4.0
 ==========================================  =========  ===========  ==========
 
 The same deck at tt (1.2 V, 27 C) gives 4 660, 13 500, 626 and 2 030 Ohm um.
-A half-drive gate costs about a quarter of a full swing, so the PMOS to VOUT
-and the full-swing NMOS to VOUT cost about the same energy for one Ron.
+With two-step charging a full-swing gate costs about C VIN^2 / 2 net, while
+the top gate costs C (VIN - VOUT)^2, about a quarter. For the same width the
+bottom NMOS therefore costs about twice the energy of the top NMOS, and the
+least energy for a given R_out puts about 1.4 times more width in the top
+switch than in the bottom one.
 
 1.3 Figures of merit
 --------------------
 
 R_out is (VIN/2 - mean Vout) / Iload over ten whole clock periods after six
 periods of settling from initial conditions near the loaded level, with EN
-held high, a 200 uA sink and a 1 nF decap (benches/rout.sp). Twenty settling
-periods changed R_out by less than 0.2 Ohm at tt and ss_cold in plain
-ngspice runs. The switching energy per period is the energy drawn from VIN
-in a second transient with no output current, over the same window, less
-the change of energy stored on the output and fly capacitors (nominal
-values), divided by the number of periods. It includes the non-overlap
-generator, the gate sense, the bottom plates and leakage.
+held high, a 200 uA sink and a 1 nF decap (benches/rout.sp). The switching
+energy per period is the energy drawn from VIN in a second transient with
+no output current, over the same window, less the change of energy stored
+on the output and fly capacitors (nominal values), divided by the number of
+periods. It includes the non-overlap generator, the gate sense, the bottom
+plates and leakage. A third transient holds EN low, so the matrix rests in
+phase A, and gives the energy drawn per clock cycle (clocked_pj), which is
+that of the non-overlap generator and the leakage of the matrix.
 
 The following figures come from signoff sim on the schematic (rout bench).
 
-=========  ===========  ===========
-Corner     R_out (Ohm)  Energy (pJ)
-=========  ===========  ===========
-tt         51.9         4.66
-ss_cold    76.4         3.61
-ff_hot     54.0         5.89
-=========  ===========  ===========
+=========  ===========  ===========  ============
+Corner     R_out (Ohm)  Energy (pJ)  Clocked (pJ)
+=========  ===========  ===========  ============
+tt         54.0         3.12         0.086
+ss_cold    85.8         2.46         0.063
+ff_hot     55.3         4.06         0.166
+=========  ===========  ===========  ============
 
-A run of benches/rout.sp took 21 to 29 CPU-seconds in plain ngspice.
+The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ.
 
 1.4 Energy
 ----------
 
-The earlier figure of 4.54 pJ at tt was read while the enable latch lost EN
-in one period out of five, so it counted too few switching periods. With
-the latch corrected, the former drivers and gate sense read 4.94 pJ at tt
-(plain ngspice, schematic). A scratch copy with nonoverlap on a separate
-VIN source (tt, no load, ten periods, before the last trim of the phase
-buffers and the top-gate pull-downs) put 4.19 pJ in the matrix and 0.46 pJ
-in nonoverlap. Estimates of C V^2 from the gate capacitance in 1.2 put
-about 1.9 pJ of the matrix share in the full-swing switch gates, about
-0.5 pJ in the top NMOS gates and about 0.9 pJ in the pre-drivers, and an
-earlier split of the same kind put 0.43 pJ in the plate parasitics.
+The supply of a scratch copy of the rout deck was split by device group
+(tt, no load, ten periods, schematic, plain ngspice). The switch-side
+figure is the energy drawn through the switches less the change of stored
+energy, so it holds the bottom plates and is lowered by the charge that the
+top gates and the first steps return to VOUT.
+
+=====================================================  ===========
+Group                                                  Energy (pJ)
+=====================================================  ===========
+Full-swing gates, step and rail devices                0.93
+Top gates and their drivers                            0.89
+Phase inverters and delayed phases                     0.17
+Step-command gates                                     0.29
+Gate sense                                             0.18
+Non-overlap generator                                  0.33
+Through the switches, less stored energy               0.34
+Total                                                  3.12
+=====================================================  ===========
 
 At 50 uA the loop runs about 6.7 M periods per second (the architecture,
 section 4), so each pJ costs about 6.7 uW against 29.5 uW delivered. The
 period count is set by dV and the output capacitance, not by R_out, so the
-best balance for efficiency at 50 uA is the smallest switches that hold
-R_out below 90 Ohm at ss_cold. Widening the bottom switch from 240 um to
-320 um lowered R_out at ss_cold from 87.7 to 78.6 Ohm for about 0.2 pJ,
-twice the effect of widening the top NMOS by the same energy.
+switches are the smallest that hold R_out below 90 Ohm at ss_cold with a
+few Ohm to spare.
 
-The 0.8 pJ ceiling is not met. With the products of Ron and energy in 1.2,
-the switch gates alone need about 1.4 pJ at tt for a fast switching limit
-of 65 Ohm. Reaching 0.8 pJ would take charging each full-swing gate in two
-steps through VOUT (about half of 1.9 pJ), larger fly capacitors so that the
-slow switching limit leaves more room for switch resistance, and fewer
-pre-driver stages. R_out at ss_cold (76.4 Ohm) leaves about 13 Ohm that the
-switch widths could still give back for energy.
+The 0.8 pJ ceiling is not met, and the 1.9 pJ that the efficiency rows need
+is not met either. The gates of the switches themselves take about 1.3 pJ
+at tt at this R_out (estimated from the gate capacitance in 1.2), the
+bottom plates about 0.3 pJ, and the drive logic, sense and non-overlap
+generator the rest. Larger fly capacitors do not pay
+for themselves here. A scratch copy with every switch 1.5 times wider read
+64.8 Ohm and 3.05 pJ at ss_cold against 84.6 Ohm and 2.46 pJ, so the
+switches, not the 100 pF capacitors, set most of R_out, and a capacitor
+large enough to free a useful share of the switch width would add more
+plate energy than it saves. Two changes were tried in the same scratch deck and
+dropped. Ending the first step two gate delays before the rail devices
+start raised the energy at tt from 3.13 to 3.35 pJ, because the gates then
+leave VOUT sooner. Complementary step devices, which make each first step a
+full transmission gate, raised it to 3.18 pJ, since their gates cost more
+than the better settling saves.
+
+1.5 Leakage
+-----------
+
+The table gives the leakage of the four power switches that are off in
+phase A at ff_hot (ff, 1.32 V, 70 C), from a short plain ngspice transient
+of a scratch copy of the schematic with a 0 V source in series with each of
+them, PA high, PB low and VOUT held at VIN/2.
+
+=========================  ============
+Switch (off in phase A)    Leakage (nA)
+=========================  ============
+XPI2, PMOS from VIN        94.1
+XNO1, top NMOS to VOUT     61.7
+XNB2, bottom NMOS to VOUT  282.7
+XNS1, NMOS to VSS          41.0
+=========================  ============
+
+The whole matrix drew 324 nA from VIN in that run, about 0.4 uW, which is
+also the leakage term in the clocked energy at ff_hot (about 0.02 pJ a
+cycle).
 
 2. Non-overlap generator
 ========================
 
-CK is buffered and delayed by six long-channel inverters of minimum width
-(0.15 um / 2 um NMOS, 0.3 um / 2 um PMOS) to give CKD. The delay of such a
-self-loaded chain depends on the channel length, not on the width, so the
-narrow devices keep D and cut the energy of the chain. The first square-up
-inverter is also minimum size, because the slow D6 edge drives a through
-current in it. The delay D is defined from CK falling at the pin to CKD
-falling, the instant at which the enable latch closes, as in the
-architecture, section 3. An enable latch, transparent while CKD is high,
-holds EN, and the gating reads LATQ, an inverter behind the latch, so that
-no gate load sits on the storage node. Phase B is requested while the latch
-holds EN high and CKD is low, so a switching period is phase B from F + D
-to R + D, and with EN low the matrix stays in phase A. PA is REQA AND OFFB
-and PB is the request AND OFFA, so a phase starts only after every switch
-of the other phase reads off at its gate. The phase buffers (3 um / 6 um)
-drive the four driver inputs of each phase and 20 fF of wiring.
+CK is buffered and delayed by two long-channel inverters (0.15 um / 4 um
+NMOS and PMOS) to give CKD. The delay of such a self-loaded chain depends
+on the channel length, not on the width, and for a given D two long stages
+switch less gate area than more short ones. The second stage and both
+square-up inverters see slow inputs, so each is a clocked inverter whose
+pull-up is enabled only while CK is at one level and whose pull-down only
+while it is at the other. A stage is clocked so that the edge it makes after
+a CK edge is the enabled one. No stage then carries a through current on
+a slow edge, and the clocked energy falls to 0.086 pJ a cycle at tt with EN
+low (rout bench), against 0.154 pJ for the first cut in a scratch copy of
+the rout deck. The same scratch deck puts 0.028 pJ in the clock buffer,
+0.032 pJ in the two delay stages and 0.026 pJ in the square-up and its
+loads, so the 0.05 pJ aimed at is not reached. Most of what is left is the
+gate area of the long stages and the load of the enable latch. D2, CKDB and CKD
+float at their last level for up to D after each CK edge, which is short
+against the leakage of those nodes. The delay D is defined from CK falling
+at the pin to CKD falling, the instant at which the enable latch closes, as
+in the architecture, section 3. An enable latch, transparent while CKD is
+high, holds EN, and the gating reads LATQ, an inverter behind the latch, so
+that no gate load sits on the storage node. Phase B is requested while the
+latch holds EN high and CKD is low, so a switching period is phase B from
+F + D to R + D, and with EN low the matrix stays in phase A. PA is REQA AND
+OFFB and PB is NOT REQA AND OFFA, so a phase starts only after every switch
+of the other phase reads off at its gate. The phase buffers (2 um / 4 um)
+drive the step-command gates of each phase and 20 fF of wiring.
 
 The deck benches/deadtime.sp runs two bursts with EN toggling while CKD is
 high, and then a start-up case with VOUT at 0.1 V. It prints delay_ns (CK to
@@ -151,16 +213,19 @@ bench). Every corner is inside the 0.3 to 2 ns window and D is inside 7 to
 =========  ========  ===============  ==============  ==============
 Corner     D (ns)    CK to PB (ns)    Dead min (ns)   Dead max (ns)
 =========  ========  ===============  ==============  ==============
-tt         9.54      10.38            0.49            0.63
-ss_cold    11.50     12.79            0.75            0.94
-ff_hot     8.91      9.44             0.33            0.50
+tt         8.58      10.14            0.51            1.25
+ss_cold    11.00     13.31            0.71            1.88
+ff_hot     7.68      8.81             0.34            0.95
 =========  ========  ===============  ==============  ==============
 
-The ff_hot minimum is the start-up case, at the swap that turns the top
-NMOS of C2 off and the PMOS from VIN on. It is set by the last 0.1 V of the
-top gate's fall to VOUT, which the 12 um NMOS of the driver carries, and
-its margin is 0.03 ns. A run of benches/deadtime.sp took 14 to 17
-CPU-seconds in plain ngspice.
+The longest dead time is at the bottom node when the bottom NMOS turns off.
+That switch counts as off once its gate is within 0.25 V of VOUT, early in
+its first step, while the opposing NMOS to VSS waits for OFFA or OFFB after
+the second step. The first step is kept near 1 ns at ss_cold for this
+reason. The shortest is the start-up case at ff_hot, where the PMOS gate
+from VIN reaches its rail and the top NMOS, starting from VOUT = 0.1 V,
+needs little swing to conduct. A run of benches/deadtime.sp took about
+15 CPU-seconds in plain ngspice.
 
 3. Comparator
 =============
