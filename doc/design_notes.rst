@@ -169,6 +169,25 @@ The whole matrix drew 324 nA from VIN in that run, about 0.4 uW, which is
 also the leakage term in the clocked energy at ff_hot (about 0.02 pJ a
 cycle).
 
+1.6 Converter checks
+--------------------
+
+The whole converter was run with these cells on the schematic at two
+points. ``signoff sim signoff/amrhalfrail.toml startup --corner ss_cold``
+started from 0 V with 200 uA and settled in 1.01 us, with a final
+Vout/Vin of 0.475. ``signoff sim signoff/amrhalfrail.toml steady --corner tt
+--at iload=50e-6`` stopped with "timestep too small" at 5.331 us, 0.95 ns
+after a falling CK edge. A rerun of that deck saved the front end up to the
+stop and found the comparator regenerating from a near-threshold input (x1
+0.43 V, x2 0.36 V), the same signature as the stop described for the first
+cut. The data written up to the stop give 45.0 % over 83 cycles and nine
+bursts (tools.steady, trapezoidal). The same deck with Gear integration and
+reltol 1e-4 ran to the end and gave 49.1 % over 96 cycles and eight
+bursts, with 0.55 pJ a cycle in the controller. Gear has read several
+points high before, so the trapezoidal figure is the one to quote. The
+controller still runs bursts of four periods, and the first cut read
+38.2 % at this point.
+
 2. Non-overlap generator
 ========================
 
