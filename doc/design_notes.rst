@@ -246,6 +246,11 @@ from VIN reaches its rail and the top NMOS, starting from VOUT = 0.1 V,
 needs little swing to conduct. A run of benches/deadtime.sp took about
 15 CPU-seconds in plain ngspice.
 
+At the crossing of fast devices and hot with the low supply (ff, 1.08 V,
+70 C, bcs capacitors), plain ngspice runs of the schematic gave D = 9.76 ns
+and 0.54 to 1.40 ns of dead time (deadtime deck), and 59.3 Ohm, 2.55 pJ and
+0.097 pJ a cycle with EN low (rout deck).
+
 3. Comparator
 =============
 
