@@ -3,6 +3,8 @@
 * rout.sp  switch matrix output resistance and switching energy
 * ----------------------------------------------------------------
 
+.include include/capacitance.sp
+
 .param iload  = 200u
 .param period = 50n
 .param vstart = {0.486*vdd}
@@ -72,7 +74,7 @@ meas tran vc11 find vc1 at=$&tstop
 meas tran vc20 find vc2 at=$&tstart
 meas tran vc21 find vc2 at=$&tstop
 let ein       = -qin*$vin_level
-let estored   = 0.5*1.3n*(vo1^2 - vo0^2) + 0.5*100p*(vc11^2 - vc10^2 + vc21^2 - vc20^2)
+let estored   = 0.5*c_store*(vo1^2 - vo0^2) + 0.5*c_flying*(vc11^2 - vc10^2 + vc21^2 - vc20^2)
 let energy_pj = (ein - estored)/window*1e12
 echo "energy_pj = $&energy_pj"
 
@@ -86,7 +88,7 @@ meas tran qidle integ i(VIN) from=$&tstart to=$&tstop
 meas tran vi0 find v(vout) at=$&tstart
 meas tran vi1 find v(vout) at=$&tstop
 let eidle      = -qidle*$vin_level
-let eidlestore = 0.5*1.3n*(vi1^2 - vi0^2)
+let eidlestore = 0.5*c_store*(vi1^2 - vi0^2)
 let clocked_pj = (eidle - eidlestore)/window*1e12
 echo "clocked_pj = $&clocked_pj"
 rusage time

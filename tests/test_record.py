@@ -144,3 +144,25 @@ def test_settling_never_reached_fails():
     averages = [(index * PERIOD, 0.3 + 0.001 * index * (index % 2)) for index in range(1, 81)]
     with pytest.raises(record.RecordError, match="not settled"):
         record.settling_time(averages, 0.03)
+
+
+# ---------------------------------------------------------------- output capacitance
+def test_output_capacitance_from_the_deck():
+    assert record.output_farads() == pytest.approx(1.5e-9)
+
+
+def test_output_capacitance_sums_each_term(tmp_path):
+    deck = tmp_path / "capacitance.sp"
+    deck.write_text(".param c_decap  = 2n\n.param c_output = 300p\n.param c_fly    = 50p\n")
+    assert record.output_farads(deck) == pytest.approx(2.4e-9)
+    deck.write_text(".param c_decap  = 1n\n.param c_output = 200p\n.param c_fly    = 150p\n")
+    assert record.output_farads(deck) == pytest.approx(1.5e-9)
+
+
+def test_output_capacitance_with_a_missing_term_fails(tmp_path):
+    deck = tmp_path / "capacitance.sp"
+    deck.write_text(".param c_decap  = 1n\n.param c_fly    = 100p\n")
+    with pytest.raises(record.RecordError, match="c_output"):
+        record.output_farads(deck)
+    with pytest.raises(record.RecordError, match="no capacitance deck"):
+        record.output_farads(tmp_path / "missing.sp")

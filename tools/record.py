@@ -4,6 +4,7 @@
 """Measurements on the record that benches/include/converter_record.sp writes."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -11,8 +12,8 @@ import numpy
 COLUMNS = ("time", "vin", "vout", "qin", "eload", "ck", "en", "fire", "update", "trimsel")
 CAPACITOR_CORNERS = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
-# Output capacitance: 1 nF decap, 300 pF inside the IP and both fly capacitors.
-OUTPUT_FARADS = 1.5e-9
+CAPACITANCE_DECK = Path(__file__).resolve().parent.parent / "benches" / "include" / "capacitance.sp"
+SI_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class RecordError(Exception):
@@ -122,8 +123,24 @@ def pulse_density(record, start, stop):
     return sum(switching) / len(falls), len(falls)
 
 
+def output_farads(path=CAPACITANCE_DECK):
+    """Nominal capacitance on the output node: decap, output capacitor and both fly capacitors."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"no capacitance deck at {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*([0-9.]+(?:e-?\d+)?)([fpnum]?)\s*", line.strip(), re.I)
+        if match:
+            values[match.group(1)] = float(match.group(2)) * SI_SUFFIX[match.group(3).lower()]
+    missing = [name for name in ("c_decap", "c_output", "c_fly") if name not in values]
+    if missing:
+        raise RecordError(f"{path} does not set {', '.join(missing)}")
+    return values["c_decap"] + values["c_output"] + 2 * values["c_fly"]
+
+
 def stored_energy_change(record, start, stop, capacitor_corner="typ"):
-    farads = OUTPUT_FARADS * CAPACITOR_CORNERS[capacitor_corner]
+    farads = output_farads() * CAPACITOR_CORNERS[capacitor_corner]
     time, vout = record["time"], record["vout"]
     return 0.5 * farads * (value_at(time, vout, stop) ** 2 - value_at(time, vout, start) ** 2)
 
