@@ -29,6 +29,8 @@ endmodule
 // ---------------------------------------------------------------- controller
 module controller #(
     parameter int BURST_CYCLES  = 2,
+    parameter int LIGHT_CYCLES  = 1,
+    parameter int HEAVY_WITHIN  = 6,
     parameter int FORCED_CYCLES = 1,
     parameter int PAS_CYCLES    = 32
 ) (
@@ -42,7 +44,9 @@ module controller #(
     output logic       obssel,
     output logic       test_out
 );
-    localparam int LEFT_BITS = $clog2(BURST_CYCLES > FORCED_CYCLES ? BURST_CYCLES : FORCED_CYCLES) + 1;
+    // burst_left holds up to one less than the longest burst
+    localparam int LONGEST   = BURST_CYCLES > FORCED_CYCLES ? BURST_CYCLES : FORCED_CYCLES;
+    localparam int LEFT_BITS = LONGEST > 2 ? $clog2(LONGEST) : 1;
 
     // PAS counter value at the rising edge that starts a forced burst, and
     // at the rising edge that forces the update
@@ -72,14 +76,20 @@ module controller #(
     assign loop_mode     = !constant_mode && !trim_mode;
 
     // ------------------------------------------------------------ sequence terms
-    logic burst, pas_start, trigger, active, burst_end, mode_change, quarter, update_set;
-    logic [LEFT_BITS-1:0] left_next;
+    logic burst, heavy, pas_start, trigger, active, burst_end, mode_change, quarter, update_set;
+    logic [LEFT_BITS-1:0] left_next, fired_left;
 
+    // A decision that comes within HEAVY_WITHIN cycles of the last update,
+    // or during a burst, marks a heavy load and gets BURST_CYCLES periods.
+    // At light load one period moves more charge for its energy, because
+    // each later period of a burst closes a smaller share of the deficit.
     assign burst       = (burst_left != '0);
+    assign heavy       = burst || (pas_count < 5'(HEAVY_WITHIN));
+    assign fired_left  = LEFT_BITS'(heavy ? BURST_CYCLES - 1 : LIGHT_CYCLES - 1);
     assign pas_start   = (pas_count == PAS_START) && !burst;
     assign trigger     = loop_mode && (fire || pas_start);
     assign active      = trigger || burst;
-    assign left_next   = trigger ? LEFT_BITS'(fire ? BURST_CYCLES - 1 : FORCED_CYCLES - 1)
+    assign left_next   = trigger ? (fire ? fired_left : LEFT_BITS'(FORCED_CYCLES - 1))
                        : burst   ? burst_left - 1'b1 : '0;
     assign burst_end   = active && (left_next == '0);
     assign mode_change = (mode_meta != mode_sync);

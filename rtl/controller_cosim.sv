@@ -7,6 +7,8 @@
 
 module controller_cosim #(
     parameter int BURST_CYCLES  = 2,
+    parameter int LIGHT_CYCLES  = 1,
+    parameter int HEAVY_WITHIN  = 6,
     parameter int FORCED_CYCLES = 1
 ) (
     input  logic       clk,
@@ -46,7 +48,12 @@ module controller_cosim #(
     end
 
     // ------------------------------------------------------------ controller
-    controller #(.BURST_CYCLES(BURST_CYCLES), .FORCED_CYCLES(FORCED_CYCLES)) dut (
+    controller #(
+        .BURST_CYCLES (BURST_CYCLES),
+        .LIGHT_CYCLES (LIGHT_CYCLES),
+        .HEAVY_WITHIN (HEAVY_WITHIN),
+        .FORCED_CYCLES(FORCED_CYCLES)
+    ) dut (
         .clk     (clk_held),
         .rst_n   (rst_n_held),
         .fire    (fire_held),

@@ -10,6 +10,8 @@ module controller_tb;
     localparam int  LOG_SIZE = 2048;
     localparam int  MODE_LATENCY = 8;
     localparam int  N        = 2;
+    localparam int  L        = 1;
+    localparam int  HEAVY    = 6;
     localparam int  F        = 1;
     localparam int  PAS      = 32;
 
@@ -19,7 +21,13 @@ module controller_tb;
     logic [2:0] mode = 3'b000;
     logic       en, update, trimsel, obssel, test_out;
 
-    controller #(.BURST_CYCLES(N), .FORCED_CYCLES(F), .PAS_CYCLES(PAS)) dut (.*);
+    controller #(
+        .BURST_CYCLES (N),
+        .LIGHT_CYCLES (L),
+        .HEAVY_WITHIN (HEAVY),
+        .FORCED_CYCLES(F),
+        .PAS_CYCLES   (PAS)
+    ) dut (.*);
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -114,15 +122,16 @@ module controller_tb;
         end
     endtask
 
-    // A single decision fires a burst of N enabled cycles and an update
-    // at the falling edge after the last one.
-    task automatic expect_single_burst(input string what, input int start);
+    // A single decision fires a burst of length enabled cycles and an
+    // update at the falling edge after the last one. The length is N
+    // within HEAVY cycles of the last update and L after that.
+    task automatic expect_single_burst(input string what, input int start, input int length);
         $display("check %s", what);
-        expect_en(start, start + N - 1, 1'b1);
-        expect_en(start + N, start + N, 1'b0);
-        expect_update(start, start + N - 1, 1'b0);
-        expect_update(start + N, start + N, 1'b1);
-        expect_update(start + N + 1, start + N + 1, 1'b0);
+        expect_en(start, start + length - 1, 1'b1);
+        expect_en(start + length, start + length, 1'b0);
+        expect_update(start, start + length - 1, 1'b0);
+        expect_update(start + length, start + length, 1'b1);
+        expect_update(start + length + 1, start + length + 1, 1'b0);
     endtask
 
     // ------------------------------------------------------------ sequence
@@ -148,11 +157,11 @@ module controller_tb;
         expect_en(base + 2 * PAS, base + 69, 1'b0);
         expect_selects(base, base + 69, 1'b0, 1'b0);
 
-        // single decision
+        // single decision long after the last update
         step(1'b1);
         start = cycle;
-        run(7, 1'b0);
-        expect_single_burst("burst of N cycles from one decision", start);
+        run(L + 3, 1'b0);
+        expect_single_burst("light burst from one decision", start, L);
 
         // three decisions in a row restart the count each time
         $display("check burst extension");
@@ -181,7 +190,7 @@ module controller_tb;
         // forced burst and update 32 cycles after the last update
         $display("check PAS interval after a fired burst");
         last_update = start + 2 * N - 1;
-        run(40, 1'b0);
+        run(last_update + PAS + 1 - cycle, 1'b0);
         expect_update(last_update + 1, last_update + PAS - 1, 1'b0);
         expect_update(last_update + PAS, last_update + PAS, 1'b1);
         expect_en(last_update + 1, last_update + PAS - F - 1, 1'b0);
@@ -191,10 +200,10 @@ module controller_tb;
         // fire held high: updates forced in mid-burst every 32 cycles
         $display("check forced update in a continuous burst");
         last_update = last_update + PAS;
-        run(3, 1'b0);
+        run(last_update + 1 - cycle, 1'b0);
         hold_start = cycle + 1;
         run(75, 1'b1);
-        run(6, 1'b0);
+        run(N + 4, 1'b0);
         expect_en(hold_start, hold_start + 73 + N, 1'b1);
         for (int n = last_update + 1; n < hold_start + 75; n++)
             expect_update(n, n, ((n - last_update) % PAS) == 0);
@@ -212,8 +221,8 @@ module controller_tb;
         step(1'b1);
         start = cycle;
         run(N + 4, 1'b0);
-        expect_single_burst("fired burst over the PAS start", start);
-        expect_en(start + N + 1, start + N + 1, 1'b0);
+        expect_single_burst("fired burst over the PAS start", start, L);
+        expect_en(start + L + 1, start + L + 1, 1'b0);
 
         // trim
         $display("check trim mode");
@@ -236,7 +245,7 @@ module controller_tb;
         step(1'b1);
         start = cycle;
         run(6, 1'b0);
-        expect_single_burst("burst after trim", start);
+        expect_single_burst("burst after trim", start, L);
 
         // constant density
         $display("check constant density mode");
@@ -280,7 +289,7 @@ module controller_tb;
         step(1'b1);
         start = cycle;
         run(6, 1'b0);
-        expect_single_burst("burst in observe mode", start);
+        expect_single_burst("burst in observe mode", start, N);
         expect_selects(start, start + 6, 1'b0, 1'b1);
 
         // spare codes decode as normal
@@ -294,9 +303,28 @@ module controller_tb;
             step(1'b1);
             start = cycle;
             run(6, 1'b0);
-            expect_single_burst("burst in a spare mode", start);
+            expect_single_burst("burst in a spare mode", start, N);
             expect_selects(mode_cycle, start + 6, 1'b0, 1'b0);
         end
+
+        // burst length by the time since the last update
+        run(HEAVY, 1'b0);
+        step(1'b1);
+        start = cycle;
+        run(L + HEAVY - 2, 1'b0);
+        expect_single_burst("light burst before the length checks", start, L);
+        last_update = start + L;
+        run(last_update + HEAVY - 2 - cycle, 1'b0);
+        step(1'b1);
+        start = cycle;
+        run(N + HEAVY - 1, 1'b0);
+        expect_single_burst("heavy burst one cycle inside the heavy window", start, N);
+        last_update = start + N;
+        run(last_update + HEAVY - 1 - cycle, 1'b0);
+        step(1'b1);
+        start = cycle;
+        run(L + 3, 1'b0);
+        expect_single_burst("light burst just outside the heavy window", start, L);
 
         // reset in mid-burst
         $display("check reset during a burst");
