@@ -438,8 +438,10 @@ in four cycles. The held-side gates use 0.5 um channels to limit leakage.
 The controller (rtl/controller.sv) makes one decision per clock. ``en`` is
 combinational in ``fire``, because the enable latch of the non-overlap
 generator takes it at the falling edge plus D, before any register could. A
-decision opens a burst of two enabled cycles (BURST_CYCLES), and each
-further decision restarts the count. ``update`` rises at the rising edge
+decision that comes within six cycles of the last update (HEAVY_WITHIN) or
+during a burst opens a burst of two enabled cycles (BURST_CYCLES), and each
+further decision restarts the count. A later decision, at light load, opens
+a burst of one cycle (LIGHT_CYCLES). ``update`` rises at the rising edge
 that ends the last burst cycle and falls just after the next falling edge,
 where V_PAST is held together with V_NOW.
 
@@ -449,7 +451,8 @@ update falls exactly 32 cycles after the last one. At a count of 31 the
 update is also forced in mid-burst. An update is forced at reset release
 (the strobe is set during reset) and whenever the synchronised mode changes,
 where freeze and constant density mask it at the output. The choice of two
-periods a burst and one forced period is made in 6.6.
+periods at heavy load, one at light load and one forced period is made in
+6.6.
 
 6.2 Registers and clocks
 ------------------------
@@ -466,7 +469,7 @@ pas_count[4:1]           4     falling edge of the bit below, cleared by the
                                update strobe for one cycle
 mode_meta                3     falling edge of pas_count[1]
 mode_sync                3     the same edge, gated by a mode change
-burst_left               2     sequence_clock, while a burst, a trigger or an
+burst_left               1     sequence_clock, while a burst, a trigger or an
                                update is pending
 update_strobe            1     sequence_clock
 update_taken             1     falling edge of sequence_clock
@@ -549,9 +552,10 @@ tests/cases/controller_tb.sv (run by tests/test_controller.py) checks the
 burst length and its extension, the update edge, the PAS interval with and
 without a continuous burst, a fired burst over the PAS start, the update at
 reset release and after every mode change, every mode's outputs, and known
-outputs after reset. It is written for any BURST_CYCLES and FORCED_CYCLES.
-With 2 and 1 it passed 1928 checks with no failure, and copies with 4 and 4,
-3 and 1, 2 and 2, and 4 and 1 passed as well. The reset now starts with a
+outputs after reset, and the burst length on each side of the heavy-load
+window. It is written for any BURST_CYCLES, LIGHT_CYCLES and FORCED_CYCLES.
+With 2, 1 and 1 it passed 1933 checks with no failure, and copies with 4, 1
+and 4, 5, 1 and 1, 3, 1 and 1, and 2, 2 and 2 passed as well. The reset now starts with a
 falling edge of rst_n, since the asynchronous resets act on the edge in
 simulation.
 
@@ -578,8 +582,30 @@ N     ss_cold 200 uA  ss_cold 200 uA  tt 50 uA        tt 50 uA
 ====  ==============  ==============  ==============  ==============
 
 One period a burst misses the 0.46 floor of the specification at ss_cold
-and 200 uA. Two periods keep 10 mV of margin there and lose about 2.7
-points at 200 uA against one, so N = 2 is chosen. The run at tt and 50 uA
-with N = 2 stopped with "timestep too small" at 1.48 us (section 7). At no
-load the forced bursts of one period brought the input power at tt from
-29.1 uW to 18.0 uW with the first-cut blocks (noload bench).
+and 200 uA, and two periods cost about seven points at tt and 50 uA, where
+the comparator fires about nine cycles after each update. The burst length
+therefore follows the load: a decision within six cycles of the last update
+(about 3 cycles at 200 uA, where the output droops 6 to 7 mV a cycle) gets
+two periods, and a later one gets one. The table gives the whole converter
+with the second power stage (section 1), the first-cut front end and the
+controller built for each rule, from ``signoff sim`` of the steady bench on
+the schematic.
+
+============================  ==========  ==========  ==========  ==========
+Rule, corner                  50 uA       50 uA       200 uA      200 uA
+                              Vout/Vin    eff. (%)    Vout/Vin    eff. (%)
+============================  ==========  ==========  ==========  ==========
+N = 1, tt                     0.4745      59.1        0.4620      72.7
+N = 2, tt                     0.4897      52.0        0.4740      71.6
+N = 2, ss_cold                0.4792      57.0        0.4673      71.6
+N = 2, ff_hot                 0.4854      53.0        0.4736      69.2
+adaptive, tt                  0.4745      59.2        0.4740      71.5
+adaptive, ss_cold             0.4670      59.7        0.4673      71.4
+adaptive, ff_hot              0.4723      57.0        0.4736      69.0
+============================  ==========  ==========  ==========  ==========
+
+The adaptive rule keeps the heavy-load output of N = 2 and the light-load
+efficiency of N = 1. At no load the forced bursts of one period brought the
+input power at tt from 29.1 uW to 18.0 uW with the first-cut blocks (noload
+bench). The run at tt and 50 uA with N = 2 and the first-cut matrix stopped
+with "timestep too small" at 1.48 us (section 7).
