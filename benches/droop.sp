@@ -1,8 +1,6 @@
 * ----------------------------------------------------------------
 * droop.sp  held V_PAST droop over 32 comparator cycles
 * ----------------------------------------------------------------
-* V_PAST samples at the second falling edge and then holds while the comparator
-* decides every cycle against a V_NOW sampler that samples every cycle.
 
 .param vcm = {0.48*vdd}
 
@@ -21,10 +19,11 @@ vpadp  padp_src 0 0
 rpadp  padp_src pad_past 1k
 
 * ---------------------------------------------------------------- update strobe
-* As the controller drives it, the strobe rises just after a rising CK edge and
-* falls 1 ns after the next falling edge, so the sample is the bottom-plate
-* sample of that falling edge and SAMPLE is low before CK rises again.
-vupd   update  0  pwl(0 0 50.5n 0 51n {vdd} 76n {vdd} 76.2n 0)
+* As the controller drives it, the strobe rises at a rising CK edge and falls
+* 0.3 ns after the next falling edge, through the same kit buffer.
+vupd   upd_src 0  pwl(0 0 50.2n 0 50.3n {vdd} 75.5n {vdd} 75.6n 0)
+xbupd  update upd_src vin 0 sg13g2_buf_2
+xwupd  update 0 cparasitic c=10f
 
 * ---------------------------------------------------------------- device under test
 xmux   vout pad_now pad_past in_now in_past v_now v_past 0 0 vin 0 test_mux
@@ -33,7 +32,9 @@ xspast in_past v_past ck update vin 0 sample_hold
 xcmp   v_past v_now ck vin 0 0 vin 0 fire vin 0 comparator
 cfire  fire    0  10f
 
-.ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
+* Both held nodes start at the output level, so that the short track phase of
+* the single update leaves no settling residue in the pedestal.
+.ic v(xcmp.q)=0 v(xcmp.qb)={vdd} v(v_now)={vcm} v(v_past)={vcm}
 .options method=gear reltol=1e-4
 .tran 0.1n 1.71u
 
@@ -41,5 +42,11 @@ cfire  fire    0  10f
 .meas tran vpast_start find v(v_past) at=95n
 .meas tran vpast_end   find v(v_past) at=1695n
 .meas tran droop_mv    param='1e3*abs(vpast_end - vpast_start)'
+
+* ---------------------------------------------------------------- pedestal
+* Both samplers take the same VOUT at 75 ns; V_NOW is read before its next
+* track phase, V_PAST at the same instant.
+.meas tran vnow_held  find v(v_now)  at=95n
+.meas tran pedestal_mv param='1e3*abs(vpast_start - vnow_held)'
 
 .end

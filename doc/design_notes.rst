@@ -165,98 +165,131 @@ CPU-seconds in plain ngspice.
 3. Comparator
 =============
 
-The comparator is a PMOS-input StrongARM with a NOR SR latch behind it. It
+The comparator is a PMOS-input StrongARM with a NAND SR latch behind it. It
 resets while CK is high and evaluates after CK falls, through a four-stage
 clock delay that lets both samplers finish their hold sequence first. FIRE
 is high when INP - INN (V_PAST - V_NOW) exceeds the built-in offset dV.
 
-The offset is a width ratio. Each side is built from fingers of one width,
-2 um in the main devices and 0.34 um (INP) or 0.25 um (INN) in the trim
-segments, and bit n of the trim has 2^n fingers, so the trim weights follow
-the finger count. At the nominal code 10010 the INP side is 1.44 times the
-INN side. A dummy PMOS on the INN drain node evens the two drain
-capacitances. Without it the wider side also charges more capacitance and
-the offset collapses. TRIM[4:0] is offset binary. Each bit moves its segment
-from the INN side to the INP side through source switches, so dV rises with
-the code. The cross-coupled PMOS sit in n-wells tied to their sources to
-shorten the decision.
+The input stage is built from segments, and each segment holds one PMOS on
+INP and one of equal size on INN behind a common source switch. Both held
+nodes therefore carry the same gate area and the same drain swing at every
+code, so the evaluation kicks V_PAST and V_NOW by the same amount. The first
+cut set dV by a width ratio of 1.44 between the INP and INN devices, and the
+unequal gate area kicked V_PAST 44 mV and V_NOW 34 mV, so dV was the
+difference of the width-ratio offset and a kick that scaled with supply and
+corner.
+
+The offset comes from where the segments drain. The main pair (8 um on each
+input) drains to p1 and p2 as usual. A trim segment drains both of its
+devices to p1, so it adds current to the INP side, and a fixed segment of
+four finger pairs drains to p2 and takes from it. Trim bit n switches in
+2^n finger pairs of 0.15 um / 0.34 um, so TRIM[4:0] is offset binary and dV
+rises with the code. A dummy drain on p2 evens the drain area of the two
+nodes. A trim segment that is off floats at its source, and once p1 passes
+its gates by a threshold it takes charge from p1. At the operating level
+that happens after the decision, but with both inputs near 0 V it happens
+inside it, so a segment of eleven finger pairs held off on p2 takes the like
+charge from p2 (see 3.3).
+
+The SR latch reads x1 and x2 through inverters that switch near 0.7 V. A
+decision near threshold holds both nodes together near 0.4 V for a while,
+and a latch that read them directly, as in the first cut, would start to
+pull both of its outputs down and could pass a runt to FIRE.
 
 3.1 Offset and trim range
 -------------------------
 
-The table gives dV at a few codes from single staircases of the trim deck
-of tools/trim.py in 0.25 mV steps, run in ngspice at tt, 1.2 V and 27 C on
-the typical models without mismatch, through the test multiplexer and both
-samplers, on the schematic.
+The table gives dV at a few codes from staircases of the trim deck of
+tools/trim.py, in ngspice at tt, 1.2 V and 27 C on the typical models
+without mismatch, through the test multiplexer and both samplers, on the
+schematic, with UPDATE driven every cycle as in trim mode.
 
 ==========  ==========
 Code        dV (mV)
 ==========  ==========
-00000       -9.10
-00111       0.60
-01000       1.95
-01111       11.15
-10000       12.75
-10001       13.85
-10010       15.20
-11110       31.00
-11111       32.50
+00000       -11.75
+00001       -9.75
+00111       0.75
+01000       2.25
+01111       14.00
+10000       15.50
+10001       17.25
+10111       26.75
+11000       28.25
+11110       37.75
+11111       39.25
 ==========  ==========
 
 ``python3 -m tools.trim --nominal`` on the same models finds the nominal
-code 10010 at 15.20 mV, and gives the 10001 and 10010 rows of the table.
-The other rows come from earlier forms of the deck with a single settling
-cycle, which at code 10000 agreed with the present deck to its 0.5 mV
-step. The measured steps lie between about 0.9 and 1.6 mV, inside the
-1.7 mV of the architecture, section 4, but the range of -9.1 to 32.5 mV
-falls short of the -10 to +40 mV planned there. Thirty-one steps of at most
-1.7 mV span 50 mV only if every step is at least 1.61 mV, and the steps are
-not that even.
+code 10000 at 15.5 mV, with 14.0 mV at 01111. The range is -11.75 to 39.25 mV, a mean step of
+1.65 mV. The staircase reads in 0.25 mV steps, so each step in the table is
+known to about 0.25 mV. The steps read lie between 1.5 and 2.0 mV, and the
+2.0 mV step from 00000 to 00001 exceeds the 1.7 mV of the architecture,
+section 4. At the low end of the range the pair carries the least trim
+current, so one finger pair there moves the ratio most.
 
-3.2 Decision time and drift
----------------------------
+3.2 Decision time, drift and energy
+-----------------------------------
 
-The table gives the decision time of benches/decision.sp and dV at the
-nominal code from the drift bench (``python3 -m tools.trim --drift``, in
-0.5 mV steps, or 0.25 mV at ss_cold, where the first staircase started above
-the threshold), both from ``signoff sim`` on the schematic, beside the dV
-that a pair in weak inversion would give.
+The decision bench (tools/decision.py) first measures dV at the nominal code
+with the staircase of the drift bench and refines it in 0.05 mV steps. One
+transient then steps V_PAST 2 mV above and below that dV for five toggling
+cycles, which give the decision time and the comparator energy (its own
+supply), and then 0.05 mV below and above it. A near-threshold decision
+passes if FIRE crosses 0.2 VIN and 0.8 VIN at most once each and ends
+outside that band. The table gives the figures of ``signoff sim`` on the
+schematic, with dV at the nominal code from the drift bench.
 
-=========  ===========  ==========  ==============
-Corner     t_dec (ns)   dV (mV)     Planned (mV)
-=========  ===========  ==========  ==============
-tt         1.53         15.5        15.0
-ss_cold    3.69         11.0        13.6
-ff_hot     0.94         18.5        17.2
-=========  ===========  ==========  ==============
+=========  ===========  ==========  ===========  ============  ==============
+Corner     t_dec (ns)   dV (mV)     Runts        Energy (pJ)   Planned (mV)
+=========  ===========  ==========  ===========  ============  ==============
+tt         1.66         15.5        0            0.129         15.0
+ss_cold    3.82         17.0        0            0.090         13.6
+ff_hot     1.08         18.0        0            0.186         17.2
+=========  ===========  ==========  ===========  ============  ==============
 
-The decision bench steps the differential 2 mV above and below the dV of
-its corner at the nominal code, so FIRE toggles every cycle at every
-corner. At ss_cold the decision leaves 0.31 ns to the 4 ns limit, and the
-wider trim segments added about 0.15 ns there. A plain ngspice run of the
-decision deck at tt with the comparator on its own supply gave 0.149 pJ a
-cycle (0.141 pJ for the first cut), above the 0.08 pJ of the architecture,
-section 4.
+The decision bench read dV as 15.43, 16.78 and 17.58 mV at tt, ss_cold
+and ff_hot, against 15.5, 17.0 and 18.0 mV from the 0.5 mV staircase of the
+drift bench. Every near-threshold decision ended full swing with a single
+FIRE edge and no simulator stop. At ss_cold three of the five
+near-threshold decisions went the wrong way, as expected 0.05 mV from a
+threshold that depends on the previous decision (see 3.4).
 
-The input pair is not in weak inversion at every corner. A tail that keeps
-it there cannot charge the StrongARM drain nodes within 4 ns at ss_cold, so
-the tail is a 1 um switch and the pair runs in moderate inversion at tt. dV
-therefore follows the overdrive as well as the temperature and misses the
-planned values by 2.6 mV at ss_cold and 1.3 mV at ff_hot. The row on dV at
-the nominal code is held at tt only.
+The input pair runs in moderate inversion, so dV does not follow kT/q. It
+reads higher at ss_cold than at tt, and misses the planned drift by 3.4 mV
+at ss_cold and 0.8 mV at ff_hot. The energy at tt (0.129 pJ a cycle, down
+from 0.149 pJ) is still above the 0.08 pJ of the architecture, section 4.
+Most of it charges p1 and p2 to VIN in every evaluation, and each carries
+the drains of the main device and of 62 trim fingers or their dummy.
 
-3.3 Trim procedure
+3.3 Input range
+---------------
+
+Start-up begins with both held nodes at 0 V, so the comparator must decide
+from there upward. benches/inputrange.sp steps the common mode from 0 V to
+0.6 VIN in steps of 0.1 VIN, with V_PAST 15 mV below V_NOW, where FIRE must
+stay low, and 45 mV above it, where FIRE must go high, at the nominal code.
+It found no wrong decision at tt, ss_cold or ff_hot (``signoff sim``,
+schematic). Without the segment held off on p2, the offset at 0 V lay
+between -20 and -15 mV at ss_cold, and with fifteen finger pairs there in
+place of eleven FIRE stayed low at 45 mV at ff_hot.
+
+3.4 Trim procedure
 ------------------
 
 ``python3 -m tools.trim`` runs the tester procedure of the architecture,
 section 3, on the transistor netlist, one transient per staircase. The
 first staircase, at the nominal code, climbs from 12 mV in 0.5 mV steps and
 gives the untrimmed dV. The code is then predicted from a mean step of
-1.35 mV, and a staircase in 0.25 mV steps at that code, starting 1.25 mV
+1.5 mV, and a staircase in 0.25 mV steps at that code, starting 1.25 mV
 below its expected dV, measures it. If that dV lies more than 0.4 mV from
 15 mV, the search strides away from the code, doubling the stride until
 15 mV is bracketed, and then bisects. A staircase that misses the
 threshold is repeated from -12 to 42 mV in 1 mV steps and refined.
+
+The update strobe of the V_PAST sampler is driven as the controller drives
+it in trim mode: it rises at each rising CK edge and falls 0.3 ns after the
+falling edge, through a sg13g2_buf_2.
 
 Each transient stops at the first decision that sets FIRE high, so a
 staircase costs only the cycles up to its threshold. Two settling cycles
@@ -269,59 +302,74 @@ clock edge, and elsewhere it may grow to 2 ns, with the trapezoidal method
 at reltol 1e-3. A longer step in the decision window moved the threshold by
 several mV.
 
-``signoff sim signoff/amrhalfrail.toml trim --corner tt --samples 2`` took
-two transients a sample, 20 and 18 clock cycles, and 15.2 and 15.7 s of
-ngspice CPU time on a shared machine. Both samples trimmed to code 10001
-with errors of 0.15 and 0.35 mV from an untrimmed dV of 16.5 mV. The first
-staircase reads dV in 0.5 mV steps, so the untrimmed figures of these two
-samples coincide and offset_spread is not read from them.
+``signoff sim signoff/amrhalfrail.toml trim --corner tt`` ran the 30
+fixed-seed mismatch samples on the schematic. Every sample trimmed to
+within 1.0 mV of 15 mV (offset_trimmed), with codes from 00101 to 10101.
+The untrimmed dV spread from 7.5 to 34.0 mV with a standard deviation of
+6.26 mV (offset_spread), above the 5 mV of the architecture, section 4. One
+sample at 34.0 mV sets much of that figure, and it still trimmed to code
+00101 with 0.25 mV of error.
 
 4. Sample-and-hold
 ==================
 
-Each sampler tracks IN onto a 400 fF cap_cmim while CK and SAMPLE are both
-high. On a sampling edge the bottom-plate NMOS opens one gate after CK
-falls, the input transmission gate opens two gates later, and the bottom
-plate returns to VSS after the long-channel stages of the clock chain, so
-OUT carries the held voltage with a pedestal that does not depend on the
-signal. A bottom-plate parasitic of 7 aF/um2 is included.
+Each sampler tracks IN onto a 400 fF cap_cmim while its gated clock is
+high. The gate is NOT(CK AND (SAMPLE OR sd2)) at the head of the clock
+chain, where sd2 is SAMPLE delayed by two long-channel inverters. SAMPLE
+therefore starts a track phase as soon as it rises, while its fall, which
+the controller makes 0.3 ns after the falling CK edge, reaches the gate
+2.4 ns (ff_hot) to 3.1 ns (ss_cold) after that edge, when CK has already
+closed it. The hold sequence is the same on both samplers and does not
+depend on SAMPLE: the bottom-plate NMOS opens one gate after CK falls, the
+input transmission gate opens two gates later, and the bottom plate returns
+to VSS after the long-channel stages of the chain. The V_NOW sampler has
+SAMPLE tied high. Without an update the V_PAST chain stays still, with the
+input switch open and the bottom plate grounded.
 
-The controller raises UPDATE, the SAMPLE of the V_PAST sampler, just after a
-rising CK edge and drops it about 1 ns after the next falling edge, so
-SAMPLE stays high across one whole CK-high phase and is low before CK rises
-again. SAMPLE then falls after the input switch has opened, and at the
-latest returns the bottom plate to VSS itself, so the held value is the
-bottom-plate sample of that falling edge. SAMPLE must not fall much
-sooner. In short plain ngspice runs of the droop deck, a SAMPLE falling
-1 ns or 10 ns after CK held the same V_PAST, while one falling 0.3 ns after
-CK held it 0.5 mV higher at tt and 0.17 mV higher at ss_cold, which points
-to the bottom plate being grounded again before the input switch had fully
-opened. A SAMPLE
-that fell just after a rising CK edge would briefly reopen the input switch
-and end the sample without the bottom-plate sequence.
+The following table gives the sequence after the falling CK edge (at half
+supply) from a plain ngspice run of one sampler with the strobe driven
+through a sg13g2_buf_2, on the schematic.
 
-The table gives the droop of the held V_PAST over 32 cycles from
-benches/droop.sp (``signoff sim``, schematic), with the strobe timed as
-above, the pads at 0 V and the comparator deciding every cycle.
+=========  ================  ==============  ===============  ================
+Corner     Plate open (ns)   Switch (ns)     Plate back (ns)  Strobe hold (ns)
+=========  ================  ==============  ===============  ================
+tt         0.14              0.28            0.57             2.62
+ss_cold    0.21              0.44            0.79             3.09
+ff_hot     0.10              0.21            0.47             2.42
+=========  ================  ==============  ===============  ================
 
-=========  ============
-Corner     Droop (mV)
-=========  ============
-tt         0.040
-ss_cold    0.012
-ff_hot     0.332
-=========  ============
+In the first cut SAMPLE also sat in the bottom-plate gate, so the strobe
+falling 0.3 ns after CK re-grounded the plate tens of ps after the input
+switch opened. The input switches are 1.4 um / 0.2 um (NMOS) and
+2.8 um / 0.2 um (PMOS), which give the resistance of the former
+0.3 um channels with less than half the gate area.
 
-The comparator kickback moves the held node by about 60 mV in each
-evaluation and returns the charge in reset, so it adds nothing to the
-droop. The droop of the first cut (9.5 mV at ff_hot) was leakage through
-the held-node T-switch of the test multiplexer, described in section 5.
+The droop bench samples V_PAST once, with the strobe timed as above, and
+holds it for 32 cycles with the pads at 0 V while the comparator decides
+every cycle. The pedestal is the held V_PAST less the held V_NOW of the
+same input, read during the next evaluation, so the kickback of both
+inputs is included. The table gives the figures of ``signoff sim`` on the
+schematic.
 
-At ss_cold the hold capacitor settles through the input switch and the test
-multiplexer with a time constant of about 9 ns, so one CK-high phase leaves
-about 8 % of a jump, from a plain ngspice run of the trim deck at ss, 1.08 V
-and 0 C. The trim deck allows for it. In operation V_NOW moves by the droop
-of one cycle, about 6 mV at ss_cold, so V_NOW lags by about 0.5 mV there.
+=========  ============  ===============
+Corner     Droop (mV)    Pedestal (mV)
+=========  ============  ===============
+tt         0.013         0.007
+ss_cold    0.043         0.252
+ff_hot     0.175         0.011
+=========  ============  ===============
+
+Both held nodes start at the output level. Started from the operating
+point, the V_PAST sampler at ss_cold kept 13 mV of its first jump after its
+single track phase, which is a settling residue and not a pedestal.
+
+A plain ngspice run at tt of the sampling clock buffer (sg13g2_buf_1 with
+15 fF of wire) and both samplers, on their own supply, took 0.081 pJ a
+cycle with UPDATE low, where the V_PAST chain stays still, and 0.148 pJ with
+an update in every cycle. The first cut took about 0.14 pJ in every cycle
+(0.08 pJ in the samplers and 0.06 pJ in a sg13g2_buf_4). The 0.081 pJ is
+above the 0.06 pJ planned. Most of it is the input switch gates of the
+V_NOW sampler and the wire of the sampling clock.
 
 5. Test multiplexer
 ===================

@@ -19,7 +19,7 @@ from pathlib import Path
 
 TARGET_MV        = 15.0
 CODES            = 32
-LSB_MV           = 1.35
+LSB_MV           = 1.5
 ACCEPT_MV        = 0.4
 PERIOD           = 50e-9
 FALL             = 25e-9
@@ -39,6 +39,8 @@ WIDE_LOW_MV      = -12.0
 WIDE_HIGH_MV     = 42.0
 WIDE_STEP_MV     = 1.0
 NOMINAL_FILE     = Path(__file__).with_name("nominal_trim.json")
+STDCELLS         = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
 class TrimError(RuntimeError):
@@ -158,7 +160,7 @@ def pwl(points):
     return "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
 
 
-def write_deck(path, header, netlist, code, levels, vdd):
+def write_deck(path, header, netlist, code, levels, vdd, stop=True):
     """One transient: two settling cycles, then one cycle per staircase level.
 
     The first settling cycle sits well below the staircase, so its decision
@@ -181,11 +183,14 @@ def write_deck(path, header, netlist, code, levels, vdd):
         instant = cycle * PERIOD + FALL + FINE_WINDOW[0]
         for k in range(int(round((FINE_WINDOW[1] - FINE_WINDOW[0]) / FINE_STEP)) + 1):
             grid.append(f"{instant + k * FINE_STEP:.5e} {1e-3 * (k % 2):g}")
+    stop_line = (f"stop when time > {SETTLE_CYCLES * PERIOD + FALL + DECIDED:.4e} "
+                 f"when v(fire) > {vdd / 2:.4f}")
     trim_sources = "\n".join(
         f"vtrim{4 - index} trim{4 - index} 0 {vdd * bit}" for index, bit in enumerate(bits(code)))
     path.write_text(f"""* trim staircase, code {code:05b}
 .include {header}
 .include {netlist}
+.include {STDCELLS}
 
 vsup     vin      0 {vdd}
 vck      ck_src   0 pulse({vdd} 0 25n 0.5n 0.5n 24.5n 50n)
@@ -198,10 +203,18 @@ vpadpast past_src 0 pwl({pwl(points)})
 rpadpast past_src pad_past 1k
 {trim_sources}
 
+* In trim mode the update strobe comes every cycle, with the operating timing
+* through the controller's kit buffer: it rises at the rising CK edge and
+* falls 0.3 ns after the falling edge.
+vupd     upd_src  0 pulse({vdd} 0 25.5n 0.1n 0.1n 24.6n 50n)
+xbupd    update   upd_src vin 0 sg13g2_buf_2
+xwupd    update   0 cparasitic c=10f
+
 xmux   vout pad_now pad_past in_now in_past held_now held_past vin 0 vin 0 test_mux
-xsnow  in_now  held_now  ck vin vin 0 sample_hold
-xspast in_past held_past ck vin vin 0 sample_hold
-xcmp   held_past held_now ck trim4 trim3 trim2 trim1 trim0 fire vin 0 comparator
+xsnow  in_now  held_now  ck vin    vin 0 sample_hold
+xspast in_past held_past ck update vin 0 sample_hold
+vcomp    vcomp    0 {vdd}
+xcmp   held_past held_now ck trim4 trim3 trim2 trim1 trim0 fire vcomp 0 comparator
 cfire  fire 0 10f
 
 * Breakpoints every 0.1 ns for 4.5 ns after the falling edge hold the step
@@ -214,9 +227,10 @@ rgrid  grid 0 1meg
 .options reltol=1e-3
 .control
 set num_threads=1
-stop when time > {SETTLE_CYCLES * PERIOD + FALL + DECIDED:.4e} when v(fire) > {vdd / 2:.4f}
+{stop_line if stop else ''}
 tran {MAX_STEP:.3g} {cycles * PERIOD:.4e}
 wrdata {path.with_suffix('.fire')} v(fire)
+wrdata {path.with_suffix('.supply')} i(vcomp)
 .endc
 .end
 """)
@@ -232,14 +246,17 @@ class Bench:
         self.runs += 1
         deck = self.folder / f"trim_{self.runs:02d}_{code:02d}.sp"
         write_deck(deck, self.header, self.netlist, code, levels, self.vdd)
+        self.run(deck)
+        times, fire = read_wrdata(deck.with_suffix(".fire"))
+        self.cycles += int(times[-1] // PERIOD) + 1
+        return threshold_mv(times, fire, levels, self.vdd)
+
+    def run(self, deck):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                 capture_output=True, text=True)
         deck.with_suffix(".log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "simulation interrupted" in result.stdout.lower():
             raise TrimError(f"ngspice failed on {deck.name}; see {deck.with_suffix('.log').name}")
-        times, fire = read_wrdata(deck.with_suffix(".fire"))
-        self.cycles += int(times[-1] // PERIOD) + 1
-        return threshold_mv(times, fire, levels, self.vdd)
 
     def offset(self, code, expected_mv, step_mv, below_mv, above_mv):
         """Staircase from below an expected offset, widened once if it misses."""

@@ -18,8 +18,8 @@ Xcontrol  CK RST_N FIRE MODE2 MODE1 MODE0 EN UPDATE TRIMSEL OBSSEL TEST_OUT VIN 
 Xphase    CK EN OFFA OFFB PA PB VIN VSS nonoverlap
 Xmatrix   VIN VOUT VSS PA PB OFFA OFFB switch_matrix
 
-* sampling clock, one buffer for three loads
-Xckbuf    CKS CK VIN VSS sg13g2_buf_4
+* sampling clock, one small buffer for three gate loads
+Xckbuf    CKS CK VIN VSS sg13g2_buf_1
 
 * sense path
 Xmux      VOUT PAD_NOW PAD_PAST IN_NOW IN_PAST VNOW VPAST TRIMSEL OBSSEL VIN VSS test_mux
