@@ -5,21 +5,22 @@
 .subckt comparator INP INN CK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FIRE VIN VSS
 
 * ---------------------------------------------------------------- clock delay
-* Evaluation starts about eight gate delays after CK falls, once both
-* samplers have opened their input switches and restored their bottom plates.
-xck1n  ckd1   CK     VSS  VSS sg13_lv_nmos w=0.15u  l=0.26u ng=1
-xck1p  ckd1   CK     VIN  VIN sg13_lv_pmos w=0.3u   l=0.26u ng=1
-xck2n  ckd2   ckd1   VSS  VSS sg13_lv_nmos w=0.15u  l=0.26u ng=1
-xck2p  ckd2   ckd1   VIN  VIN sg13_lv_pmos w=0.3u   l=0.26u ng=1
-xck3n  ckd3   ckd2   VSS  VSS sg13_lv_nmos w=0.15u  l=0.26u ng=1
-xck3p  ckd3   ckd2   VIN  VIN sg13_lv_pmos w=0.3u   l=0.26u ng=1
+* Evaluation starts once both samplers have opened their input switches and
+* grounded their bottom plates again, about 0.2 ns later at every corner. An
+* earlier start kicks the held nodes while their plates float.
+xck1n  ckd1   CK     VSS  VSS sg13_lv_nmos w=0.15u  l=0.55u ng=1
+xck1p  ckd1   CK     VIN  VIN sg13_lv_pmos w=0.3u   l=0.55u ng=1
+xck2n  ckd2   ckd1   VSS  VSS sg13_lv_nmos w=0.15u  l=0.55u ng=1
+xck2p  ckd2   ckd1   VIN  VIN sg13_lv_pmos w=0.3u   l=0.55u ng=1
+xck3n  ckd3   ckd2   VSS  VSS sg13_lv_nmos w=0.15u  l=0.55u ng=1
+xck3p  ckd3   ckd2   VIN  VIN sg13_lv_pmos w=0.3u   l=0.55u ng=1
 xck4n  ckd    ckd3   VSS  VSS sg13_lv_nmos w=0.6u   l=0.13u ng=1
 xck4p  ckd    ckd3   VIN  VIN sg13_lv_pmos w=1.2u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- tail
 * Sized for a 4 ns decision at ss_cold. A weaker tail keeps the pair deeper in
 * weak inversion but cannot charge p1 and p2 in time at 1.08 V and 0 C.
-xtail  tail   ckd    VIN  VIN sg13_lv_pmos w=1u l=0.13u ng=1
+xtail  tail   ckd    VIN  VIN sg13_lv_pmos w=1.4u l=0.13u ng=1
 
 * ---------------------------------------------------------------- trim decode
 xtb4n  trimb4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

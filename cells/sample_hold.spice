@@ -27,10 +27,10 @@ xg3p   gc     sd2    VIN  VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
 xd2n   ck2    ck1    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xd2p   ck2    ck1    VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 * Long channels stretch the bottom-plate window past the input switch edge.
-xd3n   ck3    ck2    VSS  VSS sg13_lv_nmos w=0.15u l=0.6u ng=1
-xd3p   ck3    ck2    VIN  VIN sg13_lv_pmos w=0.3u l=0.6u ng=1
-xd4n   ck4    ck3    VSS  VSS sg13_lv_nmos w=0.15u l=0.6u ng=1
-xd4p   ck4    ck3    VIN  VIN sg13_lv_pmos w=0.3u l=0.6u ng=1
+xd3n   ck3    ck2    VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1
+xd3p   ck3    ck2    VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1
+xd4n   ck4    ck3    VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1
+xd4p   ck4    ck3    VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1
 
 * ---------------------------------------------------------------- bottom-plate control
 * bot_on falls one gate after ck1 rises and rises again once ck4 has fallen.

@@ -167,7 +167,10 @@ CPU-seconds in plain ngspice.
 
 The comparator is a PMOS-input StrongARM with a NAND SR latch behind it. It
 resets while CK is high and evaluates after CK falls, through a four-stage
-clock delay that lets both samplers finish their hold sequence first. FIRE
+clock delay that lets both samplers finish their hold sequence first. In
+plain ngspice runs of the decision deck the delayed clock crossed half
+supply 0.70, 0.90 and 0.61 ns after CK at tt, ss_cold and ff_hot, about
+0.2 ns after the bottom plates of both samplers were grounded again. FIRE
 is high when INP - INN (V_PAST - V_NOW) exceeds the built-in offset dV.
 
 The input stage is built from segments, and each segment holds one PMOS on
@@ -207,25 +210,20 @@ schematic, with UPDATE driven every cycle as in trim mode.
 ==========  ==========
 Code        dV (mV)
 ==========  ==========
-00000       -11.75
-00001       -9.75
-00111       0.75
-01000       2.25
-01111       14.00
-10000       15.50
-10001       17.25
-10111       26.75
-11000       28.25
-11110       37.75
-11111       39.25
+00000       -12.75
+00001       -10.75
+01111       15.75
+10000       17.50
+11110       41.00
+11111       42.50
 ==========  ==========
 
 ``python3 -m tools.trim --nominal`` on the same models finds the nominal
-code 10000 at 15.5 mV, with 14.0 mV at 01111. The range is -11.75 to 39.25 mV, a mean step of
-1.65 mV. The staircase reads in 0.25 mV steps, so each step in the table is
-known to about 0.25 mV. The steps read lie between 1.5 and 2.0 mV, and the
-2.0 mV step from 00000 to 00001 exceeds the 1.7 mV of the architecture,
-section 4. At the low end of the range the pair carries the least trim
+code 01111 at 15.75 mV, with 17.5 mV at 10000. The range of -12.75 to
+42.5 mV covers the planned -10 to +40 mV, but its mean step of 1.78 mV and
+the 2.0 mV step from 00000 to 00001 exceed the 1.7 mV of the architecture,
+section 4. The staircase reads in 0.25 mV steps, so each step is known to
+about 0.25 mV. At the low end of the range the pair carries the least trim
 current, so one finger pair there moves the ratio most.
 
 3.2 Decision time, drift and energy
@@ -243,22 +241,25 @@ schematic, with dV at the nominal code from the drift bench.
 =========  ===========  ==========  ===========  ============  ==============
 Corner     t_dec (ns)   dV (mV)     Runts        Energy (pJ)   Planned (mV)
 =========  ===========  ==========  ===========  ============  ==============
-tt         1.66         15.5        0            0.129         15.0
-ss_cold    3.82         17.0        0            0.090         13.6
-ff_hot     1.08         18.0        0            0.186         17.2
+tt         1.79         16.0        0            0.135         15.0
+ss_cold    3.81         16.0        0            0.094         13.6
+ff_hot     1.28         19.0        0            0.199         17.2
 =========  ===========  ==========  ===========  ============  ==============
 
-The decision bench read dV as 15.43, 16.78 and 17.58 mV at tt, ss_cold
-and ff_hot, against 15.5, 17.0 and 18.0 mV from the 0.5 mV staircase of the
+The decision bench read dV as 15.53, 15.53 and 18.58 mV at tt, ss_cold
+and ff_hot, against 16.0, 16.0 and 19.0 mV from the 0.5 mV staircase of the
 drift bench. Every near-threshold decision ended full swing with a single
 FIRE edge and no simulator stop. At ss_cold three of the five
 near-threshold decisions went the wrong way, as expected 0.05 mV from a
 threshold that depends on the previous decision (see 3.4).
 
 The input pair runs in moderate inversion, so dV does not follow kT/q. It
-reads higher at ss_cold than at tt, and misses the planned drift by 3.4 mV
-at ss_cold and 0.8 mV at ff_hot. The energy at tt (0.129 pJ a cycle, down
-from 0.149 pJ) is still above the 0.08 pJ of the architecture, section 4.
+reads the same at ss_cold as at tt, and misses the planned drift by 2.4 mV
+at ss_cold and 1.8 mV at ff_hot. The tail is 1.4 um, wider than in the
+first cut, so that the later start of the evaluation still leaves a
+decision within 4 ns at ss_cold. The energy at tt (0.135 pJ a cycle, against
+0.149 pJ in the first cut) is still above the 0.08 pJ of the architecture,
+section 4.
 Most of it charges p1 and p2 to VIN in every evaluation, and each carries
 the drains of the main device and of 62 trim fingers or their dummy.
 
@@ -304,11 +305,9 @@ several mV.
 
 ``signoff sim signoff/amrhalfrail.toml trim --corner tt`` ran the 30
 fixed-seed mismatch samples on the schematic. Every sample trimmed to
-within 1.0 mV of 15 mV (offset_trimmed), with codes from 00101 to 10101.
-The untrimmed dV spread from 7.5 to 34.0 mV with a standard deviation of
-6.26 mV (offset_spread), above the 5 mV of the architecture, section 4. One
-sample at 34.0 mV sets much of that figure, and it still trimmed to code
-00101 with 0.25 mV of error.
+within 1.5 mV of 15 mV (offset_trimmed), with codes from 00111 to 10010.
+The untrimmed dV spread from 9.25 to 29.25 mV with a standard deviation of
+4.45 mV (offset_spread), inside the 5 mV of the architecture, section 4.
 
 4. Sample-and-hold
 ==================
@@ -333,9 +332,9 @@ through a sg13g2_buf_2, on the schematic.
 =========  ================  ==============  ===============  ================
 Corner     Plate open (ns)   Switch (ns)     Plate back (ns)  Strobe hold (ns)
 =========  ================  ==============  ===============  ================
-tt         0.14              0.28            0.57             2.62
-ss_cold    0.21              0.44            0.79             3.09
-ff_hot     0.10              0.21            0.47             2.42
+tt         0.14              0.28            0.41             2.62
+ss_cold    0.21              0.42            0.59             3.09
+ff_hot     0.11              0.20            0.32             2.42
 =========  ================  ==============  ===============  ================
 
 In the first cut SAMPLE also sat in the bottom-plate gate, so the strobe
@@ -354,9 +353,9 @@ schematic.
 =========  ============  ===============
 Corner     Droop (mV)    Pedestal (mV)
 =========  ============  ===============
-tt         0.013         0.007
-ss_cold    0.043         0.252
-ff_hot     0.175         0.011
+tt         0.006         0.007
+ss_cold    0.008         0.214
+ff_hot     0.185         0.011
 =========  ============  ===============
 
 Both held nodes start at the output level. Started from the operating
@@ -364,10 +363,10 @@ point, the V_PAST sampler at ss_cold kept 13 mV of its first jump after its
 single track phase, which is a settling residue and not a pedestal.
 
 A plain ngspice run at tt of the sampling clock buffer (sg13g2_buf_1 with
-15 fF of wire) and both samplers, on their own supply, took 0.081 pJ a
-cycle with UPDATE low, where the V_PAST chain stays still, and 0.148 pJ with
+15 fF of wire) and both samplers, on their own supply, took 0.080 pJ a
+cycle with UPDATE low, where the V_PAST chain stays still, and 0.143 pJ with
 an update in every cycle. The first cut took about 0.14 pJ in every cycle
-(0.08 pJ in the samplers and 0.06 pJ in a sg13g2_buf_4). The 0.081 pJ is
+(0.08 pJ in the samplers and 0.06 pJ in a sg13g2_buf_4). The 0.080 pJ is
 above the 0.06 pJ planned. Most of it is the input switch gates of the
 V_NOW sampler and the wire of the sampling clock.
 
