@@ -2,12 +2,19 @@
 * droop.sp  held V_PAST droop over 32 comparator cycles
 * ----------------------------------------------------------------
 
+.include include/trim_nominal.sp
+
 .param vcm = {0.48*vdd}
 
 * ---------------------------------------------------------------- supplies and clock
 vsup   vin     0  {vdd}
 vck    ck_src  0  pulse({vdd} 0 25n 0.5n 0.5n 24.5n 50n)
 rck    ck_src  ck 1k
+vt4    trim4   0  {trim4*vdd}
+vt3    trim3   0  {trim3*vdd}
+vt2    trim2   0  {trim2*vdd}
+vt1    trim1   0  {trim1*vdd}
+vt0    trim0   0  {trim0*vdd}
 
 * ---------------------------------------------------------------- output and pads
 * Pads sit at 0 V, the level that pulls hardest on the T-switch of V_PAST.
@@ -29,7 +36,7 @@ xwupd  update 0 cparasitic c=10f
 xmux   vout pad_now pad_past in_now in_past v_now v_past 0 0 vin 0 test_mux
 xsnow  in_now  v_now  ck vin    vin 0 sample_hold
 xspast in_past v_past ck update vin 0 sample_hold
-xcmp   v_past v_now ck vin 0 0 vin 0 fire vin 0 comparator
+xcmp   v_past v_now ck trim4 trim3 trim2 trim1 trim0 fire vin 0 comparator
 cfire  fire    0  10f
 
 * Both held nodes start at the output level, so that the short track phase of
@@ -44,8 +51,8 @@ cfire  fire    0  10f
 .meas tran droop_mv    param='1e3*abs(vpast_end - vpast_start)'
 
 * ---------------------------------------------------------------- pedestal
-* Both samplers take the same VOUT at 75 ns; V_NOW is read before its next
-* track phase, V_PAST at the same instant.
+* Both samplers take the same VOUT at 75 ns, and both are read at 95 ns,
+* before V_NOW tracks again.
 .meas tran vnow_held  find v(v_now)  at=95n
 .meas tran pedestal_mv param='1e3*abs(vpast_start - vnow_held)'
 

@@ -345,7 +345,8 @@ switch opened. The input switches are 1.4 um / 0.2 um (NMOS) and
 
 The droop bench samples V_PAST once, with the strobe timed as above, and
 holds it for 32 cycles with the pads at 0 V while the comparator decides
-every cycle. The pedestal is the held V_PAST less the held V_NOW of the
+every cycle at the nominal code. The pedestal is the held V_PAST less the
+held V_NOW of the
 same input, read during the next evaluation, so the kickback of both
 inputs is included. The table gives the figures of ``signoff sim`` on the
 schematic.
@@ -353,9 +354,9 @@ schematic.
 =========  ============  ===============
 Corner     Droop (mV)    Pedestal (mV)
 =========  ============  ===============
-tt         0.006         0.007
-ss_cold    0.008         0.214
-ff_hot     0.185         0.011
+tt         0.022         0.007
+ss_cold    0.020         0.214
+ff_hot     0.199         0.011
 =========  ============  ===============
 
 Both held nodes start at the output level. Started from the operating
