@@ -346,9 +346,8 @@ switch opened. The input switches are 1.4 um / 0.2 um (NMOS) and
 The droop bench samples V_PAST once, with the strobe timed as above, and
 holds it for 32 cycles with the pads at 0 V while the comparator decides
 every cycle at the nominal code. The pedestal is the held V_PAST less the
-held V_NOW of the
-same input, read during the next evaluation, so the kickback of both
-inputs is included. The table gives the figures of ``signoff sim`` on the
+held V_NOW of the same input, read during the next evaluation, so the
+kickback of both inputs is included. The table gives the figures of ``signoff sim`` on the
 schematic.
 
 =========  ============  ===============
