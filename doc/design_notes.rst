@@ -347,8 +347,8 @@ The droop bench samples V_PAST once, with the strobe timed as above, and
 holds it for 32 cycles with the pads at 0 V while the comparator decides
 every cycle at the nominal code. The pedestal is the held V_PAST less the
 held V_NOW of the same input, read during the next evaluation, so the
-kickback of both inputs is included. The table gives the figures of ``signoff sim`` on the
-schematic.
+kickback of both inputs is included. The table gives the figures of
+``signoff sim`` on the schematic.
 
 =========  ============  ===============
 Corner     Droop (mV)    Pedestal (mV)
@@ -367,8 +367,8 @@ A plain ngspice run at tt of the sampling clock buffer (sg13g2_buf_1 with
 cycle with UPDATE low, where the V_PAST chain stays still, and 0.143 pJ with
 an update in every cycle. The first cut took about 0.14 pJ in every cycle
 (0.08 pJ in the samplers and 0.06 pJ in a sg13g2_buf_4). The 0.080 pJ is
-above the 0.06 pJ planned. Most of it is the input switch gates of the
-V_NOW sampler and the wire of the sampling clock.
+above the 0.06 pJ planned. Estimates of C V^2 put most of it in the input
+switch gates of the V_NOW sampler and the wire of the sampling clock.
 
 5. Test multiplexer
 ===================
