@@ -10,7 +10,8 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 
 export PDK_ROOT
 
-.PHONY: all setup build sim check test pending clean plots controller-test cosim-check controller-power
+.PHONY: all setup build sim check test pending clean plots controller-test cosim-check controller-power \
+        layout layout-plots
 SCRATCH ?= /tmp
 
 all: build
@@ -25,7 +26,7 @@ build/.setup: requirements.txt
 	@touch $@
 
 # ---------------------------------------------------------------- build from source
-build: setup build/controller.vvp build/controller.syn.v benches/include/trim_nominal.sp
+build: setup build/controller.vvp build/controller.syn.v benches/include/trim_nominal.sp layout
 
 build/controller.vvp: rtl/controller_cosim.sv rtl/controller.sv
 	@mkdir -p build
@@ -37,6 +38,20 @@ build/controller.syn.v: rtl/controller.sv tools/synth.tcl
 
 benches/include/trim_nominal.sp: tools/nominal_trim.json tools/trimcode.py
 	$(PYTHON) -m tools.trimcode tools/nominal_trim.json $@
+
+# ---------------------------------------------------------------- layout
+LAYOUT_CELLS := test_mux
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/layout
+	$(PYTHON) layout/$*.py $@
+
+layout-plots: layout
+	@mkdir -p doc/plots
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON) layout/plot.py build/layout/$$cell.gds doc/plots/layout_$$cell.png; done
 
 # ---------------------------------------------------------------- main job
 # The whole converter at the typical corner and 50 uA.

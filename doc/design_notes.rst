@@ -449,3 +449,64 @@ burst length and its extension, the update edge, the PAS interval with and
 without a continuous burst, a fired burst over the PAS start, the update at
 reset release and after every mode change, every mode's outputs, and known
 outputs after reset. It passed 1961 checks with no failure.
+
+7. Layout
+=========
+
+7.1 Drawing
+-----------
+
+The test multiplexer, the sample-and-hold and the comparator are drawn by
+klayout.db scripts in layout/, one a cell, run by ``make layout`` into
+build/layout/CELL.gds. Each script holds its devices in a table at the top,
+with the nets of drain, gate and source, and places the kit's nmos, pmos and
+cmim PCells from it. layout/draw.py holds the drawing steps that the three
+scripts share.
+
+The transistors stand in one row, NMOS on the left beside a substrate tie and
+PMOS on the right in one n-well with its tie, 0.6 um apart. Drain and source
+nets run on horizontal Metal2 tracks above the row and gate nets on tracks
+below it, at a pitch of 0.6 um. Each Metal1 stripe of a device rises to its
+track and lands on it through one via, and the gate fingers of a device are
+joined in poly below the active area and contacted once. A net that is both
+a drain and a gate crosses the row in a Metal1 column between two devices.
+One pSD box covers the PMOS group, since the PCells' own implants stand
+closer than their 0.31 um spacing. Every port is labelled on its Metal2
+track at the left edge of the cell. ``make layout-plots`` writes a picture
+of each cell to doc/plots/.
+
+7.2 Test multiplexer
+--------------------
+
+The order of the tracks puts a VSS track between the held nodes and the
+other nets, so the long held-node tracks couple to ground rather than to
+the pads or the supply. The table gives the checks of
+signoff/test_mux.toml.
+
+======================  ==============================================
+Check                   Result
+======================  ==============================================
+DRC                     no violation
+LVS                     24 devices and 11 ports match
+Area                    557.9 um2 (45.5 um x 12.3 um)
+Wiring capacitance      104.8 fF in all
+======================  ==============================================
+
+The bench benches/mux_ron.sp sinks 1 uA from each sampler input with the
+source at 0.48 VIN and reads the resistance of the four paths between the
+pins. The row takes the worst path and holds it at 20 kOhm, so that with the
+400 fF hold capacitor three time constants fit in the 25 ns tracking phase.
+The figures below come from signoff run on the extraction.
+
+=========  ==============
+Corner     R_on (kOhm)
+=========  ==============
+tt         2.25
+ss_cold    16.0
+ff_hot     0.84
+=========  ==============
+
+At ss_cold both devices of each transmission gate see about 0.5 V of gate
+drive at the operating level, so the resistance there is seven times that
+at tt. The schematic gives the same 16.0 kOhm at ss_cold, so the wiring adds
+nothing measurable.
