@@ -510,3 +510,46 @@ At ss_cold both devices of each transmission gate see about 0.5 V of gate
 drive at the operating level, so the resistance there is seven times that
 at tt. The schematic gives the same 16.0 kOhm at ss_cold, so the wiring adds
 nothing measurable.
+
+7.3 Sample-and-hold
+-------------------
+
+Both samplers are instances of one drawn cell. The 400 fF cap_cmim stands
+beside the row. Its bottom plate reaches the track of ``bot`` through a
+Metal2 to Metal5 via stack and a Metal5 strap, and its top plate reaches
+the track of OUT through a Metal2 to TopMetal1 stack and a TopMetal1 strap.
+The two plate tracks run on top of the upper channel with a spare track
+between them, so no other track crosses the stacks. The estimated bottom-plate
+load of the schematic is left out of cells/sample_hold.spice, since the
+extraction now gives it (6.1 fF from ``bot`` to VSS). The table gives the
+checks of signoff/sample_hold.toml.
+
+======================  ==============================================
+Check                   Result
+======================  ==============================================
+DRC                     no violation
+LVS                     28 devices and 6 ports match
+Area                    1 831 um2 (83.8 um x 21.9 um)
+Wiring capacitance      183.6 fF in all, 15 fF of it on OUT
+======================  ==============================================
+
+The bench benches/sh_track.sp clocks one sampler with SAMPLE high, as the
+V_NOW sampler runs, and steps its input by 20 mV through 2 kOhm (about the
+test multiplexer at tt) as the second tracking phase opens, with 30 fF on
+OUT for one comparator input. The row holds the share of the step missing
+from the held node at 5 %. The figures below come from signoff run on the
+extraction.
+
+=========  ===================
+Corner     Tracking error (%)
+=========  ===================
+tt         1.55
+ss_cold    1.01
+ff_hot     2.03
+=========  ===================
+
+The input settles within the phase at every corner, so what remains is the
+part of the switch charge that depends on the signal, which grows with the
+switch's speed. Through the test multiplexer at ss_cold (16 kOhm) the time
+constant is about 7 ns and one phase leaves a few percent of a step, which
+the trim deck allows for (section 4).

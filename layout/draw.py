@@ -47,6 +47,7 @@ class Cell:
         self.top = self.layout.create_cell(name)
         self.columns = []
         self.links = []
+        self.anchors = []
         self.pmos_span = None
         self.implant = None
         self.wells = []
@@ -75,11 +76,13 @@ class Cell:
         metal = self.layout.layer(*LAYERS["Metal1"])
         poly = self.layout.layer(*LAYERS["GatPoly"])
         stripes = sorted({(s.box.left, s.box.right, s.box.top) for s in cell.shapes(metal).each()})
-        gates = sorted({(s.box.left, s.box.right) for s in cell.shapes(poly).each()})
+        gates = sorted({(s.box.left, s.box.right, s.box.bottom) for s in cell.shapes(poly).each()})
         dbu = self.layout.dbu
         for k, (left, right, top) in enumerate(stripes):
             net = source if k % 2 == 0 else drain
             self.links.append(("up", x + (left + right) / 2 * dbu, top * dbu, net))
+        for left, right, bottom in gates:
+            self.box("GatPoly", x + left * dbu, -0.2, x + right * dbu, bottom * dbu + 0.01)
         self.gate(x + gates[0][0] * dbu, x + gates[-1][1] * dbu, gate)
         width = (stripes[-1][1] + 70) * dbu
         if kind == "pmos":
@@ -127,7 +130,7 @@ class Cell:
         """Run each net on its Metal2 track, with Metal1 stubs from the row."""
         row_top = max(y for side, _, y, _ in self.links if side == "up")
         base = row_top + WELL + 0.5
-        heights = {("up", net): base + k * TRACK_PITCH for k, net in enumerate(upper)}
+        heights = {("up", net): base + k * TRACK_PITCH for k, net in enumerate(upper) if net}
         heights.update({("down", net): -1.1 - k * TRACK_PITCH for k, net in enumerate(lower)})
         spans = {}
         for side, x, y, net in self.links:
@@ -135,6 +138,9 @@ class Cell:
             self.box("Metal1", x - 0.08, y, x + 0.08, track)
             self.via1(x, track)
             low, high = spans.get((side, net), (x, x))
+            spans[(side, net)] = (min(low, x), max(high, x))
+        for side, x, net in self.anchors:
+            low, high = spans[(side, net)]
             spans[(side, net)] = (min(low, x), max(high, x))
         left = min(low for low, _ in spans.values()) - 1.0
         for (side, net), (low, high) in spans.items():
@@ -149,6 +155,7 @@ class Cell:
             self.box("pSD", self.implant[0] - 0.18, -0.3, self.implant[1] + 0.18, row_top + 0.3)
         if self.pmos_span:
             self.box("NWell", self.pmos_span[0] - WELL, -WELL, self.pmos_span[1] + WELL, row_top + WELL)
+        return heights
 
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
