@@ -40,7 +40,7 @@ benches/include/trim_nominal.sp: tools/nominal_trim.json tools/trimcode.py
 	$(PYTHON) -m tools.trimcode tools/nominal_trim.json $@
 
 # ---------------------------------------------------------------- layout
-LAYOUT_CELLS := test_mux sample_hold
+LAYOUT_CELLS := test_mux sample_hold comparator
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 

@@ -34,40 +34,39 @@ xtb0n  trimb0 TRIM0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xtb0p  trimb0 TRIM0 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * ---------------------------------------------------------------- input pair
-* Each side is built from fingers of one width (2 um in the main devices,
-* 0.34 um on INP and 0.25 um on INN in the trim segments), so every trim bit
-* weighs exactly twice the bit below. With mixed finger widths bit 4
-* outweighed bits 3 to 0 by about one step. INP is 1.44 times INN at the
-* nominal code 10010, which sets the built-in offset. A set trim bit moves its
-* segment from INN to INP. Every branch has a source switch of 0.6 times its
-* width, so all see the same drop.
-xswp   sp     VSS    tail VIN sg13_lv_pmos w=9.53u   l=0.13u ng=4
-xinp   p1     INP    sp   VIN sg13_lv_pmos w=15.89u  l=0.13u ng=8
-xswn   sn     VSS    tail VIN sg13_lv_pmos w=7.2u    l=0.13u ng=4
-xinn   p2     INN    sn   VIN sg13_lv_pmos w=12u     l=0.13u ng=6
-xswp4  sp4    trimb4 tail VIN sg13_lv_pmos w=3.264u  l=0.13u ng=16
-xinp4  p1     INP    sp4  VIN sg13_lv_pmos w=5.44u   l=0.13u ng=16
-xswn4  sn4    TRIM4  tail VIN sg13_lv_pmos w=2.4u    l=0.13u ng=16
-xinn4  p2     INN    sn4  VIN sg13_lv_pmos w=4u      l=0.13u ng=16
-xswp3  sp3    trimb3 tail VIN sg13_lv_pmos w=1.632u  l=0.13u ng=8
-xinp3  p1     INP    sp3  VIN sg13_lv_pmos w=2.72u   l=0.13u ng=8
-xswn3  sn3    TRIM3  tail VIN sg13_lv_pmos w=1.2u    l=0.13u ng=8
-xinn3  p2     INN    sn3  VIN sg13_lv_pmos w=2u      l=0.13u ng=8
-xswp2  sp2    trimb2 tail VIN sg13_lv_pmos w=0.816u  l=0.13u ng=4
-xinp2  p1     INP    sp2  VIN sg13_lv_pmos w=1.36u   l=0.13u ng=4
-xswn2  sn2    TRIM2  tail VIN sg13_lv_pmos w=0.6u    l=0.13u ng=4
-xinn2  p2     INN    sn2  VIN sg13_lv_pmos w=1u      l=0.13u ng=4
-xswp1  sp1    trimb1 tail VIN sg13_lv_pmos w=0.408u  l=0.13u ng=2
-xinp1  p1     INP    sp1  VIN sg13_lv_pmos w=0.68u   l=0.13u ng=2
-xswn1  sn1    TRIM1  tail VIN sg13_lv_pmos w=0.3u    l=0.13u ng=2
-xinn1  p2     INN    sn1  VIN sg13_lv_pmos w=0.5u    l=0.13u ng=2
-xswp0  sp0    trimb0 tail VIN sg13_lv_pmos w=0.204u  l=0.13u ng=1
-xinp0  p1     INP    sp0  VIN sg13_lv_pmos w=0.34u   l=0.13u ng=1
-xswn0  sn0    TRIM0  tail VIN sg13_lv_pmos w=0.15u   l=0.13u ng=1
-xinn0  p2     INN    sn0  VIN sg13_lv_pmos w=0.25u   l=0.13u ng=1
-* The dummy evens the drain capacitance of p2 with that of p1; without it the
-* wider side also integrates onto more capacitance and the offset collapses.
-xdum   p2     VIN    VIN  VIN sg13_lv_pmos w=6.68u   l=0.13u ng=3
+* Every branch carries one device on INP and one of equal size on INN, so
+* both held nodes see the same gate area and the same drain swing, and the
+* evaluation kicks them by the same amount at every code. The offset comes
+* from where the branches drain. A segment on p1 adds to the INP side, the
+* fixed segment on p2 takes from it, and a set trim bit switches its segment
+* onto p1, so dV rises with the code. Every device sits behind a source
+* switch of 0.6 times its width, so all see the same drop.
+xswp   sp     VSS    tail  VIN  sg13_lv_pmos w=3.6u    l=0.13u ng=6
+xinp   p1     INP    sp    VIN  sg13_lv_pmos w=6u      l=0.13u ng=6
+xswn   sn     VSS    tail  VIN  sg13_lv_pmos w=3.6u    l=0.13u ng=6
+xinn   p2     INN    sn    VIN  sg13_lv_pmos w=6u      l=0.13u ng=6
+xswf   sf     VSS    tail  VIN  sg13_lv_pmos w=1.26u   l=0.13u ng=7
+xpf    p2     INP    sf    VIN  sg13_lv_pmos w=1.05u   l=0.22u ng=7
+xnf    p2     INN    sf    VIN  sg13_lv_pmos w=1.05u   l=0.22u ng=7
+xsw4   s4     trimb4 tail  VIN  sg13_lv_pmos w=2.88u   l=0.13u ng=16
+xpa4   p1     INP    s4    VIN  sg13_lv_pmos w=2.4u    l=0.22u ng=16
+xna4   p1     INN    s4    VIN  sg13_lv_pmos w=2.4u    l=0.22u ng=16
+xsw3   s3     trimb3 tail  VIN  sg13_lv_pmos w=1.44u   l=0.13u ng=8
+xpa3   p1     INP    s3    VIN  sg13_lv_pmos w=1.2u    l=0.22u ng=8
+xna3   p1     INN    s3    VIN  sg13_lv_pmos w=1.2u    l=0.22u ng=8
+xsw2   s2     trimb2 tail  VIN  sg13_lv_pmos w=0.72u   l=0.13u ng=4
+xpa2   p1     INP    s2    VIN  sg13_lv_pmos w=0.6u    l=0.22u ng=4
+xna2   p1     INN    s2    VIN  sg13_lv_pmos w=0.6u    l=0.22u ng=4
+xsw1   s1     trimb1 tail  VIN  sg13_lv_pmos w=0.36u   l=0.13u ng=2
+xpa1   p1     INP    s1    VIN  sg13_lv_pmos w=0.3u    l=0.22u ng=2
+xna1   p1     INN    s1    VIN  sg13_lv_pmos w=0.3u    l=0.22u ng=2
+xsw0   s0     trimb0 tail  VIN  sg13_lv_pmos w=0.18u   l=0.13u ng=1
+xpa0   p1     INP    s0    VIN  sg13_lv_pmos w=0.15u   l=0.22u ng=1
+xna0   p1     INN    s0    VIN  sg13_lv_pmos w=0.15u   l=0.22u ng=1
+* The dummy gives p2 the drain area of the trim segments on p1; without it
+* the side with more drain area integrates onto more capacitance and the
+* offset shrinks.
+xdum   p2     VIN    VIN   VIN  sg13_lv_pmos w=7.2u    l=0.13u ng=24
 
 * ---------------------------------------------------------------- latch
 * Each cross-coupled PMOS sits in its own n-well tied to its source, so it
@@ -84,15 +83,21 @@ xrx1   x1     ckd    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrx2   x2     ckd    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---------------------------------------------------------------- SR latch
-* NOR latch; x2 wins when INP - INN exceeds the built-in offset.
-xs1n   q      x1     VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xs2n   q      qb     VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xs1p   sq     x1     VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
-xs2p   q      qb     sq   VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
-xs3n   qb     x2     VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xs4n   qb     q      VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xs3p   sqb    x2     VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
-xs4p   qb     q      sqb  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
+* The latch reads x1 and x2 through inverters that switch near 0.7 V. A
+* decision near threshold holds both nodes together near 0.4 V for a while,
+* and a plain NOR latch on them pulled both outputs down into a runt.
+xy1n   y1     x1     VSS  VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1
+xy1p   y1     x1     VIN  VIN sg13_lv_pmos w=1u    l=0.13u ng=1
+xy2n   y2     x2     VSS  VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1
+xy2p   y2     x2     VIN  VIN sg13_lv_pmos w=1u    l=0.13u ng=1
+xs1n   q      y2     sq   VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1
+xs2n   sq     qb     VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1
+xs1p   q      y2     VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
+xs2p   q      qb     VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
+xs3n   qb     y1     sqb  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1
+xs4n   sqb    q      VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1
+xs3p   qb     y1     VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
+xs4p   qb     q      VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
 
 * ---------------------------------------------------------------- output
 xon    FIRE   qb     VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
