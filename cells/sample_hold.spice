@@ -27,10 +27,10 @@ xg3p   gc     sd2    VIN  VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
 xd2n   ck2    ck1    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xd2p   ck2    ck1    VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 * Long channels stretch the bottom-plate window past the input switch edge.
-xd3n   ck3    ck2    VSS  VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
-xd3p   ck3    ck2    VIN  VIN sg13_lv_pmos w=0.6u l=0.6u ng=1
-xd4n   ck4    ck3    VSS  VSS sg13_lv_nmos w=0.3u l=0.6u ng=1
-xd4p   ck4    ck3    VIN  VIN sg13_lv_pmos w=0.6u l=0.6u ng=1
+xd3n   ck3    ck2    VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1
+xd3p   ck3    ck2    VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1
+xd4n   ck4    ck3    VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1
+xd4p   ck4    ck3    VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1
 
 * ---------------------------------------------------------------- bottom-plate control
 * bot_on falls one gate after ck1 rises and rises again once ck4 has fallen.
@@ -50,8 +50,8 @@ xh3p   trk    trk_b  VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 * Channels of 0.3 um keep the subthreshold current of the open switch off the
 * held node at ff_hot. The width settles the hold capacitor within half a
 * cycle at ss_cold.
-xs1n   IN     trk    OUT  VSS sg13_lv_nmos w=2u   l=0.3u ng=1
-xs1p   IN     trk_b  OUT  VIN sg13_lv_pmos w=4u   l=0.3u ng=2
+xs1n   IN     trk    OUT  VSS sg13_lv_nmos w=1.4u l=0.2u ng=1
+xs1p   IN     trk_b  OUT  VIN sg13_lv_pmos w=2.8u l=0.2u ng=2
 xs2    bot    bot_on VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- hold capacitor

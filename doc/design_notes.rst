@@ -488,7 +488,7 @@ Check                   Result
 ======================  ==============================================
 DRC                     no violation
 LVS                     24 devices and 11 ports match
-Area                    557.9 um2 (45.5 um x 12.3 um)
+Area                    557.9 um2 (42.3 um x 13.2 um)
 Wiring capacitance      104.8 fF in all
 ======================  ==============================================
 
@@ -529,8 +529,8 @@ Check                   Result
 ======================  ==============================================
 DRC                     no violation
 LVS                     28 devices and 6 ports match
-Area                    1 831 um2 (83.8 um x 21.9 um)
-Wiring capacitance      183.6 fF in all, 15 fF of it on OUT
+Area                    1 760 um2 (82.8 um x 21.3 um)
+Wiring capacitance      178.7 fF in all, about 15 fF of it on OUT
 ======================  ==============================================
 
 The bench benches/sh_track.sp clocks one sampler with SAMPLE high, as the
@@ -543,13 +543,101 @@ extraction.
 =========  ===================
 Corner     Tracking error (%)
 =========  ===================
-tt         1.55
-ss_cold    1.01
-ff_hot     2.03
+tt         0.72
+ss_cold    2.54
+ff_hot     0.88
 =========  ===================
 
-The input settles within the phase at every corner, so what remains is the
-part of the switch charge that depends on the signal, which grows with the
-switch's speed. Through the test multiplexer at ss_cold (16 kOhm) the time
-constant is about 7 ns and one phase leaves a few percent of a step, which
-the trim deck allows for (section 4).
+Through the test multiplexer at ss_cold (16 kOhm) the time constant is
+about 7 ns and one phase leaves a few percent of a step, which the trim
+deck allows for (section 4).
+
+7.4 Comparator
+--------------
+
+The comparator is drawn in two rows. The lower row holds the clock delay,
+the trim decode, the SR latch with the output inverters, and the latch core.
+The core is mirrored about its middle: x1, p1 and their devices on the
+left, x2, p2 and theirs on the right, with the right half drawn flipped.
+x1 and x2 share one track in the upper channel, each on its own half, and
+so do p1 and p2. The crossing of the cross-coupled gates lies in the lower
+channel, under a ckd track that both gate tracks pass at the same distance.
+
+The upper row holds the tail device among the source switches and the input
+pair. The pair is one array, mirrored about its middle: each device is
+split into two halves that stand at equal distances from the middle, so
+every INP and INN device has its centroid there. A device with an odd
+finger count leaves one finger to a middle group (bit 0 and the held-off
+segment). Shorted dummies end the array, and the p2 drain dummy stands in
+two halves at its ends. The middle of the array lies over the middle of
+the latch core, and p1 and p2 rise between them in a free slot, so the two
+nets mirror each other from the latch to the pair. The rows share VIN,
+VSS, ckd and the trim lines through columns at the left edge. Devices stand
+0.3 um apart in this cell, the least that their Metal1 landings allow.
+
+The table gives the checks of signoff/comparator.toml.
+
+======================  ==============================================
+Check                   Result
+======================  ==============================================
+DRC                     no violation
+LVS                     69 devices and 11 ports match
+Area                    7 811 um2 (185.3 um x 42.2 um)
+Wiring capacitance      707 fF in all
+======================  ==============================================
+
+The table gives the wiring capacitance of the nodes that set the offset
+and the decision, from the extraction at tt.
+
+=========  ===========  =========  ===========
+Node       Wiring (fF)  Node       Wiring (fF)
+=========  ===========  =========  ===========
+x1         6.8          x2         6.8
+p1         46.1         p2         50.5
+sp         20.4         sn         21.9
+tail       33.5         ckd        26.4
+=========  ===========  =========  ===========
+
+About 21 fF of the p1 and p2 figures is the coupling between the two, which
+their common rise does not charge.
+
+The bench benches/cmp_decision.sp drives the comparator alone at code 10010
+from two 400 fF held nodes behind 10 kOhm, with the differential 20 mV
+outside the trim range (+60 mV and -30 mV), and reads the decision time from
+CK falling to FIRE. The row holds it at 4 ns, the project's decision time.
+The figures below come from signoff sim of the schematic and signoff run on
+the extraction.
+
+=========  =================  =================
+Corner     Schematic (ns)     Extraction (ns)
+=========  =================  =================
+tt         1.66               5.33
+ss_cold    3.35               10.41
+ff_hot     1.20               3.78
+=========  =================  =================
+
+The drawn comparator decides three times slower than its schematic and misses
+the row at tt and ss_cold. The extraction with the wiring of one group of
+nodes removed at a time (plain ngspice, ss_cold, an earlier form of the
+cell) put about 2 ns on p1 and p2, 2 ns on the latch and SR latch nodes,
+1 ns on ckd and 1 ns on the source nodes. The tail and the latch are sized
+for the loads of the schematic, so they have to be sized again for about
+50 fF on each of p1 and p2, or the pair has to shrink.
+
+The offset moves too. A staircase of the same deck in 2 mV steps at code
+10010 (plain ngspice, one run a corner) gives the first level of INP - INN
+at which FIRE is high, as the table shows.
+
+=========  =================  =================
+Corner     Schematic (mV)     Extraction (mV)
+=========  =================  =================
+tt         22                 32
+ss_cold    22                 26
+ff_hot     26                 38
+=========  =================  =================
+
+The drawn cell adds 4 to 12 mV to dV at this code. On an earlier form of
+the cell, making the wiring of x1 and x2, p1 and p2, sp and sn, and INP and
+INN exactly equal in the extracted netlist moved dV by only 2 mV, so the
+shift comes from the added capacitance rather than from its imbalance. The
+trim search has not been run on the extraction.

@@ -56,33 +56,32 @@ TRIM_P = [
     ("xtb0p", "pmos", "trimb0", "TRIM0", "VIN",   0.6,   0.13,  1),
 ]
 CLOCK_N = [
-    ("xck1n", "nmos", "ckd1",  "CK",     "VSS",   0.3,   0.26,  1),
-    ("xck2n", "nmos", "ckd2",  "ckd1",   "VSS",   0.3,   0.26,  1),
-    ("xck3n", "nmos", "ckd3",  "ckd2",   "VSS",   0.3,   0.26,  1),
+    ("xck1n", "nmos", "ckd1",  "CK",     "VSS",   0.15,  0.55,  1),
+    ("xck2n", "nmos", "ckd2",  "ckd1",   "VSS",   0.15,  0.55,  1),
+    ("xck3n", "nmos", "ckd3",  "ckd2",   "VSS",   0.15,  0.55,  1),
     ("xck4n", "nmos", "ckd",   "ckd3",   "VSS",   0.6,   0.13,  1),
 ]
 CLOCK_P = [
-    ("xck1p", "pmos", "ckd1",  "CK",     "VIN",   0.6,   0.26,  1),
-    ("xck2p", "pmos", "ckd2",  "ckd1",   "VIN",   0.6,   0.26,  1),
-    ("xck3p", "pmos", "ckd3",  "ckd2",   "VIN",   0.6,   0.26,  1),
+    ("xck1p", "pmos", "ckd1",  "CK",     "VIN",   0.3,   0.55,  1),
+    ("xck2p", "pmos", "ckd2",  "ckd1",   "VIN",   0.3,   0.55,  1),
+    ("xck3p", "pmos", "ckd3",  "ckd2",   "VIN",   0.3,   0.55,  1),
     ("xck4p", "pmos", "ckd",   "ckd3",   "VIN",   1.2,   0.13,  1),
 ]
-# Source switches, split so that sp and sn mirror each other
-SWITCHES_LEFT = [
-    ("xtail", "pmos", "tail",  "ckd",    "VIN",   1.0,   0.13,  1),
+# Source switches, grouped around the tail device so that tail stays short
+SWITCHES = [
     ("xsw4",  "pmos", "s4",    "trimb4", "tail",  2.88,  0.13,  16),
     ("xsw2",  "pmos", "s2",    "trimb2", "tail",  0.72,  0.13,  4),
     ("xsw0",  "pmos", "s0",    "trimb0", "tail",  0.18,  0.13,  1),
-    ("xswp",  "pmos", "sp",    "VSS",    "tail",  3.6,   0.13,  6),
-]
-SWITCHES_RIGHT = [
-    ("xswn",  "pmos", "sn",    "VSS",    "tail",  3.6,   0.13,  6),
-    ("xswf",  "pmos", "sf",    "VSS",    "tail",  1.26,  0.13,  7),
+    ("xswp",  "pmos", "sp",    "VSS",    "tail",  4.8,   0.13,  8),
+    ("xtail", "pmos", "tail",  "ckd",    "VIN",   1.4,   0.13,  1),
+    ("xswn",  "pmos", "sn",    "VSS",    "tail",  4.8,   0.13,  8),
+    ("xswf",  "pmos", "sf",    "VSS",    "tail",  0.72,  0.13,  4),
+    ("xswx",  "pmos", "sx",    "VIN",    "tail",  1.98,  0.13,  11),
     ("xsw3",  "pmos", "s3",    "trimb3", "tail",  1.44,  0.13,  8),
     ("xsw1",  "pmos", "s1",    "trimb1", "tail",  0.36,  0.13,  2),
 ]
 # Half of the p2 drain dummy at each end of the input pair
-DRAIN_DUMMY = ("xdum", "pmos", "p2", "VIN", "VIN", 3.6, 0.13, 12)
+DRAIN_DUMMY = ("xdum", "pmos", "p2", "VIN", "VIN", 2.1, 0.13, 14)
 
 # ---------------------------------------------------------------- input pair
 # Half of each input device, from the outer end of the array to its middle.
@@ -90,31 +89,33 @@ DRAIN_DUMMY = ("xdum", "pmos", "p2", "VIN", "VIN", 3.6, 0.13, 12)
 # device has its centroid at the middle of the array. Devices with an odd
 # finger count leave one finger each to the middle group.
 HALF = [
-    ("xpa1",  "pmos", "p1",    "INP",    "s1",    0.15,  0.22,  1),
-    ("xna1",  "pmos", "p1",    "INN",    "s1",    0.15,  0.22,  1),
-    ("xpa2",  "pmos", "p1",    "INP",    "s2",    0.3,   0.22,  2),
-    ("xna2",  "pmos", "p1",    "INN",    "s2",    0.3,   0.22,  2),
-    ("xpa3",  "pmos", "p1",    "INP",    "s3",    0.6,   0.22,  4),
-    ("xna3",  "pmos", "p1",    "INN",    "s3",    0.6,   0.22,  4),
-    ("xpa4",  "pmos", "p1",    "INP",    "s4",    1.2,   0.22,  8),
-    ("xna4",  "pmos", "p1",    "INN",    "s4",    1.2,   0.22,  8),
-    ("xpf",   "pmos", "p2",    "INP",    "sf",    0.45,  0.22,  3),
-    ("xnf",   "pmos", "p2",    "INN",    "sf",    0.45,  0.22,  3),
-    ("xinp",  "pmos", "p1",    "INP",    "sp",    3.0,   0.13,  3),
-    ("xinn",  "pmos", "p2",    "INN",    "sn",    3.0,   0.13,  3),
+    ("xpa1",  "pmos", "p1",    "INP",    "s1",    0.15,  0.34,  1),
+    ("xna1",  "pmos", "p1",    "INN",    "s1",    0.15,  0.34,  1),
+    ("xpa2",  "pmos", "p1",    "INP",    "s2",    0.3,   0.34,  2),
+    ("xna2",  "pmos", "p1",    "INN",    "s2",    0.3,   0.34,  2),
+    ("xpa3",  "pmos", "p1",    "INP",    "s3",    0.6,   0.34,  4),
+    ("xna3",  "pmos", "p1",    "INN",    "s3",    0.6,   0.34,  4),
+    ("xpa4",  "pmos", "p1",    "INP",    "s4",    1.2,   0.34,  8),
+    ("xna4",  "pmos", "p1",    "INN",    "s4",    1.2,   0.34,  8),
+    ("xpx",   "pmos", "p2",    "INP",    "sx",    0.75,  0.34,  5),
+    ("xnx",   "pmos", "p2",    "INN",    "sx",    0.75,  0.34,  5),
+    ("xpf",   "pmos", "p2",    "INP",    "sf",    0.3,   0.34,  2),
+    ("xnf",   "pmos", "p2",    "INN",    "sf",    0.3,   0.34,  2),
+    ("xinp",  "pmos", "p1",    "INP",    "sp",    4.0,   0.13,  4),
+    ("xinn",  "pmos", "p2",    "INN",    "sn",    4.0,   0.13,  4),
 ]
 MIDDLE_LEFT = [
-    ("xpa0",  "pmos", "p1",    "INP",    "s0",    0.15,  0.22,  1),
-    ("xnf",   "pmos", "p2",    "INN",    "sf",    0.15,  0.22,  1),
+    ("xpa0",  "pmos", "p1",    "INP",    "s0",    0.15,  0.34,  1),
+    ("xnx",   "pmos", "p2",    "INN",    "sx",    0.15,  0.34,  1),
 ]
 MIDDLE_RIGHT = [
-    ("xpf",   "pmos", "p2",    "INP",    "sf",    0.15,  0.22,  1),
-    ("xna0",  "pmos", "p1",    "INN",    "s0",    0.15,  0.22,  1),
+    ("xpx",   "pmos", "p2",    "INP",    "sx",    0.15,  0.34,  1),
+    ("xna0",  "pmos", "p1",    "INN",    "s0",    0.15,  0.34,  1),
 ]
 # Shorted dummies at both ends of the array
 TIE_SPACING = 8.0
 CLOSE = 0.3
-DUMMY = ("dummy", "pmos", "VIN", "VIN", "VIN", 0.15, 0.22, 1)
+DUMMY = ("dummy", "pmos", "VIN", "VIN", "VIN", 0.15, 0.34, 1)
 
 # ---------------------------------------------------------------- tracks
 # x1, x2, p1 and p2 lie nearest the rows and mirror each other about the
@@ -124,7 +125,8 @@ UPPER_A = ["x1 x2", "p1 p2", "", "VSS", "y1 ckd1", "y2 ckd2", "q ckd3", "qb ckd"
            "sqb", "qd", "FIRE", "trimb4", "trimb3", "trimb2", "trimb1", "trimb0", "VIN"]
 LOWER_A = ["ckd", "x1", "x2", "", "y1 ckd1", "y2 ckd2", "q ckd3", "qb", "CK",
            "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
-UPPER_B = ["p1", "p2", "", "sp", "", "sn", "", "sf", "s4", "s3", "s2", "s1", "s0", "tail", "VIN"]
+UPPER_B = ["p1", "p2", "", "tail", "", "sp", "", "sn", "", "sf", "sx", "s4", "s3", "s2", "s1", "s0",
+           "VIN"]
 LOWER_B = ["INP", "INN", "", "VIN", "VSS", "ckd", "trimb4", "trimb3", "trimb2", "trimb1",
            "trimb0"]
 # Nets that pass from the lower row to the upper one at the left edge; p1
@@ -174,7 +176,7 @@ def well(cell, tie, devices, x, tie_first=True):
 
 
 def lower_row(cell, x):
-    """Clock delay, trim decode, latch core and output; returns the core middle."""
+    """Clock delay, trim decode, output and latch core; returns the core middle."""
     x = cell.tap("VSS", x) + GAP
     x = place(cell, CLOCK_N, x)
     x = feeds(cell, ["ckd1", "ckd2", "ckd3", "ckd"], x)
@@ -182,6 +184,11 @@ def lower_row(cell, x):
     x = cell.tap("VSS", x - WELL_GAP + GROUP_GAP) + GAP
     x = place(cell, TRIM_N, x)
     x = well(cell, "VIN", TRIM_P, x + GROUP_GAP - GAP)
+
+    x = cell.tap("VSS", x - WELL_GAP + GROUP_GAP) + GAP
+    x = place(cell, OUTPUT_N, x, tie="VSS")
+    x = feeds(cell, ["y1", "y2", "q", "qb"], x)
+    x = well(cell, "VIN", OUTPUT_P, x + GROUP_GAP - GAP)
 
     x = well(cell, "VIN", [CORE_LEFT_WELL], x)
     x = well(cell, "p1", [CORE_LEFT_LATCH], x)
@@ -193,12 +200,7 @@ def lower_row(cell, x):
     x = place(cell, CORE_RIGHT, x, mirror=True)
     x = cell.tap("VSS", x) + GROUP_GAP
     x = well(cell, "p2", [CORE_RIGHT_LATCH], x, tie_first=False)
-    x = well(cell, "VIN", [CORE_RIGHT_WELL], x, tie_first=False)
-
-    x = cell.tap("VSS", x - WELL_GAP + GROUP_GAP) + GAP
-    x = place(cell, OUTPUT_N, x, tie="VSS")
-    x = feeds(cell, ["y1", "y2", "q", "qb"], x)
-    well(cell, "VIN", OUTPUT_P, x + GROUP_GAP - GAP)
+    well(cell, "VIN", [CORE_RIGHT_WELL], x, tie_first=False)
     return middle
 
 
@@ -207,22 +209,24 @@ def upper_row(cell, x):
     x = cell.tap("VIN", x, well=True) + GAP
     x = feeds(cell, ["VIN"], x)
     x = cell.tap("VIN", x, well=True) + GAP
-    x = place(cell, SWITCHES_LEFT, x, tie="VIN")
+    x = place(cell, SWITCHES, x, tie="VIN")
     x = cell.tap("VIN", x, well=True) + GAP
     start = x
     x = place(cell, [DRAIN_DUMMY, DUMMY] + HALF[:4], x)
     x = cell.tap("VIN", x, well=True) + GAP
     x = place(cell, HALF[4:8], x)
     x = cell.tap("VIN", x, well=True) + GAP
-    x = place(cell, HALF[8:] + MIDDLE_LEFT, x) - GAP
+    x = place(cell, HALF[8:10], x)
+    x = cell.tap("VIN", x, well=True) + GAP
+    x = place(cell, HALF[10:] + MIDDLE_LEFT, x) - GAP
     middle = x + MIDDLE_SLOT / 2
-    x = place(cell, MIDDLE_RIGHT + HALF[:7:-1], x + MIDDLE_SLOT, mirror=True)
+    x = place(cell, MIDDLE_RIGHT + HALF[:9:-1], x + MIDDLE_SLOT, mirror=True)
+    x = cell.tap("VIN", x, well=True) + GAP
+    x = place(cell, HALF[9:7:-1], x, mirror=True)
     x = cell.tap("VIN", x, well=True) + GAP
     x = place(cell, HALF[7:3:-1], x, mirror=True)
     x = cell.tap("VIN", x, well=True) + GAP
     x = place(cell, HALF[3::-1] + [DUMMY, DRAIN_DUMMY], x, mirror=True)
-    x = cell.tap("VIN", x, well=True) + GAP
-    x = place(cell, SWITCHES_RIGHT, x, tie="VIN", mirror=True)
     cell.tap("VIN", x, well=True)
     return middle, middle - start
 
