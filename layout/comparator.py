@@ -9,7 +9,7 @@ from draw import FIRST_LOWER, GAP, GROUP_GAP, TRACK_PITCH, WELL_GAP, Cell
 # name     kind    drain    gate     source   w      l      ng
 # Latch core, left half from the outer end to the middle; the right half
 # mirrors it with the other side's devices.
-CORE_LEFT_WELL = ("xy2p",  "pmos", "y2",    "x2",     "VIN",   1.0,   0.13,  1)
+CORE_LEFT_WELL  = ("xy2p", "pmos", "y2",    "x2",     "VIN",   1.0,   0.13,  1)
 CORE_LEFT_LATCH = ("xlp1", "pmos", "x1",    "x2",     "p1",    2.0,   0.13,  1)
 CORE_LEFT = [
     ("xy2n",  "nmos", "y2",    "x2",     "VSS",   0.15,  0.5,   1),
@@ -24,7 +24,7 @@ CORE_RIGHT = [
     ("xy1n",  "nmos", "y1",    "x1",     "VSS",   0.15,  0.5,   1),
 ]
 CORE_RIGHT_LATCH = ("xlp2", "pmos", "x2",   "x1",     "p2",    2.0,   0.13,  1)
-CORE_RIGHT_WELL = ("xy1p", "pmos", "y1",    "x1",     "VIN",   1.0,   0.13,  1)
+CORE_RIGHT_WELL  = ("xy1p", "pmos", "y1",   "x1",     "VIN",   1.0,   0.13,  1)
 OUTPUT_N = [
     ("xs1n",  "nmos", "q",     "y2",     "sq",    0.6,   0.13,  1),
     ("xs2n",  "nmos", "sq",    "qb",     "VSS",   0.6,   0.13,  1),
@@ -113,9 +113,12 @@ MIDDLE_RIGHT = [
     ("xna0",  "pmos", "p1",    "INN",    "s0",    0.15,  0.34,  1),
 ]
 # Shorted dummies at both ends of the array
-TIE_SPACING = 8.0
-CLOSE = 0.3
 DUMMY = ("dummy", "pmos", "VIN", "VIN", "VIN", 0.15, 0.34, 1)
+
+# ---------------------------------------------------------------- spacing
+TIE_SPACING = 8.0     # um from a tie to the next device, well inside the 20 um latch-up rule
+CLOSE = 0.3           # device to device
+MIDDLE_SLOT = 2.0     # free gap in the middle of the pair for the p1 and p2 risers
 
 # ---------------------------------------------------------------- tracks
 # x1, x2, p1 and p2 lie nearest the rows and mirror each other about the
@@ -137,11 +140,6 @@ RISERS = [("VIN", "up", "up"), ("VSS", "up", "down"), ("ckd", "down", "down"),
 PORTS_A = {"CK": "down", "TRIM4": "down", "TRIM3": "down", "TRIM2": "down", "TRIM1": "down",
            "TRIM0": "down", "FIRE": "up", "VIN": "up", "VSS": "up"}
 PORTS_B = {"INP": "down", "INN": "down"}
-MIDDLE_SLOT = 2.0     # free gap in the middle of the pair for the p1 and p2 risers
-# Dummy metal, um of track added to the left end, that evens matched nets
-# where the channels cannot (lower row, upper row)
-BALANCE_A = {}
-BALANCE_B = {}
 
 
 def place(cell, devices, x, tie=None, mirror=False):
@@ -170,7 +168,7 @@ def well(cell, tie, devices, x, tie_first=True):
         x = cell.tap(tie, x, well=True) + GAP
     x = place(cell, devices, x, mirror=not tie_first)
     if not tie_first:
-        x = cell.tap(tie, x - GAP + 0.6, well=True) + GAP
+        x = cell.tap(tie, x, well=True) + GAP
     cell.close_well()
     return x - GAP + WELL_GAP
 
@@ -242,14 +240,14 @@ def main(path):
     riser_x = [-1.5 - k * TRACK_PITCH for k in range(len(RISERS))]
     cell.anchors += [(lower, rx, net) for rx, (net, lower, _) in zip(riser_x, RISERS)]
     cell.anchors += [("up", middle - 0.3, "p1"), ("up", middle + 0.3, "p2")]
-    lower_tracks = cell.route(UPPER_A, LOWER_A, PORTS_A, extend=BALANCE_A)
+    lower_tracks = cell.route(UPPER_A, LOWER_A, PORTS_A)
 
     cell.start_row(cell.channel_top + 0.6 + FIRST_LOWER + (len(LOWER_B) - 1) * TRACK_PITCH + 0.3)
     pair_half = upper_row(cell, upper_start)[1]
     cell.anchors += [(upper, rx, net) for rx, (net, _, upper) in zip(riser_x, RISERS)]
     cell.anchors += [("up", middle - 0.3, "p1"), ("up", middle + 0.3, "p2")]
     cell.anchors += [("up", middle - pair_half, "p1"), ("up", middle + pair_half, "p1")]
-    upper_tracks = cell.route(UPPER_B, LOWER_B, PORTS_B, extend=BALANCE_B)
+    upper_tracks = cell.route(UPPER_B, LOWER_B, PORTS_B)
 
     for rx, (net, lower, upper) in zip(riser_x, RISERS):
         cell.riser(rx, lower_tracks[(lower, net)], upper_tracks[(upper, net)])

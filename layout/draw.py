@@ -160,15 +160,14 @@ class Cell:
         return x + 0.3
 
     # ---------------------------------------------------------------- tracks
-    def route(self, upper, lower, ports, top=None, extend=None):
+    def route(self, upper, lower, ports):
         """Run each net on its Metal2 track, with Metal1 stubs from the row.
 
         An entry of upper or lower may name several nets, separated by
-        spaces, that share one track side by side. extend lengthens the
-        named tracks to the left, as dummy metal that evens two matched nets.
+        spaces, that share one track side by side.
         """
         y0 = self.y
-        row_top = max(y for side, _, y, _ in self.links if side == "up") if top is None else top
+        row_top = max(y for side, _, y, _ in self.links if side == "up")
         base = row_top + WELL + 0.5
         heights = {}
         for k, entry in enumerate(upper):
@@ -187,9 +186,6 @@ class Cell:
         for side, x, net in self.anchors:
             low, high = spans.get((side, net), (x, x))
             spans[(side, net)] = (min(low, x), max(high, x))
-        for (side, net), length in (extend or {}).items():
-            low, high = spans[(side, net)]
-            spans[(side, net)] = (low - length, high)
         left = min(low for low, _ in spans.values()) - 1.0
         for (side, net), (low, high) in list(spans.items()):
             if ports.get(net) == side:
