@@ -57,6 +57,5 @@ xs2    bot    bot_on VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1
 * ---------------------------------------------------------------- hold capacitor
 * 400 fF holds kT/C near 0.1 mV.
 xch    OUT    bot    cap_cmim w=16.33u l=16.33u
-xcpb   bot    VSS    cparasitic c=1.87f
 
 .ends sample_hold

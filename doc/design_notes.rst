@@ -618,8 +618,7 @@ whole converter with the first-cut switch matrix and front end and the
 controller of 6.2, with the controller built for each N (forced bursts of
 one period), by ``signoff sim`` of the steady bench on the schematic.
 
-====  ==============  ==============  ==============  ==============
-N     ss_cold 200 uA  ss_cold 200 uA  tt 50 uA        tt 50 uA
+====  ==============  ==============  ==============  =======N     ss_cold 200 uA  ss_cold 200 uA  tt 50 uA        tt 50 uA
       Vout/Vin        efficiency (%)  Vout/Vin        efficiency (%)
 ====  ==============  ==============  ==============  ==============
 1     0.4587          69.9            0.4760          53.9
@@ -655,4 +654,197 @@ The adaptive rule keeps the heavy-load output of N = 2 and the light-load
 efficiency of N = 1. At no load the forced bursts of one period brought the
 input power at tt from 29.1 uW to 18.0 uW with the first-cut blocks (noload
 bench). The run at tt and 50 uA with N = 2 and the first-cut matrix stopped
-with "timestep too small" at 1.48 us (section 7).
+with "timestep too small" at 1.48 us (section 8).
+=======
+
+7. Layout
+=========
+
+7.1 Drawing
+-----------
+
+The test multiplexer, the sample-and-hold and the comparator are drawn by
+klayout.db scripts in layout/, one a cell, run by ``make layout`` into
+build/layout/CELL.gds. Each script holds its devices in a table at the top,
+with the nets of drain, gate and source, and places the kit's nmos, pmos and
+cmim PCells from it. layout/draw.py holds the drawing steps that the three
+scripts share.
+
+The transistors stand in one row, NMOS on the left beside a substrate tie and
+PMOS on the right in one n-well with its tie, 0.6 um apart. Drain and source
+nets run on horizontal Metal2 tracks above the row and gate nets on tracks
+below it, at a pitch of 0.6 um. Each Metal1 stripe of a device rises to its
+track and lands on it through one via, and the gate fingers of a device are
+joined in poly below the active area and contacted once. A net that is both
+a drain and a gate crosses the row in a Metal1 column between two devices.
+One pSD box covers the PMOS group, since the PCells' own implants stand
+closer than their 0.31 um spacing. Every port is labelled on its Metal2
+track at the left edge of the cell. ``make layout-plots`` writes a picture
+of each cell to doc/plots/.
+
+7.2 Test multiplexer
+--------------------
+
+The order of the tracks puts a VSS track between the held nodes and the
+other nets, so the long held-node tracks couple to ground rather than to
+the pads or the supply. The table gives the checks of
+signoff/test_mux.toml.
+
+======================  ==============================================
+Check                   Result
+======================  ==============================================
+DRC                     no violation
+LVS                     24 devices and 11 ports match
+Area                    557.9 um2 (42.3 um x 13.2 um)
+Wiring capacitance      104.8 fF in all
+======================  ==============================================
+
+The bench benches/mux_ron.sp sinks 1 uA from each sampler input with the
+source at 0.48 VIN and reads the resistance of the four paths between the
+pins. The row takes the worst path and holds it at 20 kOhm, so that with the
+400 fF hold capacitor three time constants fit in the 25 ns tracking phase.
+The figures below come from signoff run on the extraction.
+
+=========  ==============
+Corner     R_on (kOhm)
+=========  ==============
+tt         2.25
+ss_cold    16.0
+ff_hot     0.84
+=========  ==============
+
+At ss_cold both devices of each transmission gate see about 0.5 V of gate
+drive at the operating level, so the resistance there is seven times that
+at tt. The schematic gives the same 16.0 kOhm at ss_cold, so the wiring adds
+nothing measurable.
+
+7.3 Sample-and-hold
+-------------------
+
+Both samplers are instances of one drawn cell. The 400 fF cap_cmim stands
+beside the row. Its bottom plate reaches the track of ``bot`` through a
+Metal2 to Metal5 via stack and a Metal5 strap, and its top plate reaches
+the track of OUT through a Metal2 to TopMetal1 stack and a TopMetal1 strap.
+The two plate tracks run on top of the upper channel with a spare track
+between them, so no other track crosses the stacks. The estimated bottom-plate
+load of the schematic is left out of cells/sample_hold.spice, since the
+extraction now gives it (6.1 fF from ``bot`` to VSS). The table gives the
+checks of signoff/sample_hold.toml.
+
+======================  ==============================================
+Check                   Result
+======================  ==============================================
+DRC                     no violation
+LVS                     28 devices and 6 ports match
+Area                    1 760 um2 (82.8 um x 21.3 um)
+Wiring capacitance      178.7 fF in all, about 15 fF of it on OUT
+======================  ==============================================
+
+The bench benches/sh_track.sp clocks one sampler with SAMPLE high, as the
+V_NOW sampler runs, and steps its input by 20 mV through 2 kOhm (about the
+test multiplexer at tt) as the second tracking phase opens, with 30 fF on
+OUT for one comparator input. The row holds the share of the step missing
+from the held node at 5 %. The figures below come from signoff run on the
+extraction.
+
+=========  ===================
+Corner     Tracking error (%)
+=========  ===================
+tt         0.72
+ss_cold    2.54
+ff_hot     0.88
+=========  ===================
+
+Through the test multiplexer at ss_cold (16 kOhm) the time constant is
+about 7 ns and one phase leaves a few percent of a step, which the trim
+deck allows for (section 4).
+
+7.4 Comparator
+--------------
+
+The comparator is drawn in two rows. The lower row holds the clock delay,
+the trim decode, the SR latch with the output inverters, and the latch core.
+The core is mirrored about its middle: x1, p1 and their devices on the
+left, x2, p2 and theirs on the right, with the right half drawn flipped.
+x1 and x2 share one track in the upper channel, each on its own half, and
+so do p1 and p2. The crossing of the cross-coupled gates lies in the lower
+channel, under a ckd track that both gate tracks pass at the same distance.
+
+The upper row holds the tail device among the source switches and the input
+pair. The pair is one array, mirrored about its middle: each device is
+split into two halves that stand at equal distances from the middle, so
+every INP and INN device has its centroid there. A device with an odd
+finger count leaves one finger to a middle group (bit 0 and the held-off
+segment). Shorted dummies end the array, and the p2 drain dummy stands in
+two halves at its ends. The middle of the array lies over the middle of
+the latch core, and p1 and p2 rise between them in a free slot, so the two
+nets mirror each other from the latch to the pair. The rows share VIN,
+VSS, ckd and the trim lines through columns at the left edge. Devices stand
+0.3 um apart in this cell, the least that their Metal1 landings allow.
+
+The table gives the checks of signoff/comparator.toml.
+
+======================  ==============================================
+Check                   Result
+======================  ==============================================
+DRC                     no violation
+LVS                     69 devices and 11 ports match
+Area                    7 811 um2 (185.3 um x 42.2 um)
+Wiring capacitance      707 fF in all
+======================  ==============================================
+
+The table gives the wiring capacitance of the nodes that set the offset
+and the decision, from the extraction at tt.
+
+=========  ===========  =========  ===========
+Node       Wiring (fF)  Node       Wiring (fF)
+=========  ===========  =========  ===========
+x1         6.8          x2         6.8
+p1         46.1         p2         50.5
+sp         20.4         sn         21.9
+tail       33.5         ckd        26.4
+=========  ===========  =========  ===========
+
+About 21 fF of the p1 and p2 figures is the coupling between the two, which
+their common rise does not charge.
+
+The bench benches/cmp_decision.sp drives the comparator alone at code 10010
+from two 400 fF held nodes behind 10 kOhm, with the differential 20 mV
+outside the trim range (+60 mV and -30 mV), and reads the decision time from
+CK falling to FIRE. The row holds it at 4 ns, the project's decision time.
+The figures below come from signoff sim of the schematic and signoff run on
+the extraction.
+
+=========  =================  =================
+Corner     Schematic (ns)     Extraction (ns)
+=========  =================  =================
+tt         1.66               5.33
+ss_cold    3.35               10.41
+ff_hot     1.20               3.78
+=========  =================  =================
+
+The drawn comparator decides three times slower than its schematic and misses
+the row at tt and ss_cold. The extraction with the wiring of one group of
+nodes removed at a time (plain ngspice, ss_cold, an earlier form of the
+cell) put about 2 ns on p1 and p2, 2 ns on the latch and SR latch nodes,
+1 ns on ckd and 1 ns on the source nodes. The tail and the latch are sized
+for the loads of the schematic, so they have to be sized again for about
+50 fF on each of p1 and p2, or the pair has to shrink.
+
+The offset moves too. A staircase of the same deck in 2 mV steps at code
+10010 (plain ngspice, one run a corner) gives the first level of INP - INN
+at which FIRE is high, as the table shows.
+
+=========  =================  =================
+Corner     Schematic (mV)     Extraction (mV)
+=========  =================  =================
+tt         22                 32
+ss_cold    22                 26
+ff_hot     26                 38
+=========  =================  =================
+
+The drawn cell adds 4 to 12 mV to dV at this code. On an earlier form of
+the cell, making the wiring of x1 and x2, p1 and p2, sp and sn, and INP and
+INN exactly equal in the extracted netlist moved dV by only 2 mV, so the
+shift comes from the added capacitance rather than from its imbalance. The
+trim search has not been run on the extraction.

@@ -23,8 +23,8 @@ The plan was read by reviewers who had no part in it, and each case below was wo
    * - 1
      - At ss_cold and 200 uA with 120 Ohm output resistance and bursts of two periods, the mean drop I x R_out / d is 48 mV against 43 mV of headroom.
      - serious
-     - R_out at most 90 Ohm at ss_cold, bursts of at least four periods.
-     - rout (switch_rout) at every corner, steady at 200 uA (vout_band)
+     - R_out at most 90 Ohm at ss_cold. The burst length was then set by a sweep (second review, F2): two periods when the comparator fires within six cycles of the last update, as it does at 200 uA.
+     - rout (switch_rout) at every corner, steady at 200 uA (vout_band), design notes 6.6
    * - 2
      - At ff_hot with bcs capacitors the droop per cycle is 9.3 mV, so a dV of 18.5 mV fires on the third sample and the ripple reaches 31 mV.
      - serious
@@ -33,8 +33,8 @@ The plan was read by reviewers who had no part in it, and each case below was wo
    * - 3
      - An offset made by a width ratio scales with the pair's I/gm, so strong inversion at ff_hot could double dV.
      - serious
-     - Input pair in weak inversion at every corner, trim at the operating level of 0.48 VIN.
-     - drift at every corner (offset_drift, stretch) and its block row
+     - Trim at the operating level of 0.48 VIN. The pair could not stay in weak inversion and still decide within 4 ns at ss_cold, so dV reads 16.0, 16.0 and 19.0 mV at tt, ss_cold and ff_hot. This part of the fix is not met and is listed in ``signoff/pending`` (offset_ptat).
+     - drift at every corner (offset_drift, stretch), decision (decision_time), steady at 200 uA and ff_hot (ripple)
    * - 4
      - Leaving trim mode with V_PAST 15 mV high keeps FIRE high, so the burst never ends and no update comes.
      - serious
@@ -43,13 +43,13 @@ The plan was read by reviewers who had no part in it, and each case below was wo
    * - 5
      - Half-drive switches near threshold at ss_cold need hundreds of um and 1.3 to 6 pJ a period.
      - serious
-     - Split-rail drivers with a start-up NMOS, switch energy budget 0.8 pJ, a one-device Ron x Cg sweep before sizing.
-     - design notes (device sweep), rout (switch_energy)
+     - The top NMOS keeps a split-rail gate. The bottom switch became an NMOS with a full-swing gate, charged in two steps through VOUT (second review, F1). A one-device Ron x Cg sweep set the sizes, and the 0.8 pJ budget stays a row.
+     - design notes 1.2 (device sweep), rout (switch_energy, pending)
    * - 6
      - The controller budget of 0.25 pJ a cycle left out clock gates, output toggles and clock wiring.
      - serious
-     - Controller budget 0.4 pJ, clock-gated registers, no-load budget 16 uW with leakage.
-     - noload at tt, with OpenSTA power of the synthesised controller
+     - Controller budget 0.4 pJ, one clock gate on the clock and a rippled counter (second review, F3). OpenSTA counts about 100 fJ for a flip-flop on every clock, and the controller takes 0.32 pJ a cycle at tt with no load.
+     - noload at tt (noload_power, clocked_energy), with OpenSTA power of the synthesised controller
    * - 7
      - At 50 uA with four-period bursts there are about 6.7 M switching periods a second, not 4.2 M.
      - serious
@@ -83,8 +83,8 @@ The plan was read by reviewers who had no part in it, and each case below was wo
    * - 13
      - The fast Liberty is at -40 C, so controller leakage at ff_hot reads about ten times low.
      - minor
-     - Leakage scaled and stated in the datasheet.
-     - not yet covered, the datasheet is pending
+     - Leakage scaled by 22 and stated in the design notes, section 6.4. The datasheet is not written yet.
+     - design notes 6.4; the datasheet is listed in ``signoff/pending``
    * - 14
      - The ripple budget disagreed with its own sum.
      - minor
@@ -96,7 +96,68 @@ The plan was read by reviewers who had no part in it, and each case below was wo
      - The switch gates' states are returned to the non-overlap latch (OFFA, OFFB), and dead time is specified and measured at the switch gates.
      - deadtime (dead_time, dead_time_max) at every corner
 
-2. Changes since the review
-===========================
+2. Review of the first cut
+==========================
 
-Two changes to the plan were made while the first cut was built, and neither has had an independent review yet. The switch from each bottom plate to VOUT is an NMOS with a full-swing gate in place of a PMOS on a split-rail driver, because at ss_cold the PMOS had about five times the resistance for the same width and needed a lower-domain driver that stalled the matrix. The switch matrix reports the state of its gates to the non-overlap generator through OFFA and OFFB, which adds two ports to both blocks. Both changes are in the design notes, sections 1 and 2, and the open review is listed in ``signoff/pending``.
+The first cut was read by a reviewer who had no part in it, with two short
+block transients at tt and a cycle estimate of the loop built from its
+measured figures. The table gives each finding with its fix and the bench,
+row or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Every corner, both efficiency rows and no-load power: 4.7 pJ a switching period at tt, of which the full-swing gates took 1.9 pJ (1.3 pJ in the full-swing bottom NMOS), the top gates 0.5 pJ, the pre-drivers 0.9 pJ and the plates 0.43 pJ.
+     - serious
+     - The 0-to-VIN gates are charged in two steps through VOUT, the switches are sized to R_out at ss_cold, the drivers have two stages and the phase buffers are smaller. The full-swing bottom NMOS is kept, since it carries start-up from 0 V. The 0.8 pJ row is not met and is listed in ``signoff/pending``.
+     - rout (switch_energy, switch_rout), noload (matrix_period_energy), design notes 1.4
+   * - F2
+     - Every corner, the same rows: bursts of four periods and forced bursts of four, while periods 3 and 4 move a fifth of the charge for half the energy.
+     - serious
+     - A sweep of the burst length on the whole converter (design notes 6.6) showed that one period misses the 0.46 floor at ss_cold and 200 uA and that two cost seven points at 50 uA. A decision within six cycles of the last update gets two periods and a later one gets one, and forced bursts have one period.
+     - steady at every corner (vout_band, efficiency_50ua, efficiency_200ua), tests/test_controller.py
+   * - F3
+     - noload at tt and efficiency at 50 uA: 1.0 to 1.2 pJ spent every cycle.
+     - serious
+     - One clock gate and a rippled counter in the controller, the mode synchroniser clocked by the counter, clocked delay stages without crowbar current in nonoverlap, a sg13g2_buf_1 sampling clock buffer, the V_PAST sampler's clock chain gated by SAMPLE, and a comparator whose SR latch reads through inverters.
+     - noload with each supply group metered (clocked_energy, energy_account)
+   * - F4
+     - Every update: UPDATE fell about 0.3 ns after the falling edge while the V_PAST sampler's input switch was still opening, and SAMPLE on the bottom-plate gate grounded the plate again too early.
+     - serious
+     - SAMPLE no longer enters the bottom-plate or input-switch control. It gates only the head of the sampler's clock chain, and its fall is stretched inside the sampler to 2.4 to 3.1 ns after the clock edge. The droop bench and the trim search drive UPDATE with the operating timing through a kit buffer.
+     - droop (vpast_droop, sampler_pedestal), trim (offset_trimmed)
+   * - F5
+     - dV 11.0, 15.5 and 18.5 mV at ss_cold, tt and ff_hot, ripple 29.7 mV at ff_hot: the evaluation kicked V_PAST 44 mV and V_NOW 34 mV through unequal gate areas.
+     - serious
+     - Every input segment holds equal devices on INP and INN, and the offset is set by where each segment drains. The kicks now differ by less than 1 mV, the trim spans -12.75 to 42.5 mV, and a low-common-mode segment keeps decisions right from 0 V.
+     - drift (offset_drift), trim (offset_trimmed, offset_spread), inputrange (input_range), steady at 200 uA (ripple)
+   * - F6
+     - The steady run at tt and 20 uA stopped with "timestep too small" at 6.58115 us in every run, while the StrongARM regenerated from a near-threshold input.
+     - serious
+     - The SR latch now reads x1 and x2 through inverters, so a slow regeneration no longer pulls both latch outputs at once, and the comparator's inner nodes carry estimated wire loads. See doc/failures/converter_timestep.md.
+     - decision (near_threshold), every whole-converter run of the configuration
+   * - F7
+     - tools/power.py accepted a run in which a register clock pin or gated clock had no annotated activity.
+     - minor
+     - Clock nets behind synthesis inverters take the complement of their source's activity, and a run in which OpenSTA still lists a register clock or gated clock pin as unannotated fails.
+     - tests/test_power.py (test_unannotated_gated_clock_fails, test_inverted_clock_is_annotated_from_its_source)
+   * - F8
+     - The stored-energy capacitance was 1.3 nF in the rout bench and 1.5 nF in tools/record.py, and the decision bench chose dV by the supply.
+     - minor
+     - benches/include/capacitance.sp holds the decap, output and fly capacitors once, for the rout deck and tools/record.py. The decision bench measures dV at its own corner with the drift staircase first.
+     - tests/test_record.py (output capacitance tests), tests/test_decision.py
+
+3. Changes since the reviews
+============================
+
+The burst length that follows the load (F2) changes the timing of the
+architecture and has not had an independent review yet. It is listed in
+``signoff/pending``. The full-swing bottom NMOS and the OFFA and OFFB gate
+sense were read in the review of the first cut (F1 and finding 15).
