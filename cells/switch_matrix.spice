@@ -111,10 +111,10 @@ XPP12   IFALLNA  PAEN     VIN   VIN  sg13_lv_pmos w=0.5u   l=0.13u  ng=1
 
 * ---------------------------------------------------------------- phase A gate drivers
 * GNB1 and GNS2 follow PA, GPI1 follows not PA
-XMP11   GNB1     HIGHNA   VIN   VIN  sg13_lv_pmos w=6u     l=0.13u  ng=2
+XMP11   GNB1     HIGHNA   VIN   VIN  sg13_lv_pmos w=4u     l=0.13u  ng=2
 XMN11   GNB1     LOWA     VSS   VSS  sg13_lv_nmos w=3u     l=0.13u  ng=1
-XMR11   GNB1     RISEA    VOUT  VSS  sg13_lv_nmos w=6u     l=0.13u  ng=2
-XMF11   GNB1     FALLNA   VOUT  VIN  sg13_lv_pmos w=8u     l=0.13u  ng=2
+XMR11   GNB1     RISEA    VOUT  VSS  sg13_lv_nmos w=4u     l=0.13u  ng=2
+XMF11   GNB1     FALLNA   VOUT  VIN  sg13_lv_pmos w=6u     l=0.13u  ng=2
 
 XMP12   GNS2     HIGHNA   VIN   VIN  sg13_lv_pmos w=2u     l=0.13u  ng=1
 XMN12   GNS2     LOWA     VSS   VSS  sg13_lv_nmos w=1u     l=0.13u  ng=1
@@ -132,8 +132,8 @@ XMF13   GPI1     IFALLNA  VOUT  VIN  sg13_lv_pmos w=2u     l=0.13u  ng=1
 * which keeps the dead time above 0.3 ns at ff_hot start-up, where the gate
 * starts from a low VOUT.
 XPU13   GNO2     PAN      VIN   VIN  sg13_lv_pmos w=5u     l=0.13u  ng=1
-XPU14   GNO2     IHIGHNA  VOUT  VIN  sg13_lv_pmos w=12u    l=0.13u  ng=3
-XNU14   GNO2     LOWA     VOUT  VSS  sg13_lv_nmos w=6u     l=0.13u  ng=2
+XPU14   GNO2     IHIGHNA  VOUT  VIN  sg13_lv_pmos w=8u     l=0.13u  ng=3
+XNU14   GNO2     LOWA     VOUT  VSS  sg13_lv_nmos w=3u     l=0.13u  ng=1
 
 * ---------------------------------------------------------------- phase B timing
 * PBD is PB delayed by the first step of a gate edge. The 0.4 um stages
@@ -185,10 +185,10 @@ XPP22   IFALLNB  PBEN     VIN   VIN  sg13_lv_pmos w=0.5u   l=0.13u  ng=1
 
 * ---------------------------------------------------------------- phase B gate drivers
 * GNB2 and GNS1 follow PB, GPI2 follows not PB
-XMP21   GNB2     HIGHNB   VIN   VIN  sg13_lv_pmos w=6u     l=0.13u  ng=2
+XMP21   GNB2     HIGHNB   VIN   VIN  sg13_lv_pmos w=4u     l=0.13u  ng=2
 XMN21   GNB2     LOWB     VSS   VSS  sg13_lv_nmos w=3u     l=0.13u  ng=1
-XMR21   GNB2     RISEB    VOUT  VSS  sg13_lv_nmos w=6u     l=0.13u  ng=2
-XMF21   GNB2     FALLNB   VOUT  VIN  sg13_lv_pmos w=8u     l=0.13u  ng=2
+XMR21   GNB2     RISEB    VOUT  VSS  sg13_lv_nmos w=4u     l=0.13u  ng=2
+XMF21   GNB2     FALLNB   VOUT  VIN  sg13_lv_pmos w=6u     l=0.13u  ng=2
 
 XMP22   GNS1     HIGHNB   VIN   VIN  sg13_lv_pmos w=2u     l=0.13u  ng=1
 XMN22   GNS1     LOWB     VSS   VSS  sg13_lv_nmos w=1u     l=0.13u  ng=1
@@ -206,8 +206,8 @@ XMF23   GPI2     IFALLNB  VOUT  VIN  sg13_lv_pmos w=2u     l=0.13u  ng=1
 * which keeps the dead time above 0.3 ns at ff_hot start-up, where the gate
 * starts from a low VOUT.
 XPU23   GNO1     PBN      VIN   VIN  sg13_lv_pmos w=5u     l=0.13u  ng=1
-XPU24   GNO1     IHIGHNB  VOUT  VIN  sg13_lv_pmos w=12u    l=0.13u  ng=3
-XNU24   GNO1     LOWB     VOUT  VSS  sg13_lv_nmos w=6u     l=0.13u  ng=2
+XPU24   GNO1     IHIGHNB  VOUT  VIN  sg13_lv_pmos w=8u     l=0.13u  ng=3
+XNU24   GNO1     LOWB     VOUT  VSS  sg13_lv_nmos w=3u     l=0.13u  ng=1
 
 * ---------------------------------------------------------------- gate sensing
 * The top NMOS gate is read by a PMOS with its source and well on the gate
@@ -234,9 +234,9 @@ XPQA2  QA    OU2   VIN  VIN  sg13_lv_pmos w=1u     l=0.13u ng=1
 XNRA1  OFFA  QA    VSS  VSS  sg13_lv_nmos w=1u     l=0.13u ng=1
 XNRA2  OFFA  GNB1  VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
 XNRA3  OFFA  GNS2  VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
-XPRA1  OFFA  QA    RA1  VIN  sg13_lv_pmos w=6u     l=0.13u ng=2
-XPRA2  RA1   GNB1  RA2  VIN  sg13_lv_pmos w=6u     l=0.13u ng=2
-XPRA3  RA2   GNS2  VIN  VIN  sg13_lv_pmos w=6u     l=0.13u ng=2
+XPRA1  OFFA  QA    RA1  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
+XPRA2  RA1   GNB1  RA2  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
+XPRA3  RA2   GNS2  VIN  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
 
 * OFFB = all of XPI2, XNB2, XNO1, XNS1 off
 XNQB1  QB    GPI2  QB1  VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1
@@ -246,9 +246,9 @@ XPQB2  QB    OU1   VIN  VIN  sg13_lv_pmos w=1u     l=0.13u ng=1
 XNRB1  OFFB  QB    VSS  VSS  sg13_lv_nmos w=1u     l=0.13u ng=1
 XNRB2  OFFB  GNB2  VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
 XNRB3  OFFB  GNS1  VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
-XPRB1  OFFB  QB    RB1  VIN  sg13_lv_pmos w=6u     l=0.13u ng=2
-XPRB2  RB1   GNB2  RB2  VIN  sg13_lv_pmos w=6u     l=0.13u ng=2
-XPRB3  RB2   GNS1  VIN  VIN  sg13_lv_pmos w=6u     l=0.13u ng=2
+XPRB1  OFFB  QB    RB1  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
+XPRB2  RB1   GNB2  RB2  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
+XPRB3  RB2   GNS1  VIN  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
 
 * ---------------------------------------------------------------- wire loads
 XWT1    T1    VSS   cparasitic c=50f
