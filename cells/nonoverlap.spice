@@ -62,24 +62,24 @@ XPRA2  REQA  CKDB  VIN VIN sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 * ---------------------------------------------------------------- NOR-latch non-overlap
 * PA needs REQA and OFFB, PB needs REQAN and OFFA
-XNPA1  PAN   REQA  NPA VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XNPA2  NPA   OFFB  VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XPPA1  PAN   REQA  VIN VIN sg13_lv_pmos w=1.5u l=0.13u ng=1
-XPPA2  PAN   OFFB  VIN VIN sg13_lv_pmos w=1.5u l=0.13u ng=1
+XNPA1  PAN   REQA  NPA VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XNPA2  NPA   OFFB  VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XPPA1  PAN   REQA  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
+XPPA2  PAN   OFFB  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
 
 XNRQ   REQAN REQA  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPRQ   REQAN REQA  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
-XNPB1  PBN   OFFA  NPB VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XNPB2  NPB   REQAN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XPPB1  PBN   OFFA  VIN VIN sg13_lv_pmos w=1.5u l=0.13u ng=1
-XPPB2  PBN   REQAN VIN VIN sg13_lv_pmos w=1.5u l=0.13u ng=1
+XNPB1  PBN   OFFA  NPB VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XNPB2  NPB   REQAN VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XPPB1  PBN   OFFA  VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
+XPPB2  PBN   REQAN VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- phase buffers
 * sized for the step-command gates of each phase and the phase wiring
-XNBA   PA    PAN   VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XPBA   PA    PAN   VIN VIN sg13_lv_pmos w=3u   l=0.13u ng=1
-XNBB   PB    PBN   VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XPBB   PB    PBN   VIN VIN sg13_lv_pmos w=3u   l=0.13u ng=1
+XNBA   PA    PAN   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XPBA   PA    PAN   VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
+XNBB   PB    PBN   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
+XPBB   PB    PBN   VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- wire loads
 XWCKD  CKD   VSS   cparasitic c=5f
