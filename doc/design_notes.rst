@@ -33,7 +33,7 @@ on the way down, so VIN supplies only the upper half of the swing and the
 net energy of these gates is about half of C VIN^2. The delay comes from a
 copy of the phase passed through two 0.15 um / 0.4 um inverters (PAD, PBD).
 Eight two-input gates per phase turn the phase and its delayed copy into
-the step commands, and these drive the step devices (1 um to 8 um)
+the step commands, and these drive the step devices (1 um to 6 um)
 directly, so each driver has two stages. The top NMOS gate keeps its swing
 between VOUT and VIN. Its pull-down to VOUT waits for the delayed phase
 like the full-swing gates. Turned off at once, the top switch left its
@@ -97,12 +97,14 @@ The following figures come from signoff sim on the schematic (rout bench).
 =========  ===========  ===========  ============
 Corner     R_out (Ohm)  Energy (pJ)  Clocked (pJ)
 =========  ===========  ===========  ============
-tt         54.0         3.12         0.086
-ss_cold    85.8         2.46         0.063
-ff_hot     55.3         4.06         0.166
+tt         54.2         2.97         0.086
+ss_cold    86.1         2.38         0.063
+ff_hot     55.7         3.87         0.165
 =========  ===========  ===========  ============
 
-The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ.
+The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ. The
+previous revision, with larger step devices, sense stacks and phase
+buffers, read 54.0, 85.8 and 55.3 Ohm and 3.12, 2.46 and 4.06 pJ.
 
 1.4 Energy
 ----------
@@ -111,20 +113,27 @@ The supply of a scratch copy of the rout deck was split by device group
 (tt, no load, ten periods, schematic, plain ngspice). The switch-side
 figure is the energy drawn through the switches less the change of stored
 energy, so it holds the bottom plates and is lowered by the charge that the
-top gates and the first steps return to VOUT.
+top gates and the first steps return to VOUT. The table gives the previous
+revision and the present cell.
 
-=====================================================  ===========
-Group                                                  Energy (pJ)
-=====================================================  ===========
-Full-swing gates, step and rail devices                0.93
-Top gates and their drivers                            0.89
-Phase inverters and delayed phases                     0.17
-Step-command gates                                     0.29
-Gate sense                                             0.18
-Non-overlap generator                                  0.33
-Through the switches, less stored energy               0.34
-Total                                                  3.12
-=====================================================  ===========
+=====================================================  ==========  =========
+Group                                                  Previous    Present
+                                                       (pJ)        (pJ)
+=====================================================  ==========  =========
+Full-swing gates, step and rail devices                0.93        0.93
+Top gates and their drivers                            0.89        0.89
+Phase inverters and delayed phases                     0.17        0.17
+Step-command gates                                     0.29        0.24
+Gate sense                                             0.18        0.14
+Non-overlap generator                                  0.33        0.26
+Through the switches, less stored energy               0.34        0.33
+Total                                                  3.12        2.97
+=====================================================  ==========  =========
+
+A 0 V source in series with the VOUT terminals of each group shows that the
+top-gate drivers return 0.71 pC a period to VOUT. At the 2:1 ratio that is
+worth about 0.43 pJ, so the top gates cost about 0.46 pJ net, and the
+full-swing gates about 0.98 pJ.
 
 At 50 uA the loop runs about 6.7 M periods per second (the architecture,
 section 4), so each pJ costs about 6.7 uW against 29.5 uW delivered. The
@@ -141,7 +150,44 @@ for themselves here. A scratch copy with every switch 1.5 times wider read
 64.8 Ohm and 3.05 pJ at ss_cold against 84.6 Ohm and 2.46 pJ, so the
 switches, not the 100 pF capacitors, set most of R_out, and a capacitor
 large enough to free a useful share of the switch width would add more
-plate energy than it saves. Two changes were tried in the same scratch deck and
+plate energy than it saves.
+
+The present cell has 4 um and 6 um step devices on the bottom gates, where
+the previous revision had 6 um and 8 um, an 8 um PMOS and a 3 um NMOS
+pulling each top gate to VOUT in place of 12 um and 6 um, 4 um PMOS in the
+sense stacks, and 1 um gates and 1 um / 2 um phase buffers in the
+non-overlap generator. The rout and deadtime rows were run at every corner
+after each step. Halving every step-command gate instead raised the energy
+at tt to 3.25 pJ. Trimming every switch by 2 % saved 0.03 pJ at tt and
+raised R_out at ss_cold to 88.3 Ohm, so the widths were kept. A 1 um NMOS
+for each gate input of the sense NOR and a 4 um top-gate pull-up saved
+another 0.03 pJ at tt. With the smaller non-overlap gates as well, the
+first transient of the rout deck at ff_hot stopped with "timestep too
+small" at 742.69 ns, as PA began to fall with every gate still at its rail.
+The same deck ran through that instant when the transient was shortened, so
+the stop is numerical, but those two changes were left out rather than
+leave the bench at that margin. Taking the inverse step commands from an
+inverter on PAD instead of the slow PAEN saved 0.05 pJ in the drive logic
+and added 0.27 pJ through the switches. Its cause was not traced, and the
+change was dropped.
+
+Charge sharing between the two top gates was not built. After PA falls,
+GNO1 may rise only once XPI1 and XNB1 are off, and XPI1 turns off in the
+second step, when GNO2 is already being pulled to VOUT, so a share needs a
+further delay stage. That stage adds to the longest dead time at ss_cold,
+which has 0.05 ns left. After a share both top gates sit at the same level
+in either swap, and PA, PB and their delayed copies are also alike in the
+two dead times, so the rising gate could only be kept floating with a latch
+that holds the direction of the swap. A complete share saves a quarter of
+C (VIN - VOUT) VIN per edge, about 0.22 pJ a period with C = 0.61 pF,
+before the share devices, the latch and a single-step PMOS gate (about
+0.1 pJ) are paid for. A switch between the bottom plates, enabled while
+every switch reads off and neither phase is requested, cut the energy
+through the switches from 0.32 to 0.14 pJ in a scratch copy, but the window
+between OFFA and the next phase is about 0.2 ns at tt and the total rose to
+3.12 pJ, so it was dropped as well.
+
+Two earlier changes were tried in the same scratch deck and
 dropped. Ending the first step two gate delays before the rail devices
 start raised the energy at tt from 3.13 to 3.35 pJ, because the gates then
 leave VOUT sooner. Complementary step devices, which make each first step a
@@ -214,7 +260,7 @@ that no gate load sits on the storage node. Phase B is requested while the
 latch holds EN high and CKD is low, so a switching period is phase B from
 F + D to R + D, and with EN low the matrix stays in phase A. PA is REQA AND
 OFFB and PB is NOT REQA AND OFFA, so a phase starts only after every switch
-of the other phase reads off at its gate. The phase buffers (2 um / 4 um)
+of the other phase reads off at its gate. The phase buffers (1 um / 2 um)
 drive the step-command gates of each phase and 20 fF of wiring.
 
 The deck benches/deadtime.sp runs two bursts with EN toggling while CKD is
@@ -232,24 +278,28 @@ bench). Every corner is inside the 0.3 to 2 ns window and D is inside 7 to
 =========  ========  ===============  ==============  ==============
 Corner     D (ns)    CK to PB (ns)    Dead min (ns)   Dead max (ns)
 =========  ========  ===============  ==============  ==============
-tt         8.58      10.14            0.51            1.25
-ss_cold    11.00     13.31            0.71            1.88
-ff_hot     7.68      8.81             0.34            0.95
+tt         8.58      10.15            0.48            1.31
+ss_cold    11.00     13.33            0.48            1.95
+ff_hot     7.68      8.92             0.33            0.99
 =========  ========  ===============  ==============  ==============
 
-The longest dead time is at the bottom node when the bottom NMOS turns off.
+The longest dead time is at the bottom node when the bottom NMOS turns off,
+in the start-up case at ss_cold.
 That switch counts as off once its gate is within 0.25 V of VOUT, early in
 its first step, while the opposing NMOS to VSS waits for OFFA or OFFB after
 the second step. The first step is kept near 1 ns at ss_cold for this
-reason. The shortest is the start-up case at ff_hot, where the PMOS gate
-from VIN reaches its rail and the top NMOS, starting from VOUT = 0.1 V,
-needs little swing to conduct. A run of benches/deadtime.sp took about
+reason. The shortest is the start-up case at ff_hot, at the top node when
+phase B starts. The top NMOS gate must fall from VIN to within 0.25 V of
+VOUT = 0.1 V before the bench counts it off, while its sense reads off about
+one PMOS threshold above VOUT, and the PMOS from VIN conducts early in its
+first step. A run of benches/deadtime.sp took about
 15 CPU-seconds in plain ngspice.
 
 At the crossing of fast devices and hot with the low supply (ff, 1.08 V,
-70 C, bcs capacitors), plain ngspice runs of the schematic gave D = 9.76 ns
-and 0.54 to 1.40 ns of dead time (deadtime deck), and 59.3 Ohm, 2.55 pJ and
-0.097 pJ a cycle with EN low (rout deck).
+70 C, bcs capacitors), signoff sim runs of the schematic at ff_hot with vdd
+set to 1.08 gave D = 9.77 ns and 0.55 to 1.43 ns of dead time (deadtime
+bench), and 59.4 Ohm, 2.42 pJ and 0.095 pJ a cycle with EN low (rout
+bench).
 
 3. Comparator
 =============
