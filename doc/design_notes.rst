@@ -218,10 +218,12 @@ cycle).
 1.6 Converter checks
 --------------------
 
-The whole converter was run with these cells on the schematic at two
-points. ``signoff sim signoff/amrhalfrail.toml startup --corner ss_cold``
-started from 0 V with 200 uA and settled in 1.01 us, with a final
-Vout/Vin of 0.475. ``signoff sim signoff/amrhalfrail.toml steady --corner tt
+The whole converter was run on the schematic at two points.
+``signoff sim signoff/amrhalfrail.toml startup --corner ss_cold`` started
+from 0 V with 200 uA and settled in 1.41 us with the present cells, with a
+final Vout/Vin of 0.467. The previous revision read 1.01 us and 0.475.
+The steady run below was made with the previous revision and has not been
+repeated. ``signoff sim signoff/amrhalfrail.toml steady --corner tt
 --at iload=50e-6`` stopped with "timestep too small" at 5.331 us, 0.95 ns
 after a falling CK edge. A rerun of that deck saved the front end up to the
 stop and found the comparator regenerating from a near-threshold input (x1
