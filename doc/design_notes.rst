@@ -221,7 +221,9 @@ cycle).
 The whole converter was run on the schematic at two points.
 ``signoff sim signoff/amrhalfrail.toml startup --corner ss_cold`` started
 from 0 V with 200 uA and settled in 1.41 us with the present cells, with a
-final Vout/Vin of 0.467. The previous revision read 1.01 us and 0.475.
+final Vout/Vin of 0.467. With the non-overlap generator of the previous
+revision the same bench read 1.26 us and 0.467, and these notes gave
+1.01 us and 0.475 for the previous revision of both cells.
 The steady run below was made with the previous revision and has not been
 repeated. ``signoff sim signoff/amrhalfrail.toml steady --corner tt
 --at iload=50e-6`` stopped with "timestep too small" at 5.331 us, 0.95 ns
