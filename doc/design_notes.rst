@@ -164,9 +164,10 @@ for each gate input of the sense NOR and a 4 um top-gate pull-up saved
 another 0.03 pJ at tt. With the smaller non-overlap gates as well, the
 first transient of the rout deck at ff_hot stopped with "timestep too
 small" at 742.69 ns, as PA began to fall with every gate still at its rail.
-The same deck ran through that instant when the transient was shortened, so
-the stop is numerical, but those two changes were left out rather than
-leave the bench at that margin. Taking the inverse step commands from an
+No node was out of range before the stop, and the same deck ran through
+that instant when the transient was shortened, which points to a numerical
+stop. Those two changes were still left out, since the bench must give a
+value at every corner. Taking the inverse step commands from an
 inverter on PAD instead of the slow PAEN saved 0.05 pJ in the drive logic
 and added 0.27 pJ through the switches. Its cause was not traced, and the
 change was dropped.
@@ -221,9 +222,9 @@ cycle).
 The whole converter was run on the schematic at two points.
 ``signoff sim signoff/amrhalfrail.toml startup --corner ss_cold`` started
 from 0 V with 200 uA and settled in 1.41 us with the present cells, with a
-final Vout/Vin of 0.467. With the non-overlap generator of the previous
-revision the same bench read 1.26 us and 0.467, and these notes gave
-1.01 us and 0.475 for the previous revision of both cells.
+final Vout/Vin of 0.467. An intermediate revision with 1.5 um / 3 um
+non-overlap gates read 1.26 us and 0.467, and these notes gave 1.01 us and
+0.475 for the previous revision.
 The steady run below was made with the previous revision and has not been
 repeated. ``signoff sim signoff/amrhalfrail.toml steady --corner tt
 --at iload=50e-6`` stopped with "timestep too small" at 5.331 us, 0.95 ns
