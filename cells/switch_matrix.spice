@@ -224,7 +224,7 @@ XPUA2  OU2   ON2   VIN  VIN  sg13_lv_pmos w=0.3u   l=0.13u ng=1
 XNUA2  OU2   ON2   VSS  VSS  sg13_lv_nmos w=0.15u  l=0.13u ng=1
 
 * OFFA = all of XPI1, XNB1, XNO2, XNS2 off
-* The full-swing gates rest near VOUT for the first step. The 2 um NMOS on
+* The full-swing gates rest near VOUT for the first step. The 1 um NMOS on
 * GNB and GNS hold OFFA low there, and the NAND on GPI has a weak NMOS, so
 * OFFA waits for the second step.
 XNQA1  QA    GPI1  QA1  VSS  sg13_lv_nmos w=0.5u   l=0.13u ng=1
@@ -232,8 +232,8 @@ XNQA2  QA1   OU2   VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
 XPQA1  QA    GPI1  VIN  VIN  sg13_lv_pmos w=2u     l=0.13u ng=1
 XPQA2  QA    OU2   VIN  VIN  sg13_lv_pmos w=1u     l=0.13u ng=1
 XNRA1  OFFA  QA    VSS  VSS  sg13_lv_nmos w=1u     l=0.13u ng=1
-XNRA2  OFFA  GNB1  VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
-XNRA3  OFFA  GNS2  VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
+XNRA2  OFFA  GNB1  VSS  VSS  sg13_lv_nmos w=1u     l=0.13u ng=1
+XNRA3  OFFA  GNS2  VSS  VSS  sg13_lv_nmos w=1u     l=0.13u ng=1
 XPRA1  OFFA  QA    RA1  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
 XPRA2  RA1   GNB1  RA2  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
 XPRA3  RA2   GNS2  VIN  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
@@ -244,8 +244,8 @@ XNQB2  QB1   OU1   VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
 XPQB1  QB    GPI2  VIN  VIN  sg13_lv_pmos w=2u     l=0.13u ng=1
 XPQB2  QB    OU1   VIN  VIN  sg13_lv_pmos w=1u     l=0.13u ng=1
 XNRB1  OFFB  QB    VSS  VSS  sg13_lv_nmos w=1u     l=0.13u ng=1
-XNRB2  OFFB  GNB2  VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
-XNRB3  OFFB  GNS1  VSS  VSS  sg13_lv_nmos w=2u     l=0.13u ng=1
+XNRB2  OFFB  GNB2  VSS  VSS  sg13_lv_nmos w=1u     l=0.13u ng=1
+XNRB3  OFFB  GNS1  VSS  VSS  sg13_lv_nmos w=1u     l=0.13u ng=1
 XPRB1  OFFB  QB    RB1  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
 XPRB2  RB1   GNB2  RB2  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
 XPRB3  RB2   GNS1  VIN  VIN  sg13_lv_pmos w=4u     l=0.13u ng=2
