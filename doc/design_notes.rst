@@ -42,7 +42,7 @@ node a whole first step longer in the dead time than the others.
 OFFA and OFFB are read at the switch gates. A full-swing gate rests near
 VOUT during its first step, where the PMOS from VIN and the NMOS to VSS
 still conduct, so the sense reads off only after the second step. The
-2 um NMOS of the NOR on the bottom and lower gates hold OFF low at VOUT, and
+1 um NMOS of the NOR on the bottom and lower gates hold OFF low at VOUT, and
 the NAND that reads the PMOS gate has a 2 um PMOS against a 0.5 um NMOS.
 The top NMOS gate is read by a 2 um PMOS whose source and well sit on the
 gate and whose gate sits on VOUT. It passes the gate level to a node ON
@@ -97,9 +97,9 @@ The following figures come from signoff sim on the schematic (rout bench).
 =========  ===========  ===========  ============
 Corner     R_out (Ohm)  Energy (pJ)  Clocked (pJ)
 =========  ===========  ===========  ============
-tt         54.2         2.97         0.086
-ss_cold    86.1         2.38         0.063
-ff_hot     55.7         3.87         0.165
+tt         54.3         2.96         0.086
+ss_cold    86.0         2.36         0.063
+ff_hot     55.7         3.83         0.164
 =========  ===========  ===========  ============
 
 The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ. The
@@ -120,20 +120,20 @@ revision and the present cell.
 Group                                                  Previous    Present
                                                        (pJ)        (pJ)
 =====================================================  ==========  =========
-Full-swing gates, step and rail devices                0.93        0.93
+Full-swing gates, step and rail devices                0.93        0.92
 Top gates and their drivers                            0.89        0.89
-Phase inverters and delayed phases                     0.17        0.17
-Step-command gates                                     0.29        0.24
+Phase inverters and delayed phases                     0.17        0.18
+Step-command gates                                     0.29        0.25
 Gate sense                                             0.18        0.14
 Non-overlap generator                                  0.33        0.26
-Through the switches, less stored energy               0.34        0.33
-Total                                                  3.12        2.97
+Through the switches, less stored energy               0.34        0.34
+Total                                                  3.12        2.96
 =====================================================  ==========  =========
 
 A 0 V source in series with the VOUT terminals of each group shows that the
 top-gate drivers return 0.71 pC a period to VOUT. At the 2:1 ratio that is
 worth about 0.43 pJ, so the top gates cost about 0.46 pJ net, and the
-full-swing gates about 0.98 pJ.
+full-swing gates about 0.96 pJ.
 
 At 50 uA the loop runs about 6.7 M periods per second (the architecture,
 section 4), so each pJ costs about 6.7 uW against 29.5 uW delivered. The
@@ -154,19 +154,19 @@ plate energy than it saves.
 
 The present cell has 4 um and 6 um step devices on the bottom gates, where
 the previous revision had 6 um and 8 um, an 8 um PMOS and a 3 um NMOS
-pulling each top gate to VOUT in place of 12 um and 6 um, 4 um PMOS in the
-sense stacks, and 1 um gates and 1 um / 2 um phase buffers in the
-non-overlap generator. The rout and deadtime rows were run at every corner
+pulling each top gate to VOUT in place of 12 um and 6 um, 4 um PMOS and
+1 um gate-input NMOS in the sense NOR, and 1 um gates and 1 um / 2 um phase
+buffers in the non-overlap generator. The rout and deadtime rows were run at every corner
 after each step. Halving every step-command gate instead raised the energy
 at tt to 3.25 pJ. Trimming every switch by 2 % saved 0.03 pJ at tt and
-raised R_out at ss_cold to 88.3 Ohm, so the widths were kept. A 1 um NMOS
-for each gate input of the sense NOR and a 4 um top-gate pull-up saved
-another 0.03 pJ at tt. With the smaller non-overlap gates as well, the
-first transient of the rout deck at ff_hot stopped with "timestep too
+raised R_out at ss_cold to 88.3 Ohm, so the widths were kept. A 4 um
+top-gate pull-up saved about 0.01 pJ more at tt. Together with the smaller
+sense NMOS and non-overlap gates, the first transient of the rout deck at
+ff_hot stopped with "timestep too
 small" at 742.69 ns, as PA began to fall with every gate still at its rail.
 No node was out of range before the stop, and the same deck ran through
 that instant when the transient was shortened, which points to a numerical
-stop. Those two changes were still left out, since the bench must give a
+stop. The pull-up was still left at 5 um, since the bench must give a
 value at every corner. Taking the inverse step commands from an
 inverter on PAD instead of the slow PAEN saved 0.05 pJ in the drive logic
 and added 0.27 pJ through the switches. Its cause was not traced, and the
@@ -176,7 +176,7 @@ Charge sharing between the two top gates was not built. After PA falls,
 GNO1 may rise only once XPI1 and XNB1 are off, and XPI1 turns off in the
 second step, when GNO2 is already being pulled to VOUT, so a share needs a
 further delay stage. That stage adds to the longest dead time at ss_cold,
-which has 0.05 ns left. After a share both top gates sit at the same level
+which has 0.06 ns left. After a share both top gates sit at the same level
 in either swap, and PA, PB and their delayed copies are also alike in the
 two dead times, so the rising gate could only be kept floating with a latch
 that holds the direction of the swap. A complete share saves a quarter of
@@ -283,16 +283,16 @@ bench). Every corner is inside the 0.3 to 2 ns window and D is inside 7 to
 =========  ========  ===============  ==============  ==============
 Corner     D (ns)    CK to PB (ns)    Dead min (ns)   Dead max (ns)
 =========  ========  ===============  ==============  ==============
-tt         8.58      10.15            0.48            1.31
-ss_cold    11.00     13.33            0.48            1.95
-ff_hot     7.68      8.92             0.33            0.99
+tt         8.58      10.14            0.46            1.30
+ss_cold    11.00     13.32            0.47            1.94
+ff_hot     7.68      8.91             0.32            0.99
 =========  ========  ===============  ==============  ==============
 
-The longest dead time is at the bottom node when the bottom NMOS turns off,
-in the start-up case at ss_cold.
-That switch counts as off once its gate is within 0.25 V of VOUT, early in
-its first step, while the opposing NMOS to VSS waits for OFFA or OFFB after
-the second step. The first step is kept near 1 ns at ss_cold for this
+The longest dead times are at the bottom node. The bottom NMOS counts as
+off once its gate is within 0.25 V of VOUT, early in its first step, while
+the opposing NMOS to VSS waits for OFFA or OFFB after the second step. In
+the start-up case, with VOUT at 0.1 V, the first step turns the NMOS to VSS
+off early as well, and the longest of all is in that case at ss_cold. The first step is kept near 1 ns at ss_cold for this
 reason. The shortest is the start-up case at ff_hot, at the top node when
 phase B starts. The top NMOS gate must fall from VIN to within 0.25 V of
 VOUT = 0.1 V before the bench counts it off, while its sense reads off about
