@@ -302,8 +302,8 @@ first step. A run of benches/deadtime.sp took about
 
 At the crossing of fast devices and hot with the low supply (ff, 1.08 V,
 70 C, bcs capacitors), signoff sim runs of the schematic at ff_hot with vdd
-set to 1.08 gave D = 9.77 ns and 0.55 to 1.43 ns of dead time (deadtime
-bench), and 59.4 Ohm, 2.42 pJ and 0.095 pJ a cycle with EN low (rout
+set to 1.08 gave D = 9.77 ns and 0.55 to 1.42 ns of dead time (deadtime
+bench), and 59.4 Ohm, 2.39 pJ and 0.094 pJ a cycle with EN low (rout
 bench).
 
 3. Comparator
