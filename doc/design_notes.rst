@@ -221,10 +221,10 @@ cycle).
 
 The whole converter was run on the schematic at two points.
 ``signoff sim signoff/amrhalfrail.toml startup --corner ss_cold`` started
-from 0 V with 200 uA and settled in 1.41 us with the present cells, with a
-final Vout/Vin of 0.467. An intermediate revision with 1.5 um / 3 um
-non-overlap gates read 1.26 us and 0.467, and these notes gave 1.01 us and
-0.475 for the previous revision.
+from 0 V with 200 uA and settled in 1.16 us with the present cells, with a
+final Vout/Vin of 0.467. Two intermediate revisions read 1.26 us and
+1.41 us with the same final ratio, and these notes gave 1.01 us and 0.475
+for the previous revision.
 The steady run below was made with the previous revision and has not been
 repeated. ``signoff sim signoff/amrhalfrail.toml steady --corner tt
 --at iload=50e-6`` stopped with "timestep too small" at 5.331 us, 0.95 ns
