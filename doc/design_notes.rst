@@ -154,23 +154,22 @@ plate energy than it saves.
 
 The present cell has 4 um and 6 um step devices on the bottom gates, where
 the previous revision had 6 um and 8 um, an 8 um PMOS and a 3 um NMOS
-pulling each top gate to VOUT in place of 12 um and 6 um, 4 um PMOS and
-1 um gate-input NMOS in the sense NOR, and 1 um gates and 1 um / 2 um phase
-buffers in the non-overlap generator. The rout and deadtime rows were run at every corner
-after each step. Halving every step-command gate instead raised the energy
-at tt to 3.25 pJ. Trimming every switch by 2 % saved 0.03 pJ at tt and
-raised R_out at ss_cold to 88.3 Ohm, so the widths were kept. A 4 um
-top-gate pull-up saved about 0.01 pJ more at tt. Together with the smaller
-sense NMOS and non-overlap gates, the first transient of the rout deck at
-ff_hot stopped with "timestep too
-small" at 742.69 ns, as PA began to fall with every gate still at its rail.
-No node was out of range before the stop, and the same deck ran through
-that instant when the transient was shortened, which points to a numerical
-stop. The pull-up was still left at 5 um, since the bench must give a
-value at every corner. Taking the inverse step commands from an
-inverter on PAD instead of the slow PAEN saved 0.05 pJ in the drive logic
-and added 0.27 pJ through the switches. Its cause was not traced, and the
-change was dropped.
+pulling each top gate to VOUT in place of 12 um and 6 um, 4 um PMOS and 1
+um gate-input NMOS in the sense NOR, and 1 um gates and 1 um / 2 um phase
+buffers in the non-overlap generator. The rout and deadtime rows were run
+at every corner after each step. Halving every step-command gate instead
+raised the energy at tt to 3.25 pJ. Trimming every switch by 2 % saved 0.03
+pJ at tt and raised R_out at ss_cold to 88.3 Ohm, so the widths were kept.
+A 4 um top-gate pull-up saved about 0.01 pJ more at tt. Together with the
+smaller sense NMOS and non-overlap gates, the first transient of the rout
+deck at ff_hot stopped with "timestep too small" at 742.69 ns, as PA began
+to fall with every gate still at its rail. No node was out of range before
+the stop, and the same deck ran through that instant when the transient was
+shortened, which points to a numerical stop. The pull-up was still left at
+5 um, since the bench must give a value at every corner. Taking the inverse
+step commands from an inverter on PAD instead of the slow PAEN saved 0.05
+pJ in the drive logic and added 0.27 pJ through the switches. Its cause was
+not traced, and the change was dropped.
 
 Charge sharing between the two top gates was not built. After PA falls,
 GNO1 may rise only once XPI1 and XNB1 are off, and XPI1 turns off in the
