@@ -187,12 +187,12 @@ through the switches from 0.32 to 0.14 pJ in a scratch copy, but the window
 between OFFA and the next phase is about 0.2 ns at tt and the total rose to
 3.12 pJ, so it was dropped as well.
 
-Two earlier changes were tried in the same scratch deck and
-dropped. Ending the first step two gate delays before the rail devices
-start raised the energy at tt from 3.13 to 3.35 pJ, because the gates then
-leave VOUT sooner. Complementary step devices, which make each first step a
-full transmission gate, raised it to 3.18 pJ, since their gates cost more
-than the better settling saves.
+Two earlier changes were tried in the same scratch deck and dropped. Ending
+the first step two gate delays before the rail devices start raised the
+energy at tt from 3.13 to 3.35 pJ, because the gates then leave VOUT
+sooner. Complementary step devices, which make each first step a full
+transmission gate, raised it to 3.18 pJ, since their gates cost more than
+the better settling saves.
 
 1.5 Leakage
 -----------
@@ -289,15 +289,15 @@ ff_hot     7.68      8.91             0.32            0.99
 
 The longest dead times are at the bottom node. The bottom NMOS counts as
 off once its gate is within 0.25 V of VOUT, early in its first step, while
-the opposing NMOS to VSS waits for OFFA or OFFB after the second step. In
-the start-up case, with VOUT at 0.1 V, the first step turns the NMOS to VSS
-off early as well, and the longest of all is in that case at ss_cold. The first step is kept near 1 ns at ss_cold for this
-reason. The shortest is the start-up case at ff_hot, at the top node when
-phase B starts. The top NMOS gate must fall from VIN to within 0.25 V of
-VOUT = 0.1 V before the bench counts it off, while its sense reads off about
-one PMOS threshold above VOUT, and the PMOS from VIN conducts early in its
-first step. A run of benches/deadtime.sp took about
-15 CPU-seconds in plain ngspice.
+the opposing NMOS to VSS waits for OFFA or OFFB after the second step. The
+first step is kept near 1 ns at ss_cold for this reason. In the start-up
+case, with VOUT at 0.1 V, the first step turns the NMOS to VSS off early as
+well, and the longest of all is in that case at ss_cold. The shortest is
+the start-up case at ff_hot, at the top node when phase B starts. The top
+NMOS gate must fall from VIN to within 0.25 V of VOUT = 0.1 V before the
+bench counts it off, while its sense reads off about one PMOS threshold
+above VOUT, and the PMOS from VIN conducts early in its first step. A run
+of benches/deadtime.sp took about 15 CPU-seconds in plain ngspice.
 
 At the crossing of fast devices and hot with the low supply (ff, 1.08 V,
 70 C, bcs capacitors), signoff sim runs of the schematic at ff_hot with vdd
