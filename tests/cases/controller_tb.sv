@@ -11,7 +11,7 @@ module controller_tb;
     localparam int  MODE_LATENCY = 8;
     localparam int  N        = 2;
     localparam int  L        = 1;
-    localparam int  HEAVY    = 6;
+    localparam int  HEAVY    = 4;
     localparam int  F        = 1;
     localparam int  PAS      = 32;
 
@@ -160,14 +160,14 @@ module controller_tb;
         // single decision long after the last update
         step(1'b1);
         start = cycle;
-        run(L + 3, 1'b0);
+        run(L + HEAVY - 3, 1'b0);
         expect_single_burst("light burst from one decision", start, L);
 
         // three decisions in a row restart the count each time
         $display("check burst extension");
         run(3, 1'b1);
         start = cycle - 2;
-        run(N + 4, 1'b0);
+        run(N + HEAVY - 2, 1'b0);
         expect_en(start, start + N + 1, 1'b1);
         expect_en(start + N + 2, start + N + 2, 1'b0);
         expect_update(start, start + N + 1, 1'b0);
