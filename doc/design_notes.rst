@@ -464,9 +464,20 @@ the controller makes 0.3 ns after the falling CK edge, reaches the gate
 closed it. The hold sequence is the same on both samplers and does not
 depend on SAMPLE: the bottom-plate NMOS opens one gate after CK falls, the
 input transmission gate opens two gates later, and the bottom plate returns
-to VSS after the long-channel stages of the chain. The V_NOW sampler has
-SAMPLE tied high. Without an update the V_PAST chain stays still, with the
-input switch open and the bottom plate grounded.
+to VSS one gate after that, through a window path that matches the
+input-switch path gate for gate. The V_NOW sampler has SAMPLE tied high.
+Without an update the V_PAST chain stays still, with the input switch open
+and the bottom plate grounded.
+
+The gates of the chain are 0.6 to 2.5 um wide because the drawn row gives
+each chain net 11 to 29 fF of track. With the minimum-size gates of the
+first schematic the extraction opened the input switch 1.5 ns after CK
+fell, after the comparator had started to evaluate, and the loop stopped
+regulating (doc/failures/sample_hold_drawn_chain_slow.md). In the
+extraction at tt the plate opens 0.4 ns after CK falls, the switch 0.6 ns
+after and the plate is grounded again by 0.8 ns, ahead of the comparator's
+clock at about 0.85 ns (plain ngspice run of the steady deck at tt and
+200 uA). The table below is from the schematic before this change.
 
 The following table gives the sequence after the falling CK edge (at half
 supply) from a plain ngspice run of one sampler with the strobe driven
