@@ -787,13 +787,23 @@ nothing measurable.
 -------------------
 
 Both samplers are instances of one drawn cell. The 400 fF cap_cmim stands
-beside the row. Its bottom plate reaches the track of ``bot`` through a
-Metal2 to Metal5 via stack and a Metal5 strap, and its top plate reaches
-the track of OUT through a Metal2 to TopMetal1 stack and a TopMetal1 strap.
-The two plate tracks run on top of the upper channel with a spare track
-between them, so no other track crosses the stacks. The estimated bottom-plate
-load of the schematic is left out of cells/sample_hold.spice, since the
-extraction now gives it (6.1 fF from ``bot`` to VSS). The table gives the
+at the left end, and the stages of the clock chain stand to its right in
+one row, in signal order from the input switch back to CK. Each stage has
+its NMOS part beside its PMOS part, and every other stage is mirrored, so
+two PMOS parts share one n-well and tie. A driven net crosses the row in a
+feed beside its driver, so its tracks run only to the neighbouring stages,
+and short nets share one track end to end.
+
+The order is the input switch, the two input-switch drivers, the ck2, ck3
+and ck4 delays, the bottom-plate gates with the plate switch, the clock gate
+and the two strobe hold-off inverters. Only ck1 passes other stages, from
+the clock gate back to the ck2 delay, so it has the gate track next to the
+row to itself, with a spare track beside it. The top plate reaches the
+track of OUT through a Metal2 to TopMetal1 stack beside the capacitor. The
+bottom plate runs on a Metal5 strap over the row to a Metal5 to Metal2 stack
+at the plate switch, so that switch stands among the gates that drive it.
+The estimated bottom-plate load of the schematic is left out of
+cells/sample_hold.spice, since the extraction gives it. The table gives the
 checks of signoff/sample_hold.toml.
 
 ======================  ==============================================
@@ -801,9 +811,46 @@ Check                   Result
 ======================  ==============================================
 DRC                     no violation
 LVS                     28 devices and 6 ports match
-Area                    1 760 um2 (82.8 um x 21.3 um)
-Wiring capacitance      178.7 fF in all, about 15 fF of it on OUT
+Area                    1 445 um2 (82.5 um x 17.5 um)
+Wiring capacitance      78.6 fF in all, 7.7 fF on OUT and 9.1 fF on bot
 ======================  ==============================================
+
+The next table gives the wire of each chain net, the sum of the extracted
+capacitances that touch it. The earlier row ran every track across the
+whole cell.
+
+=========  ================  ===================
+Net        Wire now (fF)     Earlier row (fF)
+=========  ================  ===================
+ck1        5.7               29
+ck2        4.3               26
+ck3        3.9               23
+ck4        3.8               19
+bot_on     4.4               17
+trk_b      5.1               17
+trk        2.8               11
+sd1        5.1               28
+sd2        3.1               29
+=========  ================  ===================
+
+With the short wiring the gates of the clock gate, the chain, the
+bottom-plate NAND and the input-switch control are half the width that the
+earlier row needed, 0.3 to 1.25 um. The table gives the hold sequence after
+CK falls (at half supply) on the extraction, with CK from a sg13g2_buf_1 and
+SAMPLE tied high, from a plain ngspice run of one sampler with 30 fF on OUT.
+At tt that sampler takes 0.098 pJ a cycle from its own supply (mean of ten
+cycles), and 0.122 pJ at ff_hot.
+
+=========  ================  ==============  ===============
+Corner     Plate open (ns)   Switch (ns)     Plate back (ns)
+=========  ================  ==============  ===============
+tt         0.110             0.203           0.235
+ss_cold    0.180             0.332           0.383
+ff_hot     0.076             0.140           0.161
+=========  ================  ==============  ===============
+
+At tt the plate is grounded again 0.6 ns before the comparator evaluates,
+about 0.85 ns after CK falls.
 
 The bench benches/sh_track.sp clocks one sampler with SAMPLE high, as the
 V_NOW sampler runs, and steps its input by 20 mV through 2 kOhm (about the
@@ -815,9 +862,9 @@ extraction.
 =========  ===================
 Corner     Tracking error (%)
 =========  ===================
-tt         0.72
-ss_cold    2.54
-ff_hot     0.88
+tt         0.44
+ss_cold    2.92
+ff_hot     0.56
 =========  ===================
 
 Through the test multiplexer at ss_cold (16 kOhm) the time constant is

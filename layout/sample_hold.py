@@ -9,34 +9,34 @@ from draw import GAP, GROUP_GAP, Cell
 # name     kind    drain     gate      source    w      l      ng
 INPUT_N = [("xs1n",  "nmos",  "IN",      "trk",     "OUT",     1.4,   0.2,   1)]
 INPUT_P = [("xs1p",  "pmos",  "IN",      "trk_b",   "OUT",     2.8,   0.2,   2)]
-TRACK_P = [("xh3p",  "pmos",  "trk",     "trk_b",   "VIN",     1.2,   0.13,  1)]
-TRACK_N = [("xh3n",  "nmos",  "trk",     "trk_b",   "VSS",     1.5,   0.13,  1)]
-TRACK_B_N = [("xh1n",  "nmos",  "trk_b",   "ck2",     "VSS",     0.6,   0.13,  1)]
-TRACK_B_P = [("xh1p",  "pmos",  "trk_b",   "ck2",     "VIN",     2.5,   0.13,  1)]
-DELAY2_P = [("xd2p",  "pmos",  "ck2",     "ck1",     "VIN",     1.5,   0.13,  1)]
-DELAY2_N = [("xd2n",  "nmos",  "ck2",     "ck1",     "VSS",     1.5,   0.13,  1)]
-DELAY3_N = [("xd3n",  "nmos",  "ck3",     "ck2",     "VSS",     0.6,   0.13,  1)]
-DELAY3_P = [("xd3p",  "pmos",  "ck3",     "ck2",     "VIN",     2.5,   0.13,  1)]
-DELAY4_P = [("xd4p",  "pmos",  "ck4",     "ck3",     "VIN",     1.2,   0.13,  1)]
-DELAY4_N = [("xd4n",  "nmos",  "ck4",     "ck3",     "VSS",     1.5,   0.13,  1)]
+TRACK_P = [("xh3p",  "pmos",  "trk",     "trk_b",   "VIN",     0.6,   0.13,  1)]
+TRACK_N = [("xh3n",  "nmos",  "trk",     "trk_b",   "VSS",     0.75,  0.13,  1)]
+TRACK_B_N = [("xh1n",  "nmos",  "trk_b",   "ck2",     "VSS",     0.3,   0.13,  1)]
+TRACK_B_P = [("xh1p",  "pmos",  "trk_b",   "ck2",     "VIN",     1.25,  0.13,  1)]
+DELAY2_P = [("xd2p",  "pmos",  "ck2",     "ck1",     "VIN",     0.75,  0.13,  1)]
+DELAY2_N = [("xd2n",  "nmos",  "ck2",     "ck1",     "VSS",     0.75,  0.13,  1)]
+DELAY3_N = [("xd3n",  "nmos",  "ck3",     "ck2",     "VSS",     0.3,   0.13,  1)]
+DELAY3_P = [("xd3p",  "pmos",  "ck3",     "ck2",     "VIN",     1.25,  0.13,  1)]
+DELAY4_P = [("xd4p",  "pmos",  "ck4",     "ck3",     "VIN",     0.6,   0.13,  1)]
+DELAY4_N = [("xd4n",  "nmos",  "ck4",     "ck3",     "VSS",     0.75,  0.13,  1)]
 PLATE_N = [
     ("xs2",   "nmos",  "bot",     "bot_on",  "VSS",     1.0,   0.13,  1),
-    ("xb2n",  "nmos",  "ba",      "ck4",     "VSS",     2.0,   0.13,  1),
-    ("xb1n",  "nmos",  "bot_on",  "ck1",     "ba",      2.0,   0.13,  1),
+    ("xb2n",  "nmos",  "ba",      "ck4",     "VSS",     1.0,   0.13,  1),
+    ("xb1n",  "nmos",  "bot_on",  "ck1",     "ba",      1.0,   0.13,  1),
 ]
 PLATE_P = [
-    ("xb2p",  "pmos",  "bot_on",  "ck4",     "VIN",     2.0,   0.13,  1),
-    ("xb1p",  "pmos",  "bot_on",  "ck1",     "VIN",     0.8,   0.13,  1),
+    ("xb2p",  "pmos",  "bot_on",  "ck4",     "VIN",     1.0,   0.13,  1),
+    ("xb1p",  "pmos",  "bot_on",  "ck1",     "VIN",     0.4,   0.13,  1),
 ]
 GATE_P = [
-    ("xg1p",  "pmos",  "ck1",     "CK",      "VIN",     2.0,   0.13,  1),
-    ("xg2p",  "pmos",  "ck1",     "SAMPLE",  "gc",      1.5,   0.13,  1),
-    ("xg3p",  "pmos",  "gc",      "sd2",     "VIN",     1.5,   0.13,  1),
+    ("xg1p",  "pmos",  "ck1",     "CK",      "VIN",     1.0,   0.13,  1),
+    ("xg2p",  "pmos",  "ck1",     "SAMPLE",  "gc",      0.75,  0.13,  1),
+    ("xg3p",  "pmos",  "gc",      "sd2",     "VIN",     0.75,  0.13,  1),
 ]
 GATE_N = [
-    ("xg1n",  "nmos",  "ck1",     "CK",      "ga",      1.0,   0.13,  1),
-    ("xg2n",  "nmos",  "ga",      "SAMPLE",  "VSS",     0.8,   0.13,  1),
-    ("xg3n",  "nmos",  "ga",      "sd2",     "VSS",     0.8,   0.13,  1),
+    ("xg1n",  "nmos",  "ck1",     "CK",      "ga",      0.5,   0.13,  1),
+    ("xg2n",  "nmos",  "ga",      "SAMPLE",  "VSS",     0.4,   0.13,  1),
+    ("xg3n",  "nmos",  "ga",      "sd2",     "VSS",     0.4,   0.13,  1),
 ]
 HOLD_OFF2_N = [("xe2n",  "nmos",  "sd2",     "sd1",     "VSS",     0.15,  2.0,   1)]
 HOLD_OFF2_P = [("xe2p",  "pmos",  "sd2",     "sd1",     "VIN",     0.3,   2.0,   1)]
