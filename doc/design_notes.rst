@@ -798,13 +798,14 @@ The order is the input switch, the two input-switch drivers, the ck2, ck3
 and ck4 delays, the bottom-plate gates with the plate switch, the clock gate
 and the two strobe hold-off inverters. Only ck1 passes other stages, from
 the clock gate back to the ck2 delay, so it has the gate track next to the
-row to itself, with a spare track beside it. The top plate reaches the
-track of OUT through a Metal2 to TopMetal1 stack beside the capacitor. The
-bottom plate runs on a Metal5 strap over the row to a Metal5 to Metal2 stack
-at the plate switch, so that switch stands among the gates that drive it.
-The estimated bottom-plate load of the schematic is left out of
-cells/sample_hold.spice, since the extraction gives it. The table gives the
-checks of signoff/sample_hold.toml.
+row to itself, with a spare track beside it. SAMPLE and CK, which run the
+length of the row to the clock gate, keep a spare track from each other and
+from the chain. The top plate reaches the track of OUT through a Metal2 to
+TopMetal1 stack beside the capacitor. The bottom plate runs on a Metal5
+strap over the row to a Metal5 to Metal2 stack at the plate switch, so that
+switch stands among the gates that drive it. The estimated bottom-plate load
+of the schematic is left out of cells/sample_hold.spice, since the
+extraction gives it. The table gives the checks of signoff/sample_hold.toml.
 
 ======================  ==============================================
 Check                   Result
@@ -812,7 +813,7 @@ Check                   Result
 DRC                     no violation
 LVS                     28 devices and 6 ports match
 Area                    1 445 um2 (82.5 um x 17.5 um)
-Wiring capacitance      78.6 fF in all, 7.7 fF on OUT and 9.1 fF on bot
+Wiring capacitance      72.0 fF in all, 7.7 fF on OUT and 9.1 fF on bot
 ======================  ==============================================
 
 The next table gives the wire of each chain net, the sum of the extracted
@@ -823,14 +824,14 @@ whole cell.
 Net        Wire now (fF)     Earlier row (fF)
 =========  ================  ===================
 ck1        5.7               29
-ck2        4.3               26
-ck3        3.9               23
-ck4        3.8               19
-bot_on     4.4               17
-trk_b      5.1               17
+ck2        4.2               26
+ck3        3.3               23
+ck4        3.7               19
+bot_on     4.0               17
+trk_b      4.3               17
 trk        2.8               11
-sd1        5.1               28
-sd2        3.1               29
+sd1        4.1               28
+sd2        3.0               29
 =========  ================  ===================
 
 With the short wiring the gates of the clock gate, the chain, the
@@ -838,15 +839,15 @@ bottom-plate NAND and the input-switch control are half the width that the
 earlier row needed, 0.3 to 1.25 um. The table gives the hold sequence after
 CK falls (at half supply) on the extraction, with CK from a sg13g2_buf_1 and
 SAMPLE tied high, from a plain ngspice run of one sampler with 30 fF on OUT.
-At tt that sampler takes 0.098 pJ a cycle from its own supply (mean of ten
-cycles), and 0.122 pJ at ff_hot.
+At tt that sampler takes 0.095 pJ a cycle from its own supply (mean of ten
+cycles), and 0.119 pJ at ff_hot.
 
 =========  ================  ==============  ===============
 Corner     Plate open (ns)   Switch (ns)     Plate back (ns)
 =========  ================  ==============  ===============
-tt         0.110             0.203           0.235
-ss_cold    0.180             0.332           0.383
-ff_hot     0.076             0.140           0.161
+tt         0.102             0.193           0.225
+ss_cold    0.167             0.314           0.364
+ff_hot     0.071             0.133           0.154
 =========  ================  ==============  ===============
 
 At tt the plate is grounded again 0.6 ns before the comparator evaluates,
@@ -862,9 +863,9 @@ extraction.
 =========  ===================
 Corner     Tracking error (%)
 =========  ===================
-tt         0.44
-ss_cold    2.92
-ff_hot     0.56
+tt         0.33
+ss_cold    2.94
+ff_hot     0.54
 =========  ===================
 
 Through the test multiplexer at ss_cold (16 kOhm) the time constant is

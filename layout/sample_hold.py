@@ -65,10 +65,11 @@ ROW = [
 # Short nets share tracks end to end, nearest the row. The supply and port
 # tracks run outside them, and the plate tracks on top, a spare track apart.
 # ck1 passes four stages, so it takes the gate track next to the row alone,
-# with a spare track beside it.
+# with a spare track beside it. SAMPLE and CK run the whole row and keep a
+# spare track from each other and from the chain.
 UPPER_OUTER = ["VSS", "VIN", "IN", "", "bot", "", "OUT"]
 LOWER_INNER = ["ck1", ""]
-LOWER_OUTER = ["SAMPLE", "CK"]
+LOWER_OUTER = ["", "SAMPLE", "", "CK"]
 PORTS = {"IN": "up", "OUT": "up", "CK": "down", "SAMPLE": "down", "VIN": "up", "VSS": "up"}
 
 
