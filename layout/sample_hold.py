@@ -109,7 +109,7 @@ def shared_tracks(cell, side, outer):
     tracks = []
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         for k, end in enumerate(ends):
-            if end < low - 0.6 - 0.29:
+            if low - end > 0.89:  # track ends 0.6 um apart
                 ends[k] = high
                 tracks[k].append(net)
                 break
