@@ -469,15 +469,15 @@ input-switch path gate for gate. The V_NOW sampler has SAMPLE tied high.
 Without an update the V_PAST chain stays still, with the input switch open
 and the bottom plate grounded.
 
-The gates of the chain are 0.6 to 2.5 um wide because the drawn row gives
-each chain net 11 to 29 fF of track. With the minimum-size gates of the
-first schematic the extraction opened the input switch 1.5 ns after CK
-fell, after the comparator had started to evaluate, and the loop stopped
-regulating (doc/failures/sample_hold_drawn_chain_slow.md). In the
-extraction at tt the plate opens 0.4 ns after CK falls, the switch 0.6 ns
-after and the plate is grounded again by 0.8 ns, ahead of the comparator's
-clock at about 0.85 ns (plain ngspice run of the steady deck at tt and
-200 uA). The table below is from the schematic before this change.
+The drawn row orders the stages along the signal path, so each chain net
+carries 3 to 6 fF of track (section 7.3). A first drawing ran every track
+across the whole row, 11 to 29 fF a net, and its extraction opened the input
+switch 1.5 ns after CK fell, after the comparator had started to evaluate,
+so the loop stopped regulating (doc/failures/sample_hold_drawn_chain_slow.md).
+In the present extraction the plate is grounded again 0.23, 0.36 and
+0.15 ns after CK falls at tt, ss_cold and ff_hot, well ahead of the
+comparator's clock. The table below is from the schematic of the first
+drawing.
 
 The following table gives the sequence after the falling CK edge (at half
 supply) from a plain ngspice run of one sampler with the strobe driven
