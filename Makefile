@@ -10,7 +10,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 
 export PDK_ROOT
 
-.PHONY: all setup build sim check test pending clean plots controller-test cosim-check controller-power \
+.PHONY: all setup build sim check test pending clean plots controller-test cosim-check controller-power crossings \
         layout layout-plots
 SCRATCH ?= /tmp
 
@@ -106,3 +106,13 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- crossed corners
+# The block benches at the crossed corners, outside CI; the figures go to the
+# design notes.
+CROSSED_BENCHES := rout deadtime decision droop inputrange
+CROSSED_CORNERS := fs_cold sf_cold fs_hot sf_hot ff_hot_low ss_cold_bcs ff_hot_wcs
+crossings: build
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    | head -1; done; done

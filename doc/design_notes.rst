@@ -961,3 +961,37 @@ the cell, making the wiring of x1 and x2, p1 and p2, sp and sn, and INP and
 INN exactly equal in the extracted netlist moved dV by only 2 mV, so the
 shift comes from the added capacitance rather than from its imbalance. The
 trim search has not been run on the extraction.
+
+8. Whole converter
+==================
+
+8.1 Crossed corners
+-------------------
+
+The block benches were run once at the crossed corners of
+benches/crossings/crossings.toml with ``signoff sim`` on the schematic
+(``make crossings``), outside CI. The corners cross the process (fs and sf
+at 1.08 V and 0 C with wcs passives, and at 1.32 V and 70 C with bcs
+passives), run fast transistors hot at the low supply (ff_hot_low), and set
+the passives against the transistors (ss at 1.08 V and 0 C with bcs
+passives, ff at 1.32 V and 70 C with wcs passives). The table gives the
+power stage.
+
+=============  ===========  ===========  ========  ============  ============
+Corner         R_out (Ohm)  Energy (pJ)  D (ns)    Dead min      Dead max
+                                                   (ns)          (ns)
+=============  ===========  ===========  ========  ============  ============
+fs_cold        54.7         2.41         9.59      0.50          1.55
+sf_cold        64.7         2.41         9.14      0.54          1.62
+fs_hot         58.1         3.68         8.56      0.41          1.14
+sf_hot         57.5         3.57         8.33      0.38          1.19
+ff_hot_low     59.4         2.39         9.77      0.55          1.42
+ss_cold_bcs    90.5         2.24         10.91     0.43          1.88
+ff_hot_wcs     46.9         3.92         7.71      0.34          1.01
+=============  ===========  ===========  ========  ============  ============
+
+R_out at ss with bcs passives is 0.5 Ohm over the 90 Ohm of the project row,
+because the smaller fly capacitors raise the slow switching limit while the
+slow switches keep their resistance. The case is listed in
+``signoff/pending`` (crossing_rout_ss_bcs). Every other figure of the power
+stage holds at every crossing.

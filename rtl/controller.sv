@@ -30,7 +30,7 @@ endmodule
 module controller #(
     parameter int BURST_CYCLES  = 2,
     parameter int LIGHT_CYCLES  = 1,
-    parameter int HEAVY_WITHIN  = 4,
+    parameter int HEAVY_WITHIN  = 6,
     parameter int FORCED_CYCLES = 1,
     parameter int PAS_CYCLES    = 32
 ) (

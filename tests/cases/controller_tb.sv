@@ -11,7 +11,7 @@ module controller_tb;
     localparam int  MODE_LATENCY = 8;
     localparam int  N        = 2;
     localparam int  L        = 1;
-    localparam int  HEAVY    = 4;
+    localparam int  HEAVY    = 6;
     localparam int  F        = 1;
     localparam int  PAS      = 32;
 

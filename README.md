@@ -38,6 +38,8 @@ The blocks and their ports are listed in the table below.
 
 OFFA and OFFB report that every switch of a phase is off, sensed at the switch gates, so the non-overlap latch turns a phase on only after the opposing switches have stopped conducting.
 
+The top level ties the supply pins of `amrhalfrail_core` together. The core gives each block group its own supply pin (matrix, non-overlap, sampling clock, samplers with the test mux, comparator, controller buffers), so the no-load bench meters each group. The comparator, both samplers and the test mux are drawn by klayout.db scripts in `layout/`, and the test mux and the samplers are simulated from their extraction in every converter bench. The project's own architecture, as built, is in `doc/architecture.rst`, and the design notes are in `doc/design_notes.rst`.
+
 ## 2. Results
 
 Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of these sources on the schematic, with the controller in co-simulation. The worst value over the corners is given, with where it occurred. The first nine rows are the whole converter, the next ten are the specification's comparator, model and controller rows, and the last nine are the project's block rows. Rows that are not met are listed in `signoff/pending`.
@@ -86,10 +88,20 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the controller, then runs the whole converter at the typical corner and 50 uA and prints Vout/Vin, ripple, efficiency and pulse density |
+| `make sim` | Builds the controller and the layouts, then runs the whole converter at the typical corner and 50 uA and prints Vout/Vin, ripple, efficiency and pulse density |
 | `make check` | Builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` calls `make check`. The tools that the machine image carries are used where they lie: ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`) and the IHP SG13G2 kit under `$PDK_ROOT`.
+`.ci/run` calls `make check`. The tools that the machine image carries are used where they lie: ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws the comparator, the sample-and-hold and the test mux into `build/layout/` |
+| `make layout-plots` | Writes the layout pictures in `doc/plots/` |
+| `make plots` | Plots the steady runs of the last sign-off run |
+| `make cosim-check` | Clocks the controller's co-simulation wrapper alone and prints its PAS and burst timing |
+| `make crossings` | Runs the block benches at the crossed corners of `benches/crossings/crossings.toml`, outside CI |
+
+One bench at one corner runs with `signoff sim signoff/amrhalfrail.toml BENCH --corner tt`.
 
 ## 4. Sign-off
 
