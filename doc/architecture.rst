@@ -129,3 +129,38 @@ as in operation, so a trim covers the samplers' pedestal mismatch as well as
 the comparator's offset. The tester holds PAD_NOW at 0.48 VIN, sets PAD_PAST
 above it in steps, and searches TRIM for the code at which FIRE changes at
 15 mV, at tt, 1.2 V and 27 C. The other corners use that code.
+
+5. Budgets
+==========
+
+Each budget is a design target inside a row of the specification or of the
+project. The table gives the target and the figure reached, with the bench
+that made it. Figures are at tt unless a corner is named, and come from the
+schematic with the test mux and both samplers extracted.
+
+==================================  ====================  ==========================  ===============
+Quantity                            Target                Reached                     Bench
+==================================  ====================  ==========================  ===============
+R_out in continuous switching       90 Ohm at ss_cold     86.0 Ohm at ss_cold         rout
+Switching energy a period           0.8 pJ                2.96 pJ                     rout
+Dead time at the switch gates       0.3 to 2 ns           0.32 to 1.94 ns             deadtime
+Delay D                             7 to 15 ns            7.7 to 11.0 ns              deadtime
+Clocked energy a cycle, all blocks  0.35 pJ               0.68 pJ                     noload
+Controller energy a cycle           0.4 pJ                0.32 pJ (0.74 at ff_hot)    noload, steady
+Comparator energy a cycle           0.08 pJ               0.11 pJ                     noload
+No-load input power                 16 uW                 15.2 uW                     noload
+Decision time                       4 ns at ss_cold       3.81 ns at ss_cold          decision
+dV at the nominal code              15 mV                 16.0 mV (code 01111)        drift
+dV over corners                     13.6 to 17.2 mV       16.0 to 19.0 mV             drift
+Trim range and step                 -10 to +40 mV, 1.7    -12.75 to 42.5 mV, 1.78     trim staircases
+dV before trim, sigma               5 mV                  4.45 mV                     trim
+V_PAST droop over 32 cycles         1 mV at ff_hot        0.20 mV at ff_hot           droop
+==================================  ====================  ==========================  ===============
+
+The clocked energy is the sum of the controller (0.32 pJ), the comparator
+(0.11 pJ), both samplers with the test mux (0.10 pJ), the non-overlap
+generator (0.09 pJ) and the sampling clock buffer (0.06 pJ). A flip-flop on
+every clock costs about 100 fJ in the kit's Liberty, where the budget
+assumed 36 fJ, so the controller alone uses most of the 0.35 pJ. The switching energy is set by the switch gates
+and plates (about 1.75 pJ net at the R_out that the rows need) and by their
+drive logic. The design notes give the split of each.

@@ -135,8 +135,8 @@ top-gate drivers return 0.71 pC a period to VOUT. At the 2:1 ratio that is
 worth about 0.43 pJ, so the top gates cost about 0.46 pJ net, and the
 full-swing gates about 0.96 pJ.
 
-At 50 uA the loop runs about 6.7 M periods per second (the architecture,
-section 4), so each pJ costs about 6.7 uW against 29.5 uW delivered. The
+At 50 uA the first cut, with bursts of four periods, ran about 6.7 M periods
+per second, so each pJ cost about 6.7 uW against 29.5 uW delivered. The
 period count is set by dV and the output capacitance, not by R_out, so the
 switches are the smallest that hold R_out below 90 Ohm at ss_cold with a
 few Ohm to spare.
@@ -365,7 +365,7 @@ Code        dV (mV)
 code 01111 at 15.75 mV, with 17.5 mV at 10000. The range of -12.75 to
 42.5 mV covers the planned -10 to +40 mV, but its mean step of 1.78 mV and
 the 2.0 mV step from 00000 to 00001 exceed the 1.7 mV of the architecture,
-section 4. The staircase reads in 0.25 mV steps, so each step is known to
+section 5. The staircase reads in 0.25 mV steps, so each step is known to
 about 0.25 mV. At the low end of the range the pair carries the least trim
 current, so one finger pair there moves the ratio most.
 
@@ -402,7 +402,7 @@ at ss_cold and 1.8 mV at ff_hot. The tail is 1.4 um, wider than in the
 first cut, so that the later start of the evaluation still leaves a
 decision within 4 ns at ss_cold. The energy at tt (0.135 pJ a cycle, against
 0.149 pJ in the first cut) is still above the 0.08 pJ of the architecture,
-section 4.
+section 5.
 Most of it charges p1 and p2 to VIN in every evaluation, and each carries
 the drains of the main device and of 62 trim fingers or their dummy.
 
@@ -450,7 +450,7 @@ several mV.
 fixed-seed mismatch samples on the schematic. Every sample trimmed to
 within 1.5 mV of 15 mV (offset_trimmed), with codes from 00111 to 10010.
 The untrimmed dV spread from 9.25 to 29.25 mV with a standard deviation of
-4.45 mV (offset_spread), inside the 5 mV of the architecture, section 4.
+4.45 mV (offset_spread), inside the 5 mV of the architecture, section 5.
 
 4. Sample-and-hold
 ==================
@@ -653,7 +653,7 @@ By instance at tt, bit 0 of the counter takes 97 fJ a cycle, bit 1 53 fJ,
 the sequence gate 20 fJ and each mode_meta flip-flop 13 fJ. OpenSTA adds
 the unconditional internal-power group of the sg13g2_dfrbpq_1 clock pin to
 its conditional groups, so a flip-flop on every clock counts about 100 fJ
-where the architecture, section 4, assumed 36 fJ. The figures are kept as
+where the budget of the architecture, section 5, assumed 36 fJ. The figures are kept as
 OpenSTA reports them. The budget of 0.4 pJ is met at tt and ss_cold, and
 missed by 0.03 pJ at ff_hot.
 
@@ -683,7 +683,8 @@ whole converter with the first-cut switch matrix and front end and the
 controller of 6.2, with the controller built for each N (forced bursts of
 one period), by ``signoff sim`` of the steady bench on the schematic.
 
-====  ==============  ==============  ==============  =======N     ss_cold 200 uA  ss_cold 200 uA  tt 50 uA        tt 50 uA
+====  ==============  ==============  ==============  ==============
+N     ss_cold 200 uA  ss_cold 200 uA  tt 50 uA        tt 50 uA
       Vout/Vin        efficiency (%)  Vout/Vin        efficiency (%)
 ====  ==============  ==============  ==============  ==============
 1     0.4587          69.9            0.4760          53.9

@@ -111,43 +111,27 @@ The configuration `signoff/amrhalfrail.toml` includes the locked limits `signoff
 
 ## 5. Benches
 
-Each bench is listed below with the clock cycles it simulates and its measured CPU time per run on one core of this machine.
+The benches are plain ngspice decks in `benches/`, except those that must be commands (the trim search, the decision bench). The converter decks share `benches/include/converter_rig.sp` (supply, 20 MHz clock through 50 Ohm, reset, trim pins, pads, 1 nF decap and mirror sink, analysis options), and `benches/include/capacitance.sp` holds the output and fly capacitance for every stored-energy correction. The table says what each bench measures.
 
-| Bench | Point | Cycles | CPU seconds |
-|---|---|---|---|
-| deadtime | ff_hot |  | 17 |
-| deadtime | ss_cold |  | 15 |
-| deadtime | tt |  | 12 |
-| decision | ff_hot |  | 14 |
-| decision | ss_cold |  | 13 |
-| decision | tt |  | 13 |
-| droop | ff_hot |  | 45 |
-| droop | ss_cold |  | 45 |
-| droop | tt |  | 46 |
-| modechange | tt | 70 | 117 |
-| noload | tt | 180 | 471 |
-| rout | ff_hot |  | 19 |
-| rout | ss_cold |  | 29 |
-| rout | tt |  | 21 |
-| startup | ff_hot | 70 | 260 |
-| startup | ss_cold | 70 | 270 |
-| startup | tt | 70 | 255 |
-| steady | ff_hot_iload_0.0002 | 61 | 240 |
-| steady | ff_hot_iload_2e-05 | 207 | 640 |
-| steady | ff_hot_iload_5e-05 | 110 | 383 |
-| steady | ss_cold_iload_0.0002 | 61 | 244 |
-| steady | ss_cold_iload_2e-05 | 207 | 616 |
-| steady | ss_cold_iload_5e-05 | 110 | 375 |
-| steady | tt_iload_0.0002 | 61 | 249 |
-| steady | tt_iload_2e-05 | 207 | 419 |
-| steady | tt_iload_5e-05 | 110 | 391 |
-| drift | ff_hot |  | 14 |
-| drift | ss_cold |  | 27 |
-| drift | tt |  | 7 |
-| trim | tt, 30 samples | | 453 in all, 6 to 51 a sample |
+| Bench | Configuration | Measures |
+|---|---|---|
+| steady | amrhalfrail | Vout/Vin, ripple, efficiency with the controller, pulse density and burst spread of the whole converter at 20, 50 and 200 uA |
+| startup | amrhalfrail | settling of the cycle-averaged Vout from 0 V with a 200 uA sink |
+| noload | amrhalfrail | no-load input power, and the energy account: each supply group metered, energy a cycle of every clocked group and a switching period of the matrix |
+| modechange | amrhalfrail | cycles from trim mode back to normal until the first V_PAST update |
+| trim | amrhalfrail | the tester's trim search over 30 fixed-seed mismatch samples at tt: dV before trim and the trimmed error |
+| drift | amrhalfrail | dV at the nominal code at each corner |
+| decision | amrhalfrail | dV at its corner, decision time, comparator energy and near-threshold decisions |
+| inputrange | amrhalfrail | wrong comparator decisions for a common mode from 0 V to 0.6 VIN |
+| droop | amrhalfrail | V_PAST droop over 32 cycles and the pedestal of the two samplers with the operating strobe |
+| rout | amrhalfrail | switch matrix output resistance, energy a switching period, clocked energy with EN low |
+| deadtime | amrhalfrail | delay D and the dead time at the switch gates, with a start-up case |
+| mux_ron | test_mux | on-resistance of the four sampler input paths, drawn cell |
+| sh_track | sample_hold | tracking error after one phase, drawn cell |
+| cmp_decision | comparator | decision time 20 mV outside the trim range, drawn cell |
 
-The runs add up to 95 CPU-minutes. They were timed in the same signoff run as the results, eight at a time on this machine, from the writing of each deck to the last line of its log (`python3 -m tools.benchtable`). The faults check reruns switch_rout at three corners and dv_nominal at tt. Whole-converter runs cost 3 to 5 CPU-seconds a cycle.
+The bench times of the last full run are given below, from the writing of each deck to the last line of its log (`python3 -m tools.benchtable`).
 
 ## 6. Measurements
 
-Efficiency is taken over whole burst periods, from one V_PAST update to a later one, as the output energy (load energy plus the change of energy stored on 1.5 nF) over the input energy from VIN plus the controller's energy. The controller's energy is OpenSTA's power of its synthesised (not yet routed) netlist at the Liberty corner of the same supply, with the activity that the co-simulation recorded over the same window. Stability is the spread of the intervals between comparator-fired bursts. The measurement code is in `tools/` and its tests are in `tests/`.
+Efficiency is taken over whole burst periods, from one V_PAST update to a later one, as the output energy (load energy plus the change of energy stored on 1.5 nF) over the input energy from VIN plus the controller's energy. The controller's energy is OpenSTA's power of its synthesised (not yet routed) netlist at the Liberty corner of the same supply, with the activity that the co-simulation recorded over the same window; a run in which a register clock or gated clock pin gets no activity from the record fails. Stability is the spread of the intervals between comparator-fired bursts. The measurement code is in `tools/` and its tests are in `tests/`.

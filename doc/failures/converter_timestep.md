@@ -1,3 +1,7 @@
-# converter benches: "timestep too small" at random instants
+# converter benches: "timestep too small" during the comparator's regeneration
 
-In whole runs of the configuration, about one whole-converter run in six stopped with "Timestep too small", the step falling to 3e-22 s with no node named. Each stop came about 0.6 to 1.2 ns after a falling clock edge, where the comparator decides, UPDATE falls and the co-simulation's bridges switch, but at a different edge in each run. A 1 Tohm shunt on every node (.options rshunt=1e12, 0.6 pA at the output level) cleared the first case seen. With the shunt and trapezoidal integration the steady run at tt and 20 uA still stopped at 6.58 us and the mode-change run at 2.13 us. Rerun by hand, each passed with the Gear method, with a 0.2 ns maximum step, or with another gmin, but a whole run with Gear stopped in three other runs instead, among them steady at tt and 50 uA at 0.18 us. A finer Icarus time precision (1 fs) did not move any stop. The converter benches keep trapezoidal integration with the shunt, and the two runs that stop are listed in signoff/pending. The cause, most likely in how the analog step is cut back around the co-simulation's events, is not isolated.
+Whole-converter runs stopped with "Timestep too small" and no node named, the step falling to 3e-22 s. A stop repeats at the same instant when its deck is rerun, so each one was reproduced from its run folder with every node saved. In every stop examined (tt at 20 uA at 6.58 us and at 781 ns, tt at 50 uA at 1.48 us and 1.88 us, and the Gear rerun at 181 ns) the StrongARM was regenerating, 0.9 to 1.2 ns after CK fell: x1 and x2 had left their reset level together and were parting (0.66 V and 0.30 V at 1.48 us), and the last accepted steps were 0.1 to 0.17 ns long across a regeneration whose time constant is a few tens of ps. No digital event fell in that window (the controller's VCD shows none), so the bridges are not the cause. The comparator's schematic had no wiring capacitance at all on p1, p2, x1 and x2.
+
+What moved it: the deck that stopped at 1.48 us ran to the end with 40 fF on p1 and p2 and 6 fF on x1 and x2, about the wiring of the drawn comparator, and also with reltol 1e-4 (about twice the CPU time), while Gear alone stopped earlier. Loads on x1 and x2 alone moved the stop to 1.88 us. The SR latch was also changed to read x1 and x2 through inverters, so that a slow regeneration no longer pulls both latch outputs at once.
+
+Since the samplers and the test mux are simulated from their extraction, no whole-converter run has stopped: nine steady runs over three corners and three loads, the no-load run and the mode-change run, with trapezoidal integration at reltol 1e-3. The comparator in those runs is still its schematic, so the cause is not isolated to one node, and the drawn comparator, whose extraction gives the regenerating nodes their wiring, is the intended end of it (listed in signoff/pending as extracted_front_end).
