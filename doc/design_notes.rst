@@ -717,11 +717,13 @@ adaptive, ff_hot              0.4723      57.0        0.4736      69.0
 ============================  ==========  ==========  ==========  ==========
 
 The adaptive rule keeps the heavy-load output of N = 2 and the light-load
-efficiency of N = 1. At no load the forced bursts of one period brought the
+efficiency of N = 1. A window of four cycles was also run, with the drawn samplers
+in the converter: at ss_cold and 200 uA the comparator then fired four to
+five cycles after each update, got one period, and the output settled at
+0.442 VIN, below the floor, so the window stays at six cycles. At no load the forced bursts of one period brought the
 input power at tt from 29.1 uW to 18.0 uW with the first-cut blocks (noload
 bench). The run at tt and 50 uA with N = 2 and the first-cut matrix stopped
 with "timestep too small" at 1.48 us (section 8).
-=======
 
 7. Layout
 =========
