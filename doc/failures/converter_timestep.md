@@ -4,4 +4,6 @@ Whole-converter runs stopped with "Timestep too small" and no node named, the st
 
 What moved it: the deck that stopped at 1.48 us ran to the end with 40 fF on p1 and p2 and 6 fF on x1 and x2, about the wiring of the drawn comparator, and also with reltol 1e-4 (about twice the CPU time), while Gear alone stopped earlier. Loads on x1 and x2 alone moved the stop to 1.88 us. The SR latch was also changed to read x1 and x2 through inverters, so that a slow regeneration no longer pulls both latch outputs at once.
 
-Since the samplers and the test mux are simulated from their extraction, no whole-converter run has stopped: nine steady runs over three corners and three loads, the no-load run and the mode-change run, with trapezoidal integration at reltol 1e-3. The comparator in those runs is still its schematic, so the cause is not isolated to one node, and the drawn comparator, whose extraction gives the regenerating nodes their wiring, is the intended end of it (listed in signoff/pending as extracted_front_end).
+With the samplers and the test mux simulated from their extraction, one run of a full sign-off still stopped: steady at ss_cold and 50 uA, at 282.76 ns, 2.6 ns after CK fell. The accepted steps were 0.25 ns, the largest the deck allows, through the slow start of the regeneration at ss_cold, and the next step met its fast part. The same deck stopped at the same instant with gmin raised tenfold, and ran to the end with 40 fF on p1 and p2 and 6 fF on x1 and x2 (3.5 min), with breakpoints every 0.1 ns for 4.5 ns after each falling edge (5.6 min), and with reltol 5e-4 (4.2 min) or 1e-4 (6.9 min), all on one loaded machine.
+
+Fix: the converter benches run at reltol 5e-4, the cheapest of these. The comparator's schematic cannot carry wire loads, since the drawn cell's LVS refuses them, and its drawing is not yet simulated in the converter (signoff/pending, extracted_front_end). Once the drawn comparator's extraction gives the regenerating nodes their wiring, the tolerance can be reviewed.
