@@ -1020,3 +1020,12 @@ Every row of the front end holds at the crossings. At sf_cold and
 ss_cold_bcs one of the decisions 0.05 mV from dV went the wrong way, a
 figure that the near_threshold row prints but does not judge, since the
 threshold there depends on the previous decision by about that much.
+
+8.2 Integration tolerance
+-------------------------
+
+The converter benches run with trapezoidal integration at reltol 5e-4
+(doc/failures/converter_timestep.md). The steady deck at tt and 50 uA read
+60.08 % at reltol 1e-3 and 60.09 % at 5e-4 (plain ngspice reruns of the same
+run folder, windows of 90 and 83 cycles), so the tolerance moves the
+efficiency by much less than a point.
