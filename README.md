@@ -107,7 +107,7 @@ One bench at one corner runs with `signoff sim signoff/amrhalfrail.toml BENCH --
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges what the project builds and builds nothing itself. Only the verdict SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`, which CI prints, with the best figure reached so far.
 
-The configuration `signoff/amrhalfrail.toml` includes the locked limits `signoff/amrhalfrail.limits.toml` and adds the benches and the project's own block rows. Every row runs at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives) unless it names its corners. Every figure is from the schematic: no block is drawn yet.
+The configuration `signoff/amrhalfrail.toml` includes the locked limits `signoff/amrhalfrail.limits.toml` and adds the benches and the project's own block rows. Every row runs at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives) unless it names its corners. `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/test_mux.toml` are of kind analog: DRC, LVS and extraction of each drawn cell, with one row on that cell alone at the same three corners. In the converter the test mux and both samplers are simulated from their extraction, and the comparator, the switch matrix and the non-overlap generator from their schematics; signoff marks each figure accordingly.
 
 ## 5. Benches
 
@@ -132,6 +132,18 @@ The benches are plain ngspice decks in `benches/`, except those that must be com
 
 The bench times of the last full run are given below, from the writing of each deck to the last line of its log (`python3 -m tools.benchtable`).
 
-## 6. Measurements
+## 6. Layout
+
+The comparator, the sample-and-hold and the test mux are drawn by one klayout.db script each (`layout/CELL.py`, with the row and track steps they share in `layout/draw.py`), built by `make layout` into `build/layout/`. Each has a configuration of kind analog in `signoff/` with DRC, LVS, extraction and one row of its own. The pictures below are made by `make layout-plots`.
+
+![Comparator layout](doc/plots/layout_comparator.png)
+
+![Sample-and-hold layout](doc/plots/layout_sample_hold.png)
+
+![Test mux layout](doc/plots/layout_test_mux.png)
+
+The comparator's input row is common-centroid with dummies at both ends, and the two samplers are one cell placed twice. The planted layout fault `held_switch_short_channel` draws the held-side NMOS of the V_PAST T-switch at 0.13 um instead of 0.5 um, and LVS catches it.
+
+## 7. Measurements
 
 Efficiency is taken over whole burst periods, from one V_PAST update to a later one, as the output energy (load energy plus the change of energy stored on 1.5 nF) over the input energy from VIN plus the controller's energy. The controller's energy is OpenSTA's power of its synthesised (not yet routed) netlist at the Liberty corner of the same supply, with the activity that the co-simulation recorded over the same window; a run in which a register clock or gated clock pin gets no activity from the record fails. Stability is the spread of the intervals between comparator-fired bursts. The measurement code is in `tools/` and its tests are in `tests/`.
