@@ -1027,5 +1027,51 @@ threshold there depends on the previous decision by about that much.
 The converter benches run with trapezoidal integration at reltol 5e-4
 (doc/failures/converter_timestep.md). The steady deck at tt and 50 uA read
 60.08 % at reltol 1e-3 and 60.09 % at 5e-4 (plain ngspice reruns of the same
-run folder, windows of 90 and 83 cycles), so the tolerance moves the
-efficiency by much less than a point.
+run folder, windows of 90 and 83 cycles). At ff_hot and 200 uA, however, the
+sign-off runs read 68.17 % at 1e-3 and 70.07 % at 5e-4, so there the figure
+moves by about two points with the tolerance, and the row is met by
+0.07 points. The start-up deck runs at 2.5e-4, since at 5e-4 its run at tt
+stopped in a regeneration at 1.18 us.
+
+8.3 Efficiency and energy account
+---------------------------------
+
+The tables come from the last full ``signoff run`` by ``.ci/run`` on a clean
+clone, with the test mux and both samplers extracted. The first gives the
+steady runs.
+
+=========  =======  ==========  ===========  ============  ==========
+Corner     Load     Vout/Vin    Ripple (mV)  Efficiency    Pulse
+                                             (%)           density
+=========  =======  ==========  ===========  ============  ==========
+tt         20 uA    0.4772      24.0         45.7          0.051
+tt         50 uA    0.4745      21.8         60.1          0.108
+tt         200 uA   0.4739      24.2         72.2          0.400
+ss_cold    20 uA    0.4646      32.2         44.0          0.033
+ss_cold    50 uA    0.4607      35.5         59.1          0.070
+ss_cold    200 uA   0.4620      25.6         73.1          0.333
+ff_hot     20 uA    0.4765      26.8         43.1          0.056
+ff_hot     50 uA    0.4731      25.2         57.1          0.111
+ff_hot     200 uA   0.4729      29.1         70.1          0.400
+=========  =======  ==========  ===========  ============  ==========
+
+The second gives the energy account of the no-load bench, each supply group
+on its own meter, against the first-cut blocks with the controller of 6.2
+(a plain ``signoff sim`` of the same bench at tt).
+
+=====================================  ==========  =========  =========  =========
+Group                                  First cut   tt         ss_cold    ff_hot
+=====================================  ==========  =========  =========  =========
+Matrix, pJ a switching period          4.85        3.24       2.85       4.93
+Non-overlap, pJ a cycle                0.173       0.093      0.070      0.142
+Sampling clock buffer, pJ a cycle      0.062       0.058      0.048      0.071
+Samplers and test mux, pJ a cycle      0.078       0.099      0.079      0.125
+Comparator, pJ a cycle                 0.126       0.108      0.074      0.159
+Controller buffers, pJ a cycle         0.002       0.003      0.003      0.006
+Controller, pJ a cycle                 0.324       0.320      0.260      0.423
+Clocked in all, pJ a cycle             0.766       0.681      0.534      0.926
+No-load input power, uW                17.96       15.27      11.98      21.05
+=====================================  ==========  =========  =========  =========
+
+The first-cut column already has the controller of 6.2 and one-period
+forced bursts. The first cut as it was drew 29.1 uW with no load.

@@ -42,22 +42,22 @@ The top level ties the supply pins of `amrhalfrail_core` together. The core give
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of these sources on the schematic, with the controller in co-simulation. The worst value over the corners is given, with where it occurred. The first nine rows are the whole converter, the next ten are the specification's comparator, model and controller rows, and the last nine are the project's block rows. Rows that are not met are listed in `signoff/pending`.
+Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of these sources, made by `.ci/run` on a clean clone, with the test mux and both samplers simulated from their extraction and the other blocks from their schematics, and the controller in co-simulation. The worst value over the corners is given, with where it occurred. Rows that are not met are listed in `signoff/pending` with their best figure. In that run the start-up deck stopped with "timestep too small" at tt (doc/failures/converter_timestep.md), so its row reads "not measured"; the start-up bench now runs at a tighter tolerance.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Regulates by pulse density at 50 uA, typical corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.49331 |  | tt iload=5e-05 | 0.49331 | 0.49331 | met on the schematic |
-| Regulates by pulse density at 50 uA, every corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.49331 |  | tt iload=5e-05 | 0.48786 | 0.49331 | met on the schematic |
-| Mean Vout from 20 to 200 uA (Vout/Vin) | at least 0.46, at most 0.5 |  |  |  |  |  | not measured |
-| Output ripple at 200 uA, peak to peak | at most 30 | 29.706 | mV | ff_hot iload=0.0002 | 19.124 | 29.706 | met on the schematic |
-| Spread of comparator-fired burst intervals at 50 uA, (max - min) / mean | at most 0.5 | 0.21734 |  | tt iload=5e-05 | 0.00051178 | 0.21734 | met on the schematic |
-| Start-up from 0 V with a 200 uA sink, cycle-averaged Vout within 30 mV of final | at most 10 | 1.3051 | us | ff_hot | 0.95513 | 1.3051 | met on the schematic |
-| Efficiency at 50 uA, controller included | at least 55 | 38.216 | % | tt iload=5e-05 | 38.216 | 43.442 | missed on the schematic |
-| Efficiency at 200 uA, controller included | at least 70 | 59.283 | % | ff_hot iload=0.0002 | 59.283 | 62.465 | missed on the schematic |
-| No-load input power, controller included | at most 24 | 29.098 | uW | tt | 29.098 | 29.098 | missed on the schematic |
-| Comparator \|dV - 15 mV\| after trim, mismatch samples at typical | at most 3 | 1.05 | mV | tt sample 25 | 0 | 1.05 | met on the schematic |
-| Comparator dV before trim, standard deviation over mismatch samples | no limit | 2.1238 | mV | tt, sigma of 30 samples | 2.1238 | 2.1238 | measured on the schematic (stretch) |
-| Comparator dV at the nominal trim code, at each corner | no limit | 15.5 | mV | tt | 11 | 18.5 | measured on the schematic (stretch) |
+| Regulates by pulse density at 50 uA, typical corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.47451 |  | tt iload=5e-05 | 0.47451 | 0.47451 | met on the schematic |
+| Regulates by pulse density at 50 uA, every corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.46073 |  | ss_cold iload=5e-05 | 0.46073 | 0.47451 | met on the schematic |
+| Mean Vout from 20 to 200 uA (Vout/Vin) | at least 0.46, at most 0.5 | 0.46204 |  | ss_cold iload=0.0002 | 0.46204 | 0.4772 | met on the schematic |
+| Output ripple at 200 uA, peak to peak | at most 30 | 29.118 | mV | ff_hot iload=0.0002 | 24.21 | 29.118 | met on the schematic |
+| Spread of comparator-fired burst intervals at 50 uA, (max - min) / mean | at most 0.5 | 0.10844 |  | tt iload=5e-05 | 1.5651e-07 | 0.10844 | met on the schematic |
+| Start-up from 0 V with a 200 uA sink, cycle-averaged Vout within 30 mV of final | at most 10 |  | us |  |  |  | not measured |
+| Efficiency at 50 uA, controller included | at least 55 | 57.119 | % | ff_hot iload=5e-05 | 57.119 | 60.09 | met on the schematic |
+| Efficiency at 200 uA, controller included | at least 70 | 70.072 | % | ff_hot iload=0.0002 | 70.072 | 73.088 | met on the schematic |
+| No-load input power, controller included | at most 24 | 15.265 | uW | tt | 15.265 | 15.265 | met on the schematic |
+| Comparator \|dV - 15 mV\| after trim, mismatch samples at typical | at most 3 | 1.5 | mV | tt sample 22 | 0 | 1.5 | met on the schematic |
+| Comparator dV before trim, standard deviation over mismatch samples | no limit | 3.5 | mV | tt, sigma of 30 samples | 3.5 | 3.5 | measured on the schematic (stretch) |
+| Comparator dV at the nominal trim code, at each corner | no limit | 16 | mV | tt | 16 | 19 | measured on the schematic (stretch) |
 | Model efficiency at 50 uA against transistors, absolute difference | at most 3 |  | points |  |  |  | not measured |
 | Model efficiency at 10 uA | at least 40 |  | % |  |  |  | not measured (stretch) |
 | Controller self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -65,22 +65,29 @@ Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of thes
 | Controller routed by the kit's stock flow, routing violations | at most 0 |  |  |  |  |  | not measured |
 | Controller worst setup and hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller worst setup and hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Switch matrix output resistance in continuous switching | at most 90 | 76.355 | Ohm | ss_cold | 51.883 | 76.355 | met on the schematic |
-| Switch matrix and drivers, energy per switching period | at most 0.8 | 4.6635 | pJ | tt | 4.6635 | 4.6635 | missed on the schematic |
-| Dead time between opposing switches, at the switch gates | at least 0.3 | 0.32561 | ns | ff_hot | 0.32561 | 0.7489 | met on the schematic |
-| Longest dead time between opposing switches | at most 2 | 0.9435 | ns | ss_cold | 0.504 | 0.9435 | met on the schematic |
-| Non-overlap delay D from CK to the phase edge | at least 7, at most 15 | 8.9075 | ns | ff_hot | 8.9075 | 11.502 | met on the schematic |
-| Comparator decision time after the falling clock edge | at most 4 | 3.6878 | ns | ss_cold | 0.93734 | 3.6878 | met on the schematic |
-| Held V_PAST droop over 32 cycles | at most 1 | 0.33228 | mV | ff_hot | 0.011713 | 0.33228 | met on the schematic |
-| Comparator dV at the nominal trim code, typical corner | at least 12.6, at most 18.2 | 15.5 | mV | tt | 15.5 | 15.5 | met on the schematic |
-| Cycles from trim back to normal until the first V_PAST update | at most 33 |  | cycles |  |  |  | not measured |
+| Switch matrix output resistance in continuous switching | at most 90 | 86.029 | Ohm | ss_cold | 54.266 | 86.029 | met on the schematic |
+| Switch matrix and drivers, energy per switching period | at most 0.8 | 2.9612 | pJ | tt | 2.9612 | 2.9612 | missed on the schematic |
+| Dead time between opposing switches, at the switch gates | at least 0.3 | 0.32312 | ns | ff_hot | 0.32312 | 0.4727 | met on the schematic |
+| Longest dead time between opposing switches | at most 2 | 1.9409 | ns | ss_cold | 0.98548 | 1.9409 | met on the schematic |
+| Non-overlap delay D from CK to the phase edge | at least 7, at most 15 | 7.6811 | ns | ff_hot | 7.6811 | 10.998 | met on the schematic |
+| Comparator decision time after the falling clock edge | at most 4 | 3.834 | ns | ss_cold | 1.292 | 3.834 | met on the schematic |
+| Comparator decisions 0.05 mV from dV with a runt or an unfinished FIRE edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong comparator decisions, common mode from 0 V to 0.6 VIN | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Held V_PAST less held V_NOW after one update, same input | at most 0.3 | 0.22328 | mV | ss_cold | 0.041064 | 0.22328 | met on the schematic |
+| Held V_PAST droop over 32 cycles | at most 1 | 0.19106 | mV | ff_hot | 0.012553 | 0.19106 | met on the schematic |
+| Comparator dV at the nominal trim code, typical corner | at least 12.6, at most 18.2 | 16 | mV | tt | 16 | 16 | met on the schematic |
+| Cycles from trim back to normal until the first V_PAST update | at most 33 | 8.4275 | cycles | tt | 8.4275 | 8.4275 | met on the schematic |
+| Clocked energy per cycle at no load, all blocks and the controller | at most 0.35 | 0.68111 | pJ | tt | 0.68111 | 0.68111 | missed on the schematic |
+| Clocked energy per cycle at no load, at each corner | no limit | 0.68111 | pJ | tt | 0.53373 | 0.92615 | measured on the schematic (stretch) |
+| Matrix energy per switching period in the loop at no load | no limit | 3.2407 | pJ | tt | 2.8463 | 4.9349 | measured on the schematic (stretch) |
 
-The steady runs at the typical corner are plotted below (schematic, run steady of the same signoff run, made by `make plots`).
+The three drawn cells are judged in configurations of their own. `signoff run` of `signoff/test_mux.toml` and `signoff/sample_hold.toml` ends SIGNOFF PASS. `signoff/comparator.toml` ends SIGNOFF OPEN: the drawn comparator passes DRC and LVS, but its extracted decision time (5.3, 10.4 and 3.8 ns at tt, ss_cold and ff_hot) misses its 4 ns row, so the converter still simulates its schematic.
+
+The steady runs at the typical corner are plotted below (test mux and samplers extracted, run steady of the same signoff run, made by `make plots`).
 
 ![Steady state at tt and 50 uA](doc/plots/steady_tt_50ua.png)
 
 ![Steady state at tt and 200 uA](doc/plots/steady_tt_200ua.png)
-
 
 ## 3. Use
 
@@ -131,6 +138,55 @@ The benches are plain ngspice decks in `benches/`, except those that must be com
 | cmp_decision | comparator | decision time 20 mV outside the trim range, drawn cell |
 
 The bench times of the last full run are given below, from the writing of each deck to the last line of its log (`python3 -m tools.benchtable`).
+
+| Bench | Point | Cycles | Seconds |
+|---|---|---|---|
+| deadtime | ff_hot |  | 14 |
+| deadtime | ss_cold |  | 14 |
+| deadtime | tt |  | 13 |
+| droop | ff_hot |  | 42 |
+| droop | ss_cold |  | 41 |
+| droop | tt |  | 45 |
+| inputrange | ff_hot |  | 22 |
+| inputrange | ss_cold |  | 24 |
+| inputrange | tt |  | 27 |
+| modechange | tt | 70 | 181 |
+| noload | ff_hot | 180 | 528 |
+| noload | ss_cold | 180 | 468 |
+| noload | tt | 180 | 534 |
+| rout | ff_hot |  | 40 |
+| rout | ss_cold |  | 33 |
+| rout | tt |  | 36 |
+| startup | ff_hot | 70 | 322 |
+| startup | ss_cold | 70 | 269 |
+| startup | tt | 70 | 64 |
+| steady | ff_hot_iload_0.0002 | 61 | 249 |
+| steady | ff_hot_iload_2e-05 | 207 | 697 |
+| steady | ff_hot_iload_5e-05 | 110 | 374 |
+| steady | ss_cold_iload_0.0002 | 61 | 260 |
+| steady | ss_cold_iload_2e-05 | 207 | 581 |
+| steady | ss_cold_iload_5e-05 | 110 | 324 |
+| steady | tt_iload_0.0002 | 61 | 278 |
+| steady | tt_iload_2e-05 | 207 | 638 |
+| steady | tt_iload_5e-05 | 110 | 346 |
+| decision | ff_hot |  | 46 |
+| decision | ss_cold |  | 38 |
+| decision | tt |  | 34 |
+| drift | ff_hot |  | 13 |
+| drift | ss_cold |  | 9 |
+| drift | tt |  | 9 |
+| cmp_decision | ff_hot |  | 19 |
+| cmp_decision | ss_cold |  | 20 |
+| cmp_decision | tt |  | 20 |
+| sh_track | ff_hot |  | 1 |
+| sh_track | ss_cold |  | 1 |
+| sh_track | tt |  | 1 |
+| mux_ron | ff_hot |  | 1 |
+| mux_ron | ss_cold |  | 1 |
+| mux_ron | tt |  | 1 |
+| trim | tt, 30 samples |  | 953 in all, 12 to 73 a sample |
+
+The runs add up to 127 minutes of run time. They ran eight at a time on this machine, with other simulations beside them, so each figure is an upper bound on its CPU time. The start-up bench now runs at reltol 2.5e-4, which took about 5 minutes a run at tt in a plain ngspice rerun.
 
 ## 6. Layout
 
