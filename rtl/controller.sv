@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------
-// controller.sv  pulse expander, PAS counter, update strobe, modes
+// controller.sv  pulse expander, PAS counter, update pulse, modes
 // ----------------------------------------------------------------
 
 // ---------------------------------------------------------------- clock gate
@@ -62,9 +62,11 @@ module controller #(
     logic [2:0]           mode_meta;
     logic [2:0]           mode_sync;
     logic [4:0]           pas_count;
+    logic [4:0]           pas_count_n;
     logic [LEFT_BITS-1:0] burst_left;
-    logic                 update_strobe;
+    logic                 update_mark;
     logic                 update_taken;
+    logic                 update_pulse;
 
     // ------------------------------------------------------------ mode decode
     logic constant_mode, freeze_mode, observe_mode, trim_mode, loop_mode;
@@ -77,6 +79,7 @@ module controller #(
 
     // ------------------------------------------------------------ sequence terms
     logic burst, heavy, pas_start, trigger, active, burst_end, mode_change, quarter, update_set;
+    logic count_zero, update_start;
     logic [LEFT_BITS-1:0] left_next, fired_left;
 
     // A decision that comes within HEAVY_WITHIN cycles of the last update,
@@ -96,30 +99,48 @@ module controller #(
     assign quarter     = pas_count[1] && pas_count[0];
     assign update_set  = burst_end || (pas_count == PAS_LAST) || (mode_change && quarter);
 
+    // The count is zero only in the cycle after an update or a reset, so
+    // it stands for an update at the last rising edge. A second update in
+    // a row then gives no new pulse. A pulse still high at a rising edge
+    // (reset released while the clock is low) ends there unless an update
+    // is due.
+    assign count_zero   = (pas_count == '0);
+    assign update_start = update_set && (update_pulse || !count_zero);
+
     // ------------------------------------------------------------ outputs
     // en is combinational in fire: the enable latch of the non-overlap
     // generator takes it at the falling edge plus D, before any register here.
     assign en       = constant_mode || (loop_mode && active);
-    assign update   = trim_mode || (update_strobe && !update_taken && !constant_mode && !freeze_mode);
+    assign update   = trim_mode || (update_pulse && !constant_mode && !freeze_mode);
     assign trimsel  = trim_mode;
     assign obssel   = observe_mode;
     assign test_out = trim_mode && fire;
 
     // ------------------------------------------------------------ clock gates
     // The sequence gate is the only cell besides the counter's first bit
-    // that sees every clock. The mode synchroniser runs on the falling edge
+    // that sees every clock. It ticks for a burst and for the rising edge
+    // that starts an update. The mode synchroniser runs on the falling edge
     // of pas_count[1], which comes every fourth cycle and at each update
     // that clears a count of two or more. Updates are at least three cycles
     // apart, so it never stalls.
-    logic sequence_clock, quarter_clock, mode_clock;
+    logic sequence_clock, quarter_clock, sample_clock, mode_clock;
 
     clock_gate sequence_gate (
         .clk        (clk),
-        .enable     (active || update_strobe || update_set),
+        .enable     (active || update_set || update_pulse),
         .gated_clock(sequence_clock)
     );
 
-    assign quarter_clock = !pas_count[1];
+    assign quarter_clock = pas_count_n[1];
+
+    // The first synchroniser stage is clocked only while MODE differs from
+    // it. Its gate latch sees the asynchronous pins and may resolve late,
+    // which the second stage absorbs as it would a metastable first stage.
+    clock_gate sample_gate (
+        .clk        (quarter_clock),
+        .enable     (mode != mode_meta),
+        .gated_clock(sample_clock)
+    );
 
     clock_gate mode_gate (
         .clk        (quarter_clock),
@@ -129,25 +150,27 @@ module controller #(
 
     // ------------------------------------------------------------ PAS counter
     // Bit 0 is synchronous, bits 1 to 4 ripple on the falling edge of the
-    // bit below. The update strobe clears them asynchronously for the one
-    // cycle after each update, so the count after the k-th rising edge
-    // from an update is k, as for a synchronous counter.
+    // bit below. The update pulse clears them asynchronously, so the count
+    // after the k-th rising edge from an update is k, as for a synchronous
+    // counter. Bit 0 stays low until the next rising edge, so releasing
+    // the clear at the falling edge loses no count.
     logic pas_clear_n;
 
-    assign pas_clear_n = rst_n && !update_strobe;
+    assign pas_clear_n = rst_n && !update_pulse;
+    assign pas_count_n = ~pas_count;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) pas_count[0] <= 1'b0;
         else        pas_count[0] <= !update_set && !pas_count[0];
 
     for (genvar bit_index = 1; bit_index < 5; bit_index++) begin : ripple
-        always_ff @(negedge pas_count[bit_index - 1] or negedge pas_clear_n)
+        always_ff @(posedge pas_count_n[bit_index - 1] or negedge pas_clear_n)
             if (!pas_clear_n) pas_count[bit_index] <= 1'b0;
-            else              pas_count[bit_index] <= !pas_count[bit_index];
+            else              pas_count[bit_index] <= pas_count_n[bit_index];
     end
 
     // ------------------------------------------------------------ mode synchroniser
-    always_ff @(posedge quarter_clock or negedge rst_n)
+    always_ff @(posedge sample_clock or negedge rst_n)
         if (!rst_n) mode_meta <= MODE_NORMAL;
         else        mode_meta <= mode;
 
@@ -155,25 +178,28 @@ module controller #(
         if (!rst_n) mode_sync <= MODE_NORMAL;
         else        mode_sync <= mode_meta;
 
-    // ------------------------------------------------------------ expander and update strobe
-    // The strobe is set during reset, so V_PAST is taken at the first
-    // falling edge after release.
+    // ------------------------------------------------------------ expander
     always_ff @(posedge sequence_clock or negedge rst_n)
-        if (!rst_n) begin
-            burst_left    <= '0;
-            update_strobe <= 1'b1;
-        end else begin
-            burst_left    <= left_next;
-            update_strobe <= update_set;
-        end
+        if (!rst_n) burst_left <= '0;
+        else        burst_left <= left_next;
 
-    // ------------------------------------------------------------ update end
-    // UPDATE drops just after the falling edge that holds V_PAST, so it is
-    // low again before the next rising edge. Falling with the strobe at that
-    // rising edge would reopen the sampler for a moment without its
-    // bottom-plate sequence. The gated clock ticks in every cycle in which
-    // the strobe is set or clears, so its falling edge serves.
+    // ------------------------------------------------------------ update pulse
+    // The pulse is high while update_mark and update_taken are equal. The
+    // mark turns at the rising edge that starts an update, and update_taken
+    // follows at the falling edge, so UPDATE drops just after the falling
+    // edge that holds V_PAST and is low again before the next rising edge.
+    // Falling at that rising edge would reopen the sampler for a moment
+    // without its bottom-plate sequence. Both are equal during reset, so
+    // V_PAST is taken at the first falling edge after release. Each update
+    // costs one tick of the sequence gate instead of a second one to clear
+    // a strobe.
+    assign update_pulse = (update_mark == update_taken);
+
+    always_ff @(posedge sequence_clock or negedge rst_n)
+        if (!rst_n) update_mark <= 1'b0;
+        else        update_mark <= update_taken ~^ update_start;
+
     always_ff @(negedge sequence_clock or negedge rst_n)
         if (!rst_n) update_taken <= 1'b0;
-        else        update_taken <= update_strobe;
+        else        update_taken <= !update_mark;
 endmodule
