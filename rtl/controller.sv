@@ -123,7 +123,7 @@ module controller #(
     // of pas_count[1], which comes every fourth cycle and at each update
     // that clears a count of two or more. Updates are at least three cycles
     // apart, so it never stalls.
-    logic sequence_clock, quarter_clock, sample_clock, mode_clock;
+    logic sequence_clock, quarter_clock, mode_clock;
 
     clock_gate sequence_gate (
         .clk        (clk),
@@ -133,18 +133,14 @@ module controller #(
 
     assign quarter_clock = pas_count_n[1];
 
-    // The first synchroniser stage is clocked only while MODE differs from
-    // it. Its gate latch sees the asynchronous pins and may resolve late,
-    // which the second stage absorbs as it would a metastable first stage.
-    clock_gate sample_gate (
-        .clk        (quarter_clock),
-        .enable     (mode != mode_meta),
-        .gated_clock(sample_clock)
-    );
-
+    // The synchroniser is clocked only while MODE differs from its first
+    // stage or the stages differ. The gate latch sees the asynchronous pins
+    // and may resolve late, but only while the stages agree, so a short
+    // clock then reloads mode_sync with its own value, and mode_meta goes
+    // metastable no more than a free-running first stage would.
     clock_gate mode_gate (
         .clk        (quarter_clock),
-        .enable     (mode_change),
+        .enable     (mode != mode_meta || mode_change),
         .gated_clock(mode_clock)
     );
 
@@ -170,7 +166,7 @@ module controller #(
     end
 
     // ------------------------------------------------------------ mode synchroniser
-    always_ff @(posedge sample_clock or negedge rst_n)
+    always_ff @(posedge mode_clock or negedge rst_n)
         if (!rst_n) mode_meta <= MODE_NORMAL;
         else        mode_meta <= mode;
 
