@@ -561,38 +561,52 @@ The PAS counter counts the rising edges since the last update. At a count of
 31 with no burst running it enables one cycle (FORCED_CYCLES), so the forced
 update falls exactly 32 cycles after the last one. At a count of 31 the
 update is also forced in mid-burst. An update is forced at reset release
-(the strobe is set during reset) and whenever the synchronised mode changes,
-where freeze and constant density mask it at the output. The choice of two
-periods at heavy load, one at light load and one forced period is made in
-6.6.
+(the update pulse is high during reset) and whenever the synchronised mode
+changes, where freeze and constant density mask it at the output. The
+choice of two periods at heavy load, one at light load and one forced
+period is made in 6.6.
 
 6.2 Registers and clocks
 ------------------------
 
 Only bit 0 of the PAS counter and one clock gate (sg13g2_lgcp_1, taken by
 synthesis from a latch-and-AND model in the RTL) see every clock. The other
-registers sit behind that gate or ripple, as the table shows.
+registers sit behind a gate or ripple, as the table shows.
 
 =======================  ====  ===============================================
 Register                 Bits  Clock
 =======================  ====  ===============================================
 pas_count[0]             1     clk
 pas_count[4:1]           4     falling edge of the bit below, cleared by the
-                               update strobe for one cycle
-mode_meta                3     falling edge of pas_count[1]
-mode_sync                3     the same edge, gated by a mode change
-burst_left               1     sequence_clock, while a burst, a trigger or an
-                               update is pending
-update_strobe            1     sequence_clock
+                               update pulse
+mode_meta                3     falling edge of pas_count[1], gated while
+                               MODE, mode_meta and mode_sync agree
+mode_sync                3     the same gated edge
+burst_left               1     sequence_clock
+update_mark              1     sequence_clock
 update_taken             1     falling edge of sequence_clock
 =======================  ====  ===============================================
+
+The sequence gate ticks while a burst or a trigger is pending and at the
+rising edge that starts an update. ``update`` is high while update_mark and
+update_taken are equal. update_mark turns at the rising edge that starts an
+update, and update_taken takes its complement at the next falling edge, so
+an update costs one tick of the gate. The strobe of the previous controller
+was set and cleared by the gate, which took a second tick and clocked three
+registers on each. The pulse also clears pas_count[4:1], which releases at
+the falling edge, while bit 0 is still low. The count is zero only in the
+cycle after an update or a reset, so an update due at the next rising edge
+gives no second pulse, as the strobe gave none. Both registers reset to
+zero, so ``update`` is high during reset and falls at the first clock edge
+after release.
 
 pas_count[1] falls every fourth cycle, and at every update that clears a
 count of two or more. Updates are at least three cycles apart, so the mode
 synchroniser never stalls and a mode change takes effect within eight
-cycles. ``update_taken`` needs the falling clock edge only in the cycles in
-which the strobe sets or clears, and the sequence gate ticks in exactly
-those, so it no longer sees every clock.
+cycles. Its gate opens only while MODE differs from mode_meta or the two
+stages differ, so with steady pins neither stage is clocked. The gate latch
+sees the asynchronous pins and can end late, but only while the stages
+agree, and a short clock then reloads mode_sync with its own value.
 
 6.3 Co-simulation
 -----------------
@@ -638,8 +652,9 @@ scratch operating-point run. The slow Liberty at 125 C overstates the
 ss_cold leakage and is used as it is.
 
 The table gives the synthesised controller's energy per cycle over one PAS
-period (1.655 to 3.255 us) of a ``make cosim-check`` run, FIRE low, before
-and after the clocking of 6.2.
+period (1.655 to 3.255 us) of a ``make cosim-check`` run, FIRE low, for
+each clocking of 6.2. The second row read 0.320, 0.260 and 0.423 pJ in a
+later run of its own.
 
 ==========================================  =========  =========  =========
 Controller                                  tt         ss_cold    ff_hot
@@ -647,15 +662,77 @@ Controller                                  tt         ss_cold    ff_hot
 ==========================================  =========  =========  =========
 Quarter clock gate, update_taken on clk     0.390      0.316      0.510
 One clock gate, mode synchroniser rippled   0.324      0.264      0.429
+Update pulse, synchroniser gated            0.273      0.223      0.368
 ==========================================  =========  =========  =========
 
-By instance at tt, bit 0 of the counter takes 97 fJ a cycle, bit 1 53 fJ,
-the sequence gate 20 fJ and each mode_meta flip-flop 13 fJ. OpenSTA adds
-the unconditional internal-power group of the sg13g2_dfrbpq_1 clock pin to
-its conditional groups, so a flip-flop on every clock counts about 100 fJ
-where the budget of the architecture, section 5, assumed 36 fJ. The figures are kept as
-OpenSTA reports them. The budget of 0.4 pJ is met at tt and ss_cold, and
-missed by 0.03 pJ at ff_hot.
+By instance at tt, bit 0 of the counter takes 99 fJ a cycle, bit 1 50 fJ,
+the sequence gate 19 fJ and the synchroniser's gate 4 fJ. The three
+mode_meta flip-flops took 40 fJ before their gate. OpenSTA adds the
+unconditional internal-power group of the sg13g2_dfrbpq_1 clock pin to its
+conditional groups, so a flip-flop on every clock counts about 100 fJ where
+the budget of the architecture, section 5, assumed 36 fJ. The figures are
+kept as OpenSTA reports them. The budget of 0.4 pJ is met in this window at
+all three corners.
+
+At heavy load the sequence registers dominate. The table splits the energy
+per cycle of the steady bench at ff_hot and 200 uA (signoff sim, mux and
+samplers extracted), where the loop fires every fifth cycle and each burst
+lasts two. Both runs gave the same Vout/Vin (0.4729), ripple (29.1 mV) and
+pulse density (0.4).
+
+==========================================  ==========  ==========
+Group, ff_hot and 200 uA                    Strobe      Update
+                                            (fJ)        pulse (fJ)
+==========================================  ==========  ==========
+pas_count[0]                                112         112
+pas_count[4:1]                              121         120
+burst_left, strobe or mark, update_taken    188         136
+Mode synchroniser                           39          0
+Clock gates                                 58          52
+Combinational cells                         109         119
+Leakage, scaled by 22                       29          32
+Total                                       655         569
+Efficiency (%)                              70.07       70.66
+==========================================  ==========  ==========
+
+With the strobe the sequence gate ticked three times in each burst of two
+and clocked three flip-flops on each tick. It now ticks twice. The noload
+bench at tt (signoff sim) gives the figures below for both controllers.
+
+==========================================  ==========  ==========
+Noload bench, tt                            Strobe      Update
+                                                        pulse
+==========================================  ==========  ==========
+Controller (pJ a cycle)                     0.320       0.273
+All clocked blocks (pJ a cycle)             0.681       0.634
+Input power (uW)                            15.27       14.33
+==========================================  ==========  ==========
+
+The variants below were measured and not kept. Each was compared by
+replaying the clock, reset, FIRE and MODE of a recorded run (cosim-check
+at tt, steady at ff_hot and 200 uA) into its RTL in Icarus and running
+tools/power.py on its netlist over the same window. In these records the
+outputs are the same cycle for cycle, so the loop would be too. The
+reference is the update pulse with one gate for each synchroniser stage.
+
+==========================================  =========  ==============
+Variant                                     tt, FIRE   ff_hot, 200 uA
+                                            low (pJ)   (pJ)
+==========================================  =========  ==============
+Reference, two synchroniser gates           0.279      0.576
+update_taken as a latch                     0.281      0.560
+Second gate for update_mark, update_taken   0.284      0.588
+Counter clear without the reset term        0.281      0.580
+sg13g2_slgcp_1 clock gates                  0.281      0.580
+==========================================  =========  ==============
+
+The latch changed ``update`` after a reset released while the clock is
+low, which the comparison of 6.5 found. The second gate, clocked by
+sequence_clock, cost more than the ticks it saved. Without the reset term
+synthesis built a separate XOR for each cleared bit. An ABC script of plain
+area mapping (strash, map -a, topo) read 0.274 and 0.560 pJ on the
+controller as kept, and was not taken, since its gain sits in the mapping
+of the counter's clear and decodes, not in the clocking.
 
 6.5 Verification
 ----------------
@@ -669,7 +746,19 @@ window. It is written for any BURST_CYCLES, LIGHT_CYCLES and FORCED_CYCLES.
 With 2, 1 and 1 it passed 1933 checks with no failure, and copies with 4, 1
 and 4, 5, 1 and 1, 3, 1 and 1, and 2, 2 and 2 passed as well. The reset now starts with a
 falling edge of rst_n, since the asynchronous resets act on the edge in
-simulation.
+simulation. The controller with the update pulse passes the same checks.
+
+The update pulse and the gated synchroniser were also compared with the
+strobe controller in a scratch Icarus bench, both instances driven by the
+same random FIRE, MODE changes at any phase and resets of 1 to 121 ns, with
+the outputs compared every 0.5 ns. Three seeds of 60,000 cycles with 2, 1
+and 1, and 40,000 cycles each with 1, 1 and 1, 4, 1 and 4, 3, 2 and 2, and
+2, 2 and 1, gave no difference, over about 9,300 cases of updates due at
+two rising edges in a row and resets released in either clock phase. The
+synthesised netlists of both, simulated with the kit's Verilog cell models
+and 20 ps on every primitive, gave the same outputs except within 0.25 ns
+of a reset being asserted. That comparison also showed a race in the
+counter, which both netlists share (doc/failures/controller_ripple_clear_race.md).
 
 6.6 Periods per burst
 ---------------------
