@@ -692,7 +692,6 @@ Clock gates                                 58          52
 Combinational cells                         109         119
 Leakage, scaled by 22                       29          32
 Total                                       655         569
-Efficiency (%)                              70.07       70.66
 ==========================================  ==========  ==========
 
 With the strobe the sequence gate ticked three times in each burst of two
@@ -708,12 +707,28 @@ All clocked blocks (pJ a cycle)             0.681       0.634
 Input power (uW)                            15.27       14.33
 ==========================================  ==========  ==========
 
+The steady bench gives the figures below with the update pulse. The strobe
+column at ff_hot comes from its own run. At tt and ss_cold it comes from
+the same run's FIRE, MODE, reset and clock replayed into the strobe
+controller (see below), with the efficiency recomputed from that energy.
+The same replay of the ff_hot run reproduces its own run to the last digit.
+
+====================  ==========  ==========  ==========  ==========
+Steady bench          Strobe      Update      Strobe      Update
+                      (pJ)        pulse (pJ)  eff. (%)    pulse (%)
+====================  ==========  ==========  ==========  ==========
+tt, 50 uA             0.366       0.313       60.09       61.20
+ss_cold, 200 uA       0.375       0.328       73.09       73.58
+ff_hot, 200 uA        0.655       0.569       70.07       70.66
+====================  ==========  ==========  ==========  ==========
+
 The variants below were measured and not kept. Each was compared by
 replaying the clock, reset, FIRE and MODE of a recorded run (cosim-check
 at tt, steady at ff_hot and 200 uA) into its RTL in Icarus and running
-tools/power.py on its netlist over the same window. In these records the
-outputs are the same cycle for cycle, so the loop would be too. The
-reference is the update pulse with one gate for each synchroniser stage.
+tools/power.py on its netlist over the same window, from a scratch bench.
+In these records the outputs are the same cycle for cycle, so the loop
+would be too. The reference is the update pulse with one gate for each
+synchroniser stage.
 
 ==========================================  =========  ==============
 Variant                                     tt, FIRE   ff_hot, 200 uA
