@@ -133,11 +133,9 @@ module controller #(
 
     assign quarter_clock = pas_count_n[1];
 
-    // The synchroniser is clocked only while MODE differs from its first
-    // stage or the stages differ. The gate latch sees the asynchronous pins
-    // and may resolve late, but only while the stages agree, so a short
-    // clock then reloads mode_sync with its own value, and mode_meta goes
-    // metastable no more than a free-running first stage would.
+    // The gate latch sees the asynchronous pins and may resolve late, but
+    // only while the two stages agree, so a short clock then reloads
+    // mode_sync with its own value.
     clock_gate mode_gate (
         .clk        (quarter_clock),
         .enable     (mode != mode_meta || mode_change),
@@ -181,14 +179,11 @@ module controller #(
 
     // ------------------------------------------------------------ update pulse
     // The pulse is high while update_mark and update_taken are equal. The
-    // mark turns at the rising edge that starts an update, and update_taken
-    // follows at the falling edge, so UPDATE drops just after the falling
-    // edge that holds V_PAST and is low again before the next rising edge.
-    // Falling at that rising edge would reopen the sampler for a moment
-    // without its bottom-plate sequence. Both are equal during reset, so
-    // V_PAST is taken at the first falling edge after release. Each update
-    // costs one tick of the sequence gate instead of a second one to clear
-    // a strobe.
+    // mark turns at the rising edge that starts an update and update_taken
+    // follows at the next falling edge, so UPDATE is low again before the
+    // next rising edge, where it would reopen the V_PAST sampler without its
+    // bottom-plate sequence. Both reset to zero, so UPDATE is high during
+    // reset.
     assign update_pulse = (update_mark == update_taken);
 
     always_ff @(posedge sequence_clock or negedge rst_n)
