@@ -160,11 +160,13 @@ class Cell:
         return x + 0.3
 
     # ---------------------------------------------------------------- tracks
-    def route(self, upper, lower, ports):
+    def route(self, upper, lower, ports, pins_at_edge=True):
         """Run each net on its Metal2 track, with Metal1 stubs from the row.
 
         An entry of upper or lower may name several nets, separated by
-        spaces, that share one track side by side.
+        spaces, that share one track side by side. Pins go to the left edge
+        of the cell, or with pins_at_edge false to the left end of their own
+        track, which keeps a fast net short.
         """
         y0 = self.y
         row_top = max(y for side, _, y, _ in self.links if side == "up")
@@ -189,11 +191,12 @@ class Cell:
         left = min(low for low, _ in spans.values()) - 1.0
         for (side, net), (low, high) in list(spans.items()):
             if ports.get(net) == side:
-                spans[(side, net)] = (left, high)
+                start = left if pins_at_edge else low
+                spans[(side, net)] = (start, max(high, start + 0.6))
                 y = heights[(side, net)]
-                self.box("Metal2.pin", left, y - 0.145, left + 0.6, y + 0.145)
+                self.box("Metal2.pin", start, y - 0.145, start + 0.6, y + 0.145)
                 index = self.layout.layer(*LAYERS["Metal2.pin"])
-                self.top.shapes(index).insert(db.DText(net, db.DTrans(left + 0.3, y)))
+                self.top.shapes(index).insert(db.DText(net, db.DTrans(start + 0.3, y)))
         occupied = {}
         for (side, net), (low, high) in sorted(spans.items(), key=lambda item: item[1]):
             y = heights[(side, net)]

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------
 * trim_nominal.sp  nominal trim code, written by tools/trimcode.py
 * ----------------------------------------------------------------
-* code 01111, from tools/nominal_trim.json
-.param trim4=0 trim3=1 trim2=1 trim1=1 trim0=1
+* code 01110, from tools/nominal_trim.json
+.param trim4=0 trim3=1 trim2=1 trim1=1 trim0=0

@@ -1,0 +1,7 @@
+# layout: floating source nodes of unused trim segments at 0 V common mode
+
+With the source switches grouped at one end of the array, the source node of each trim segment ran 20 to 60 um to its devices and carried 15 to 27 fF of wire. A threshold staircase on the extraction (plain ngspice, held inputs behind 10 kOhm and 400 fF, code 10000) put the comparator's threshold at 16 mV at 0.48 VIN, but at -21 mV at 0.1 VIN and below -40 mV at 0 V at tt. An unused segment's source floats, and with its gates near 0 V it takes charge from p1 as p1 rises, in proportion to the capacitance of the floating node. The x segment on p2 balanced the device junctions of the schematic, not the wire.
+
+Each half of each large segment now has its own source switch beside it, and the single-finger segments stand in the middle next to theirs, so the source nodes carry no wire. The x segment took 1.8 um a side: with 1.2 um the threshold at 0 V stayed below -40 mV, with 2.4 um it rose above +40 mV (extracted netlist with the x devices copied). With 1.8 um the staircase read -6, 14, 20 and 13 mV at 0, 0.1, 0.48 and 0.6 VIN at tt.
+
+The first decision after power-up, with every node at 0 V, still fires with V_PAST 15 mV below V_NOW at 0 V, at tt and ff_hot (benches/inputrange.sp on the extraction, first cycle). At ss_cold and 0.6 VIN the comparator does not decide within 20 ns with V_PAST 45 mV above V_NOW. Both stay open under the input_range row.
