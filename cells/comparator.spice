@@ -98,7 +98,7 @@ xna0   p1     INN    s0    VIN  sg13_lv_pmos w=0.15u   l=0.34u  ng=1
 * The dummy gives p2 the rest of the drain area of the trim segments on p1.
 * Without it the side with more drain area integrates onto more capacitance
 * and the offset shrinks.
-xdum   p2     VIN    VIN   VIN  sg13_lv_pmos w=4u      l=0.13u ng=4
+xdum   p2     VIN    VIN   VIN  sg13_lv_pmos w=6.2u    l=0.13u ng=4
 
 * ---------------------------------------------------------------- latch
 * Each cross-coupled PMOS sits in its own n-well tied to its source, so it

@@ -62,7 +62,7 @@ CLOCK_P = [
     ("xck2p", "pmos", "ckd",   "ckd1",   "VIN",   1.2,   0.13,  1),
 ]
 # Half of the p2 drain dummy at each end of the input pair
-DRAIN_DUMMY = ("xdum", "pmos", "p2", "VIN", "VIN", 2.0, 0.13, 2)
+DRAIN_DUMMY = ("xdum", "pmos", "p2", "VIN", "VIN", 3.1, 0.13, 2)
 
 # ---------------------------------------------------------------- input pair
 # Each half of the array, from its outer end to the middle. The right half
