@@ -13,8 +13,8 @@ XPCK2  CKI   CKB   VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
 * Two long-channel stages set D. The second stage and the square-up see
 * slow inputs, so they are clocked inverters whose pull-up and pull-down
 * are never enabled together, which removes their through current. Each is
-* clocked so that its edge after a CK edge is the enabled one. D2 and CKDB
-* therefore float for up to D after each CK edge, at their last level.
+* clocked so that its edge after a CK edge is the enabled one. D2 therefore
+* floats for up to D after each CK edge, at its last level.
 XND1   D1    CKI   VSS  VSS sg13_lv_nmos w=0.15u l=4u   ng=1
 XPD1   D1    CKI   VIN  VIN sg13_lv_pmos w=0.15u l=4u   ng=1
 
@@ -24,10 +24,16 @@ XPD2   D2    D1    PD2  VIN sg13_lv_pmos w=0.15u l=4u   ng=1
 XPC2   PD2   CKB   VIN  VIN sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * square-up, CKDB and CKD
+* Each CK edge kicks D2 by about 0.5 V through the long gates. At ff_hot the
+* enabled half then pulled the floating CKDB 0.35 V off its rail for all of
+* D, and every gate on CKDB drew a through current. The weak keepers, gated
+* by CKD, let the D2 device that holds the present level keep holding it.
 XNSQ1  CKDB  D2    NSQ  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNCSQ  NSQ   CKI   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XNKSQ  NSQ   CKD   VSS  VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1
 XPSQ1  CKDB  D2    PSQ  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XPCSQ  PSQ   CKI   VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XPKSQ  PSQ   CKD   VIN  VIN sg13_lv_pmos w=0.15u l=0.5u  ng=1
 XNSQ2  CKD   CKDB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPSQ2  CKD   CKDB  VIN  VIN sg13_lv_pmos w=0.6u  l=0.13u ng=1
 
