@@ -97,14 +97,16 @@ The following figures come from signoff sim on the schematic (rout bench).
 =========  ===========  ===========  ============
 Corner     R_out (Ohm)  Energy (pJ)  Clocked (pJ)
 =========  ===========  ===========  ============
-tt         54.3         2.96         0.086
-ss_cold    86.0         2.36         0.063
-ff_hot     55.7         3.83         0.164
+tt         54.3         2.97         0.092
+ss_cold    86.0         2.36         0.065
+ff_hot     55.7         3.71         0.163
 =========  ===========  ===========  ============
 
-The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ. The
-previous revision, with larger step devices, sense stacks and phase
-buffers, read 54.0, 85.8 and 55.3 Ohm and 3.12, 2.46 and 4.06 pJ.
+The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ. An
+earlier revision, with larger step devices, sense stacks and phase
+buffers, read 54.0, 85.8 and 55.3 Ohm and 3.12, 2.46 and 4.06 pJ. The cell
+before the square-up keepers of section 2 read the same R_out, 2.96, 2.36
+and 3.83 pJ, and 0.086, 0.063 and 0.164 pJ a cycle.
 
 1.4 Energy
 ----------
@@ -113,21 +115,21 @@ The supply of a scratch copy of the rout deck was split by device group
 (tt, no load, ten periods, schematic, plain ngspice). The switch-side
 figure is the energy drawn through the switches less the change of stored
 energy, so it holds the bottom plates and is lowered by the charge that the
-top gates and the first steps return to VOUT. The table gives the previous
-revision and the present cell.
+top gates and the first steps return to VOUT. The table gives the earlier
+revision of 1.3 and the present cell.
 
 =====================================================  ==========  =========
-Group                                                  Previous    Present
+Group                                                  Earlier     Present
                                                        (pJ)        (pJ)
 =====================================================  ==========  =========
 Full-swing gates, step and rail devices                0.93        0.92
 Top gates and their drivers                            0.89        0.89
 Phase inverters and delayed phases                     0.17        0.18
-Step-command gates                                     0.29        0.25
-Gate sense                                             0.18        0.14
-Non-overlap generator                                  0.33        0.26
+Step-command gates                                     0.29        0.24
+Gate sense                                             0.18        0.13
+Non-overlap generator                                  0.33        0.27
 Through the switches, less stored energy               0.34        0.34
-Total                                                  3.12        2.96
+Total                                                  3.12        2.97
 =====================================================  ==========  =========
 
 A 0 V source in series with the VOUT terminals of each group shows that the
@@ -218,13 +220,18 @@ cycle).
 1.6 Converter checks
 --------------------
 
-The whole converter was run on the schematic at two points.
+The whole converter was run on the schematic at three points.
 ``signoff sim signoff/amrhalfrail.toml startup --corner ss_cold`` started
-from 0 V with 200 uA and settled in 1.16 us with the present cells, with a
-final Vout/Vin of 0.467. Two intermediate revisions read 1.26 us and
-1.41 us with the same final ratio, and these notes gave 1.01 us and 0.475
-for the previous revision.
-The steady run below was made with the previous revision and has not been
+from 0 V with 200 uA and settled in 1.56 us with the present cells, with a
+final Vout/Vin of 0.461. A plain ngspice rerun of the same deck with the
+non-overlap generator from before the square-up keepers gave the same
+1.56 us and 0.461. These notes gave 1.16 us and 0.467 for that generator
+with the start-up bench as it was then, and the bench has changed since
+(8.2). Earlier revisions read 1.26 us, 1.41 us and 1.01 us.
+``signoff sim signoff/amrhalfrail.toml steady --corner ff_hot --at
+iload=200e-6`` read 70.13 % with the present cells, against 70.07 % before
+the keepers (8.3), with a Vout/Vin of 0.4729 and 29.1 mV of ripple.
+The steady run below was made with an earlier revision and has not been
 repeated. ``signoff sim signoff/amrhalfrail.toml steady --corner tt
 --at iload=50e-6`` stopped with "timestep too small" at 5.331 us, 0.95 ns
 after a falling CK edge. A rerun of that deck saved the front end up to the
@@ -238,6 +245,73 @@ points high before, so the trapezoidal figure is the one to quote. The
 controller still runs bursts of four periods, and the first cut read
 38.2 % at this point.
 
+1.7 Energy at ff_hot
+--------------------
+
+The rout bench read 3.83 pJ a period at ff_hot against 2.96 pJ at tt, 29 %
+more where the square of VIN explains 21 %. The supply of a scratch copy of
+the rout deck was split by device group at both corners, as in 1.4, with a
+0 V meter on every device that touches VIN. The next table gives the
+present cell at tt and ff_hot, and ff_hot before the square-up keepers of
+section 2.
+
+=====================================================  =======  =========  =========
+Group                                                  tt       ff_hot     ff_hot
+                                                       (pJ)     before     present
+                                                                (pJ)       (pJ)
+=====================================================  =======  =========  =========
+Full-swing gates, step and rail devices                0.92     1.17       1.16
+Top gates and their drivers                            0.89     1.15       1.14
+Phase inverters and delayed phases                     0.18     0.22       0.23
+Step-command gates                                     0.24     0.32       0.34
+Gate sense                                             0.13     0.20       0.20
+Non-overlap generator                                  0.27     0.47       0.36
+Through the switches, less stored energy               0.34     0.29       0.28
+Total                                                  2.97     3.83       3.71
+=====================================================  =======  =========  =========
+
+The gates draw 27 to 29 % more at ff_hot, a little more than the supply
+explains, because the fast devices hold more gate charge between VOUT and
+VIN. Current probes on the drivers of one top gate and one bottom gate
+found no overlap of note. The top-gate pull-up and the pull-downs to VOUT
+pass 3 fC a period together at tt and 8 fC at ff_hot, and the rail and
+step devices of the bottom gate never conduct together. No switch conducts
+with its opposite, and the energy through the switches is lower at
+ff_hot than at tt. The non-overlap generator drew 78 % more, because its
+square-up output drifted off its rail at every CK edge, and the keepers
+took 0.12 pJ of that away. The step-command gates, the phase inverters and
+the gate sense keep 30 to 50 % more than at tt, spread over many small
+gates with slow inputs, and together hold about 0.05 pJ beyond what the
+supply and the gate charge explain.
+
+A scratch copy of the steady deck at ff_hot and 200 uA with the supply
+groups of the no-load bench on their own meters (plain ngspice, schematic)
+shows what this is worth under load. The matrix drew 3.42 pJ a period more
+than the ideal 2:1 draw for the charge delivered, against 3.36 pJ for the
+matrix alone in the rout deck, so the rout figure holds under load. Over
+the 45-cycle window the losses were 61.6 pJ in switching, 59.1 pJ clocked
+(29.5 pJ of it in the controller) and 18.8 pJ in R_out, so 0.1 pJ a period
+is worth about 0.28 points of efficiency there. The keepers saved only
+0.009 pJ a cycle in the non-overlap group of that run (0.242 against
+0.232 pJ) and moved the efficiency from 70.07 % to 70.13 %, far less than
+the 0.12 pJ a period of the rout bench, where EN stays high. The bench's
+mirror sink drew 234 uA at that corner.
+
+The no-load account of 8.3 read 4.93 pJ a period at ff_hot before and after
+the keepers (noload bench, signoff sim, schematic). It divides the whole
+supply of the matrix by the number of periods, one in 32 cycles at no load,
+and leaves the non-overlap generator to its own meter. A scratch copy of
+the rout deck that switches one period in 32 cycles, with no load and no
+other block, read 4.09 pJ a period for the matrix after the change of
+stored energy, against 3.36 pJ in continuous switching. The difference is
+the leakage of the matrix over 31 idle cycles, 0.021 pJ a cycle from VIN
+and 95 nA from VOUT at ff_hot against 0.0006 pJ and 3 nA at tt (1.5). The
+remaining 0.8 pJ at ff_hot, and about 0.5 pJ at tt by the same arithmetic,
+is the charge that the rest of the converter and the bench's idle sink take
+from VOUT between periods, which the matrix supplies. It was not split
+further. Both terms are spread over more periods as the load rises, and at
+200 uA they add only the 0.06 pJ above.
+
 2. Non-overlap generator
 ========================
 
@@ -249,14 +323,34 @@ square-up inverters see slow inputs, so each is a clocked inverter whose
 pull-up is enabled only while CK is at one level and whose pull-down only
 while it is at the other. A stage is clocked so that the edge it makes after
 a CK edge is the enabled one. No stage then carries a through current on
-a slow edge, and the clocked energy falls to 0.086 pJ a cycle at tt with EN
-low (rout bench), against 0.154 pJ for the first cut in a scratch copy of
-the rout deck. The same scratch deck puts 0.028 pJ in the clock buffer,
-0.032 pJ in the two delay stages and 0.026 pJ in the square-up and its
+a slow edge, and the clocked energy is 0.092 pJ a cycle at tt with EN low
+(rout bench), against 0.154 pJ for the first cut in a scratch copy of the
+rout deck. The same scratch deck puts 0.028 pJ in the clock buffer,
+0.032 pJ in the two delay stages and 0.031 pJ in the square-up and its
 loads, so the 0.05 pJ aimed at is not reached. Most of what is left is the
-gate area of the long stages and the load of the enable latch. D2, CKDB and CKD
-float at their last level for up to D after each CK edge, which is short
-against the leakage of those nodes. The delay D is defined from CK falling
+gate area of the long stages and the load of the enable latch. D2 floats at
+its last level for up to D after each CK edge, which is short against the
+leakage of that node.
+
+Each CK edge kicks D1 about 0.7 V beyond the rails through the long gates
+of the first stage, and D1 kicks the floating D2 by about 0.5 V through the
+long gates of the second. At ff_hot the half of the square-up that the new
+clock level enables then pulled CKDB 0.35 V off its rail for the 6 to 7 ns
+until the real edge. The CKD inverter, the request NAND and the gates behind
+it drew a through current, and the PMOS of the enable latch, gated by CKDB,
+sat 0.35 V from off while the latch was closed. A weak keeper beside each
+clock device of the square-up (0.15 um / 0.5 um, gated by CKD) lets the D2
+device that holds the present level keep holding it and turns off once CKD
+follows the new level, so CKDB now dips for less than 1 ns. The keepers cut
+0.12 pJ a period at ff_hot in the rout bench and cost 0.005 pJ a cycle at
+tt. Moving the clock devices of the second stage next to D2 removed the
+kick itself and brought the clocked energy at ff_hot to 0.135 pJ a cycle,
+but the inner nodes of that stage then shared their charge with D2 at each
+CK edge. D fell to 6.87 ns at ff_hot, phase B lost 2.5 ns at ss_cold and
+R_out there rose to 88.2 Ohm, and the longer stages that restored D took
+back the saving, so that order was not kept.
+
+The delay D is defined from CK falling
 at the pin to CKD falling, the instant at which the enable latch closes, as
 in the architecture, section 3. An enable latch, transparent while CKD is
 high, holds EN, and the gating reads LATQ, an inverter behind the latch, so
@@ -282,9 +376,9 @@ bench). Every corner is inside the 0.3 to 2 ns window and D is inside 7 to
 =========  ========  ===============  ==============  ==============
 Corner     D (ns)    CK to PB (ns)    Dead min (ns)   Dead max (ns)
 =========  ========  ===============  ==============  ==============
-tt         8.58      10.14            0.46            1.30
-ss_cold    11.00     13.32            0.47            1.94
-ff_hot     7.68      8.91             0.32            0.99
+tt         8.65      10.22            0.45            1.29
+ss_cold    11.03     13.32            0.46            1.94
+ff_hot     7.82      9.06             0.32            0.99
 =========  ========  ===============  ==============  ==============
 
 The longest dead times are at the bottom node. The bottom NMOS counts as
@@ -301,9 +395,10 @@ of benches/deadtime.sp took about 15 CPU-seconds in plain ngspice.
 
 At the crossing of fast devices and hot with the low supply (ff, 1.08 V,
 70 C, bcs capacitors), signoff sim runs of the schematic at ff_hot with vdd
-set to 1.08 gave D = 9.77 ns and 0.55 to 1.42 ns of dead time (deadtime
-bench), and 59.4 Ohm, 2.39 pJ and 0.094 pJ a cycle with EN low (rout
-bench).
+set to 1.08 gave D = 9.91 ns and 0.53 to 1.42 ns of dead time (deadtime
+bench), and 59.4 Ohm, 2.41 pJ and 0.098 pJ a cycle with EN low (rout
+bench). Before the square-up keepers the same runs read 9.77 ns, 0.55 to
+1.42 ns, 2.39 pJ and 0.094 pJ.
 
 3. Comparator
 =============
