@@ -342,8 +342,10 @@ sat 0.35 V from off while the latch was closed. A weak keeper beside each
 clock device of the square-up (0.15 um / 0.5 um, gated by CKD) lets the D2
 device that holds the present level keep holding it and turns off once CKD
 follows the new level, so CKDB now dips for less than 1 ns. The keepers cut
-0.12 pJ a period at ff_hot in the rout bench and cost 0.005 pJ a cycle at
-tt. Moving the clock devices of the second stage next to D2 removed the
+0.12 pJ a period at ff_hot in the rout bench, where EN stays high. Their
+own gate and fight cost a little on every cycle, and in the no-load bench
+the non-overlap group read 0.098, 0.071 and 0.144 pJ a cycle at tt,
+ss_cold and ff_hot against 0.093, 0.070 and 0.142 pJ before. Moving the clock devices of the second stage next to D2 removed the
 kick itself and brought the clocked energy at ff_hot to 0.135 pJ a cycle,
 but the inner nodes of that stage then shared their charge with D2 at each
 CK edge. D fell to 6.87 ns at ff_hot, phase B lost 2.5 ns at ss_cold and
