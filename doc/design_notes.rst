@@ -99,7 +99,7 @@ Corner     R_out (Ohm)  Energy (pJ)  Clocked (pJ)
 =========  ===========  ===========  ============
 tt         54.3         2.97         0.092
 ss_cold    86.0         2.36         0.065
-ff_hot     55.7         3.71         0.163
+ff_hot     55.8         3.71         0.163
 =========  ===========  ===========  ============
 
 The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ. An
