@@ -105,8 +105,8 @@ ff_hot     55.8         3.71         0.163
 The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ. An
 earlier revision, with larger step devices, sense stacks and phase
 buffers, read 54.0, 85.8 and 55.3 Ohm and 3.12, 2.46 and 4.06 pJ. The cell
-before the square-up keepers of section 2 read the same R_out, 2.96, 2.36
-and 3.83 pJ, and 0.086, 0.063 and 0.164 pJ a cycle.
+before the square-up keepers of section 2 read R_out within 0.1 Ohm of
+these, 2.96, 2.36 and 3.83 pJ, and 0.086, 0.063 and 0.164 pJ a cycle.
 
 1.4 Energy
 ----------
