@@ -25,16 +25,23 @@ CORE_RIGHT = [
 ]
 CORE_RIGHT_LATCH = ("xlp2", "pmos", "x2",   "x1",     "p2",    3.0,   0.13,  1)
 CORE_RIGHT_WELL  = ("xy1p", "pmos", "y1",   "x1",     "VIN",   2.0,   0.13,  1)
-OUTPUT_N = [
+# SR latch split by its inputs: the q half beside x2's read inverter, the qb
+# half and the output inverter beside x1's, so y1 and y2 stay short. q and
+# qb cross the core, but they change only when the decision does.
+OUTPUT_LEFT_N = [
     ("xs1n",  "nmos", "q",     "y2",     "sq",    1.2,   0.13,  1),
     ("xs2n",  "nmos", "sq",    "qb",     "VSS",   1.2,   0.13,  1),
+]
+OUTPUT_LEFT_P = [
+    ("xs1p",  "pmos", "q",     "y2",     "VIN",   1.2,   0.13,  1),
+    ("xs2p",  "pmos", "q",     "qb",     "VIN",   1.2,   0.13,  1),
+]
+OUTPUT_RIGHT_N = [
     ("xs3n",  "nmos", "qb",    "y1",     "sqb",   1.2,   0.13,  1),
     ("xs4n",  "nmos", "sqb",   "q",      "VSS",   1.2,   0.13,  1),
     ("xon",   "nmos", "FIRE",  "qb",     "VSS",   0.75,  0.13,  1),
 ]
-OUTPUT_P = [
-    ("xs1p",  "pmos", "q",     "y2",     "VIN",   1.2,   0.13,  1),
-    ("xs2p",  "pmos", "q",     "qb",     "VIN",   1.2,   0.13,  1),
+OUTPUT_RIGHT_P = [
     ("xs3p",  "pmos", "qb",    "y1",     "VIN",   1.2,   0.13,  1),
     ("xs4p",  "pmos", "qb",    "q",      "VIN",   1.2,   0.13,  1),
     ("xop",   "pmos", "FIRE",  "qb",     "VIN",   1.5,   0.13,  1),
@@ -122,9 +129,9 @@ RISER_OFFSET = 0.9    # p1 and p2 risers each side of the ckd riser
 # x1, x2, p1 and p2 lie nearest the rows and mirror each other about the
 # middle of the latch and of the input pair, which stand one above the other.
 # Nets named together share a track side by side.
-UPPER_A = ["x1 x2", "p1 p2", "", "VSS", "y1 ckd1", "y2", "q", "qb ckd", "sq",
-           "sqb", "FIRE", "trimb4", "trimb3", "trimb2", "trimb1", "trimb0", "VIN"]
-LOWER_A = ["ckd", "x1", "x2", "", "y1 ckd1", "y2", "q", "qb", "CK",
+UPPER_A = ["x1 x2", "p1 p2", "", "VSS", "trimb0 ckd1 y2 y1", "trimb2 q", "trimb1 ckd qb",
+           "trimb3 sq sqb", "trimb4 FIRE", "VIN"]
+LOWER_A = ["ckd", "x1", "x2", "", "ckd1 y2 y1", "q", "qb", "CK",
            "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 # The local source nodes share a track; sn sits beside sp and takes its own
 LOCAL = " ".join(device[2] for device in HALF_LEFT + HALF_RIGHT
@@ -184,11 +191,9 @@ def lower_row(cell, x):
     x = well(cell, "VIN", CLOCK_P, x + GROUP_GAP - GAP)
 
     x = cell.tap("VSS", x - WELL_GAP + GROUP_GAP) + GAP
-    x = place(cell, OUTPUT_N, x, tie="VSS")
-    x = feeds(cell, ["y1", "y2", "q", "qb"], x)
-    x = well(cell, "VIN", OUTPUT_P, x + GROUP_GAP - GAP)
-
-    x = well(cell, "VIN", [CORE_LEFT_WELL], x)
+    x = place(cell, OUTPUT_LEFT_N, x)
+    x = feeds(cell, ["y2", "q"], x)
+    x = well(cell, "VIN", OUTPUT_LEFT_P + [CORE_LEFT_WELL], x + GROUP_GAP - GAP)
     x = well(cell, "p1", [CORE_LEFT_LATCH], x)
     x = cell.tap("VSS", x - WELL_GAP + GROUP_GAP) + GAP
     x = place(cell, CORE_LEFT, x)
@@ -198,7 +203,10 @@ def lower_row(cell, x):
     x = place(cell, CORE_RIGHT, x, mirror=True)
     x = cell.tap("VSS", x) + GROUP_GAP
     x = well(cell, "p2", [CORE_RIGHT_LATCH], x, tie_first=False)
-    well(cell, "VIN", [CORE_RIGHT_WELL], x, tie_first=False)
+    x = well(cell, "VIN", [CORE_RIGHT_WELL] + OUTPUT_RIGHT_P, x, tie_first=False)
+    x = feeds(cell, ["y1", "qb"], x - WELL_GAP + GROUP_GAP)
+    x = place(cell, OUTPUT_RIGHT_N, x)
+    cell.tap("VSS", x)
     return middle
 
 
