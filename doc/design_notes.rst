@@ -555,14 +555,18 @@ during a burst opens a burst of two enabled cycles (BURST_CYCLES), and each
 further decision restarts the count. A later decision, at light load, opens
 a burst of one cycle (LIGHT_CYCLES). ``update`` rises at the rising edge
 that ends the last burst cycle and falls just after the next falling edge,
-where V_PAST is held together with V_NOW.
+where V_PAST is held together with V_NOW. A burst that runs through the
+forced update ends one cycle after it, since the comparator cannot fire at
+an update edge, and its own update follows the forced one at the next rising
+edge.
 
-The PAS counter counts the rising edges since the last update. At a count of
-31 with no burst running it enables one cycle (FORCED_CYCLES), so the forced
-update falls exactly 32 cycles after the last one. At a count of 31 the
-update is also forced in mid-burst. An update is forced at reset release
-(the update pulse is high during reset) and whenever the synchronised mode
-changes, where freeze and constant density mask it at the output. The
+The PAS counter counts the rising edges since the last update. At a count
+of 31 with no burst running it enables one cycle (FORCED_CYCLES), so the
+forced update falls exactly 32 cycles after the last one. At a count of 31
+the update is also forced in mid-burst. An update is forced at reset
+release (the update pulse is high during reset) and whenever the
+synchronised mode changes. Freeze and constant density mask it at the
+output with a register that is set before the new mode acts (6.2). The
 choice of two periods at heavy load, one at light load and one forced
 period is made in 6.6.
 
@@ -585,28 +589,48 @@ mode_sync                3     the same gated edge
 burst_left               1     sequence_clock
 update_mark              1     sequence_clock
 update_taken             1     falling edge of sequence_clock
+update_masked            1     falling edge of sequence_clock, gated while the
+                               mask would keep its value
 =======================  ====  ===============================================
 
-The sequence gate ticks while a burst or a trigger is pending and at the
-rising edge that starts an update. ``update`` is high while update_mark and
-update_taken are equal. update_mark turns at the rising edge that starts an
-update, and update_taken takes its complement at the next falling edge, so
-an update costs one tick of the gate. The strobe of the previous controller
-was set and cleared by the gate, which took a second tick and clocked three
+The sequence gate ticks while a burst or a trigger is pending, at the
+rising edge that starts an update, and while the two synchroniser stages
+differ. ``update`` is high while update_mark and update_taken are equal.
+update_mark turns at the rising edge that starts an update, and
+update_taken takes its complement at the next falling edge, so an update
+costs one tick of the gate. The strobe of the previous controller was set
+and cleared by the gate, which took a second tick and clocked three
 registers on each. The pulse also clears pas_count[4:1], which releases at
-the falling edge, while bit 0 is still low. The count is zero only in the
-cycle after an update or a reset, so an update due at the next rising edge
-gives no second pulse, as the strobe gave none. Both registers reset to
-zero, so ``update`` is high during reset and falls at the first clock edge
-after release.
+the falling edge, while bit 0 is still low. Every update due at a rising
+edge starts a pulse, also one due at the edge right after another update.
+The strobe controller and the first update pulse gave no second pulse
+there, and the update of a burst that ran through the forced update was
+lost (failure note "the update after a burst was lost behind a forced
+update"). Both registers reset to zero, so ``update`` is high during reset
+and falls at the first clock edge after release.
+
+Freeze and constant density mask ``update`` with update_masked. A mask
+decoded from mode_sync changed just after the rising edge of the forced
+update that enters either mode and cut that pulse short while CK was high.
+update_masked is taken at a falling edge from the mode that the next rising
+edge leaves in mode_sync. That is mode_meta when the stages differ and
+pas_count[1] is high, since an update then clears pas_count[1] and clocks
+the synchroniser, and mode_sync otherwise. Its gate sits on the inverted
+sequence clock and opens only when that mode would change the mask, so with
+steady pins the register is never clocked, and the mask changes only in a
+cycle that starts with no update.
 
 pas_count[1] falls every fourth cycle, and at every update that clears a
-count of two or more. Updates are at least three cycles apart, so the mode
-synchroniser never stalls and a mode change takes effect within eight
-cycles. Its gate opens only while MODE differs from mode_meta or the two
-stages differ, so with steady pins neither stage is clocked. The gate latch
-sees the asynchronous pins and can end late, but only while the stages
-agree, and a short clock then reloads mode_sync with its own value.
+count of two or more. Updates are at least three cycles apart, except for
+the update of a burst that runs through the forced update, which comes at
+the next rising edge. The forced update has cleared a count of 31, and the
+update after the pair is again at least three cycles later, so the mode
+synchroniser never stalls. A mode change takes effect within eight cycles,
+or nine when such a pair comes while it is on its way. Its gate opens only
+while MODE differs from mode_meta or the two stages differ, so with steady
+pins neither stage is clocked. The gate latch sees the asynchronous pins
+and can end late, but only while the stages agree, and a short clock then
+reloads mode_sync with its own value.
 
 6.3 Co-simulation
 -----------------
@@ -663,6 +687,7 @@ Controller                                  tt         ss_cold    ff_hot
 Quarter clock gate, update_taken on clk     0.390      0.316      0.510
 One clock gate, mode synchroniser rippled   0.324      0.264      0.429
 Update pulse, synchroniser gated            0.273      0.223      0.368
+Second update pulse, update mask register   0.262      0.214      0.356
 ==========================================  =========  =========  =========
 
 By instance at tt, bit 0 of the counter takes 99 fJ a cycle, bit 1 50 fJ,
@@ -749,6 +774,49 @@ area mapping (strash, map -a, topo) read 0.274 and 0.560 pJ on the
 controller as kept, and was not taken, since its gain sits in the mapping
 of the counter's clear and decodes, not in the clocking.
 
+The second pulse after a forced update and the update mask of 6.2 were
+chosen the same way, replayed from the cosim-check run at tt and from a
+steady run at ff_hot and 200 uA with the drawn comparator. The table gives
+each way of masking, all with the second pulse. The pulse alone saves
+energy (second row), because the zero-count decode that blocked it switched with the
+counter. A mask taken from mode_meta at every tick masks updates in the
+cycles before the new mode acts, so its outputs differ from the reference's.
+A mask clocked at the rise of pas_count[1] gave the same outputs and the
+least energy at heavy load, but the counter's clear race still cut UPDATE
+short in the netlist (failure note "UPDATE fell in mid-cycle on entry to
+freeze or constant density"). A mask flip-flop clocked on every tick of
+the sequence gate reads 0.652 pJ at heavy load, so the kept mask has a gate
+of its own.
+
+==========================================  =========  ==============
+Controller                                  tt, FIRE   ff_hot, 200 uA
+                                            low (pJ)   (pJ)
+==========================================  =========  ==============
+Update pulse, reference                     0.273      0.638
+Second pulse, mask decoded from mode_sync   0.265      0.614
+Mask from mode_meta at every tick           0.263      0.647
+Mask at the rise of pas_count[1]            0.274      0.621
+Mask on every tick, coming mode             0.265      0.652
+Mask behind its own gate, kept              0.262      0.639
+==========================================  =========  ==============
+
+The steady bench at ff_hot and 200 uA with the kept controller (signoff
+sim, drawn comparator) gave the figures below. The same run's inputs
+replayed into the reference give 0.638 pJ and 67.63 %, so the corrections
+cost the loop nothing at heavy load. The drawn comparator fires more often
+than the schematic one did in the earlier table, and the efficiency misses
+the specification's 70 % at this corner with either controller.
+
+==========================================  ==========
+Steady bench, ff_hot, 200 uA                Value
+==========================================  ==========
+Vout/Vin                                    0.4786
+Ripple (mV)                                 20.54
+Pulse density                               0.5
+Controller (pJ a cycle)                     0.639
+Efficiency (%)                              67.62
+==========================================  ==========
+
 6.5 Verification
 ----------------
 
@@ -757,11 +825,16 @@ burst length and its extension, the update edge, the PAS interval with and
 without a continuous burst, a fired burst over the PAS start, the update at
 reset release and after every mode change, every mode's outputs, and known
 outputs after reset, and the burst length on each side of the heavy-load
-window. It is written for any BURST_CYCLES, LIGHT_CYCLES and FORCED_CYCLES.
-With 2, 1 and 1 it passed 1933 checks with no failure, and copies with 4, 1
-and 4, 5, 1 and 1, 3, 1 and 1, and 2, 2 and 2 passed as well. The reset now starts with a
-falling edge of rst_n, since the asynchronous resets act on the edge in
-simulation. The controller with the update pulse passes the same checks.
+window. It also releases FIRE at a forced update, which a burst running
+through it must follow with an update of its own one cycle later, and a
+monitor checks that every UPDATE fall outside reset comes while CK is low.
+It is written for any BURST_CYCLES, LIGHT_CYCLES and FORCED_CYCLES. With 2,
+1 and 1 it passed 2100 checks with no failure, and copies with 4, 1 and 4,
+5, 1 and 1, 3, 1 and 1, and 2, 2 and 2 passed as well. The controller
+before the second pulse and the update mask fails both new checks. The
+reset now starts with a falling edge of rst_n, since the asynchronous
+resets act on the edge in simulation. The controller with the update pulse
+passes the same checks.
 
 The update pulse and the gated synchroniser were also compared with the
 strobe controller in a scratch Icarus bench, both instances driven by the
@@ -774,6 +847,20 @@ synthesised netlists of both, simulated with the kit's Verilog cell models
 and 20 ps on every primitive, gave the same outputs except within 0.25 ns
 of a reset being asserted. That comparison also showed a race in the
 counter, which both netlists share (doc/failures/controller_ripple_clear_race.md).
+
+The second pulse and the update mask were compared in the same scratch
+bench with the update pulse that had only the second pulse added, in three
+seeds of 60,000 cycles with 2, 1 and 1 and one each with 1, 1 and 1, 4, 1
+and 4, 3, 2 and 2, and 2, 2 and 1. The outputs never differed, over about
+1,500 mode changes and between 120 and 5,000 pairs of updates one cycle
+apart in each seed. UPDATE fell while CK was high only on a change from
+trim mode straight to freeze or constant density, since UPDATE in trim mode
+is the decoded mode, and after a reset released while CK was low. The
+reference fell there too, and besides gave 240 to 290 runts a seed on entry
+to freeze or constant density. The synthesised netlists of both, simulated
+as above, differed only within 400 ns of a mode change that the counter's
+race brought one quarter period early, and the new netlist cut no UPDATE
+pulse short.
 
 6.6 Periods per burst
 ---------------------

@@ -67,19 +67,18 @@ module controller #(
     logic                 update_mark;
     logic                 update_taken;
     logic                 update_pulse;
+    logic                 update_masked;
 
     // ------------------------------------------------------------ mode decode
-    logic constant_mode, freeze_mode, observe_mode, trim_mode, loop_mode;
+    logic constant_mode, observe_mode, trim_mode, loop_mode;
 
     assign constant_mode = (mode_sync == MODE_CONSTANT);
-    assign freeze_mode   = (mode_sync == MODE_FREEZE);
     assign observe_mode  = (mode_sync == MODE_OBSERVE);
     assign trim_mode     = (mode_sync == MODE_TRIM);
     assign loop_mode     = !constant_mode && !trim_mode;
 
     // ------------------------------------------------------------ sequence terms
     logic burst, heavy, pas_start, trigger, active, burst_end, mode_change, quarter, update_set;
-    logic count_zero, update_start;
     logic [LEFT_BITS-1:0] left_next, fired_left;
 
     // A decision that comes within HEAVY_WITHIN cycles of the last update,
@@ -99,19 +98,11 @@ module controller #(
     assign quarter     = pas_count[1] && pas_count[0];
     assign update_set  = burst_end || (pas_count == PAS_LAST) || (mode_change && quarter);
 
-    // The count is zero only in the cycle after an update or a reset, so
-    // it stands for an update at the last rising edge. A second update in
-    // a row then gives no new pulse. A pulse still high at a rising edge
-    // (reset released while the clock is low) ends there unless an update
-    // is due.
-    assign count_zero   = (pas_count == '0);
-    assign update_start = update_set && (update_pulse || !count_zero);
-
     // ------------------------------------------------------------ outputs
     // en is combinational in fire: the enable latch of the non-overlap
     // generator takes it at the falling edge plus D, before any register here.
     assign en       = constant_mode || (loop_mode && active);
-    assign update   = trim_mode || (update_pulse && !constant_mode && !freeze_mode);
+    assign update   = trim_mode || (update_pulse && !update_masked);
     assign trimsel  = trim_mode;
     assign obssel   = observe_mode;
     assign test_out = trim_mode && fire;
@@ -121,13 +112,14 @@ module controller #(
     // that sees every clock. It ticks for a burst and for the rising edge
     // that starts an update. The mode synchroniser runs on the falling edge
     // of pas_count[1], which comes every fourth cycle and at each update
-    // that clears a count of two or more. Updates are at least three cycles
-    // apart, so it never stalls.
+    // that clears a count of two or more, so it never stalls. The sequence
+    // gate also ticks while the stages differ, so the update mask is set
+    // before the new mode acts.
     logic sequence_clock, quarter_clock, mode_clock;
 
     clock_gate sequence_gate (
         .clk        (clk),
-        .enable     (active || update_set || update_pulse),
+        .enable     (active || update_set || update_pulse || mode_change),
         .gated_clock(sequence_clock)
     );
 
@@ -172,6 +164,31 @@ module controller #(
         if (!rst_n) mode_sync <= MODE_NORMAL;
         else        mode_sync <= mode_meta;
 
+    // ------------------------------------------------------------ update mask
+    // Freeze and constant density take no update. mode_sync changes just
+    // after the rising edge that starts the forced update, so a mask decoded
+    // from it cut that pulse to a runt. The mask is taken at a falling edge
+    // from the mode that the next rising edge leaves in mode_sync, which is
+    // mode_meta when the stages differ and pas_count[1] is high, since an
+    // update then clears pas_count[1] and clocks the synchroniser. Its gate
+    // ticks only when that mode changes the mask, which happens in a cycle
+    // that starts with no update.
+    logic [2:0] coming_mode;
+    logic       coming_masked, mask_clock;
+
+    assign coming_mode   = (mode_change && pas_count[1]) ? mode_meta : mode_sync;
+    assign coming_masked = (coming_mode == MODE_CONSTANT) || (coming_mode == MODE_FREEZE);
+
+    clock_gate mask_gate (
+        .clk        (!sequence_clock),
+        .enable     (coming_masked != update_masked),
+        .gated_clock(mask_clock)
+    );
+
+    always_ff @(posedge mask_clock or negedge rst_n)
+        if (!rst_n) update_masked <= 1'b0;
+        else        update_masked <= coming_masked;
+
     // ------------------------------------------------------------ expander
     always_ff @(posedge sequence_clock or negedge rst_n)
         if (!rst_n) burst_left <= '0;
@@ -182,13 +199,17 @@ module controller #(
     // mark turns at the rising edge that starts an update and update_taken
     // follows at the next falling edge, so UPDATE is low again before the
     // next rising edge, where it would reopen the V_PAST sampler without its
-    // bottom-plate sequence. Both reset to zero, so UPDATE is high during
-    // reset.
+    // bottom-plate sequence. An update due at the very next rising edge, as
+    // when a burst runs through the forced update, starts a pulse of its
+    // own, since the comparator cannot fire at an update edge and the burst
+    // ends one cycle late. Both registers reset to zero, so UPDATE is high
+    // during reset. A pulse still high at a rising edge (reset released
+    // while the clock is low) ends there unless an update is due.
     assign update_pulse = (update_mark == update_taken);
 
     always_ff @(posedge sequence_clock or negedge rst_n)
         if (!rst_n) update_mark <= 1'b0;
-        else        update_mark <= update_taken ~^ update_start;
+        else        update_mark <= update_taken ~^ update_set;
 
     always_ff @(negedge sequence_clock or negedge rst_n)
         if (!rst_n) update_taken <= 1'b0;

@@ -105,6 +105,18 @@ module controller_tb;
         end
     endtask
 
+    // ------------------------------------------------------------ update edges
+    // UPDATE must fall while CK is low. A fall while CK is high holds V_PAST
+    // in mid-cycle, away from the edge where V_NOW is held.
+    always @(negedge update)
+        if (rst_n === 1'b1) begin
+            checks++;
+            if (clk !== 1'b0) begin
+                failures++;
+                $display("FAIL update fell while clk was high at %0t ns, mode %b", $time / 1000, dut.mode_sync);
+            end
+        end
+
     // ------------------------------------------------------------ log checks
     task automatic expect_en(input int first, input int last, input logic want);
         for (int n = first; n <= last; n++) expect_bit("en", n, en_log[n], want);
@@ -223,6 +235,25 @@ module controller_tb;
         run(N + 4, 1'b0);
         expect_single_burst("fired burst over the PAS start", start, L);
         expect_en(start + L + 1, start + L + 1, 1'b0);
+
+        // The comparator cannot fire at an update edge, because V_PAST and
+        // V_NOW are held there from the same output. A burst that runs into
+        // the forced update therefore ends one cycle later and needs an
+        // update of its own right after the forced one.
+        $display("check burst released at the forced update");
+        run(4, 1'b0);
+        for (int n = 0; n <= PAS && update_log[cycle] !== 1'b1; n++) step(1'b0);
+        last_update = cycle;
+        step(1'b0);
+        hold_start = cycle + 1;
+        run(last_update + PAS - 1 - cycle, 1'b1);
+        run(N + 4, 1'b0);
+        expect_update(last_update + 1, last_update + PAS - 1, 1'b0);
+        expect_update(last_update + PAS, last_update + PAS, 1'b1);
+        expect_en(hold_start, last_update + PAS + N - 2, 1'b1);
+        expect_en(last_update + PAS + N - 1, last_update + PAS + N + 3, 1'b0);
+        expect_update(last_update + PAS + N - 1, last_update + PAS + N - 1, 1'b1);
+        expect_update(last_update + PAS + N, last_update + PAS + N + 3, 1'b0);
 
         // trim
         $display("check trim mode");
