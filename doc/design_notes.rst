@@ -406,12 +406,13 @@ bench). Before the square-up keepers the same runs read 9.77 ns, 0.55 to
 =============
 
 The comparator is a PMOS-input StrongARM with a NAND SR latch behind it. It
-resets while CK is high and evaluates after CK falls, through a four-stage
+resets while CK is high and evaluates after CK falls, through a two-stage
 clock delay that lets both samplers finish their hold sequence first. In
-plain ngspice runs of the decision deck the delayed clock crossed half
-supply 0.70, 0.90 and 0.61 ns after CK at tt, ss_cold and ff_hot, about
-0.2 ns after the bottom plates of both samplers were grounded again. FIRE
-is high when INP - INN (V_PAST - V_NOW) exceeds the built-in offset dV.
+the decision decks on the extraction the delayed clock crossed half supply
+35, 52 and 40 ps after the bottom plates of the V_PAST sampler were grounded
+again at tt, ss_cold and ff_hot (plain ngspice, an earlier form of the
+drawn cell with the same delay). FIRE is high when INP - INN
+(V_PAST - V_NOW) exceeds the built-in offset dV.
 
 The input stage is built from segments, and each segment holds one PMOS on
 INP and one of equal size on INN behind a common source switch. Both held
@@ -425,14 +426,18 @@ corner.
 The offset comes from where the segments drain. The main pair (8 um on each
 input) drains to p1 and p2 as usual. A trim segment drains both of its
 devices to p1, so it adds current to the INP side, and a fixed segment of
-four finger pairs drains to p2 and takes from it. Trim bit n switches in
-2^n finger pairs of 0.15 um / 0.34 um, so TRIM[4:0] is offset binary and dV
-rises with the code. A dummy drain on p2 evens the drain area of the two
-nodes. A trim segment that is off floats at its source, and once p1 passes
-its gates by a threshold it takes charge from p1. At the operating level
-that happens after the decision, but with both inputs near 0 V it happens
-inside it, so a segment of eleven finger pairs held off on p2 takes the like
-charge from p2 (see 3.3).
+1.2 um a side drains to p2 and takes from it. Bits 2 to 4 switch in 1, 2
+and 4 fingers of 0.6 um / 0.34 um, bits 1 and 0 single fingers of 0.3 and
+0.15 um, so TRIM[4:0] is offset binary and dV rises with the code. A
+drain dummy on p2 makes the capacitance of p1 and p2 equal, so that dV
+follows the width ratio alone and holds over the corners. A trim segment
+that is off floats at its source, and once p1 passes its gates by a
+threshold it takes charge from p1. At the operating level that happens
+after the decision, but with both inputs near 0 V it happens inside it, so
+a segment of 1.8 um a side held off on p2 takes the like charge from p2
+(see 3.3). The larger segments and the main pair are drawn in two halves,
+each with its own source switch beside it, so the floating source nodes
+carry no wire.
 
 The SR latch reads x1 and x2 through inverters that switch near 0.7 V. A
 decision near threshold holds both nodes together near 0.4 V for a while,
@@ -443,28 +448,28 @@ pull both of its outputs down and could pass a runt to FIRE.
 -------------------------
 
 The table gives dV at a few codes from staircases of the trim deck of
-tools/trim.py, in ngspice at tt, 1.2 V and 27 C on the typical models
-without mismatch, through the test multiplexer and both samplers, on the
-schematic, with UPDATE driven every cycle as in trim mode.
+tools/trim.py (0.25 mV steps after a 1 mV search), in ngspice at tt, 1.2 V
+and 27 C on the typical models without mismatch, through the test
+multiplexer and both samplers, all three extracted, with UPDATE driven
+every cycle as in trim mode.
 
 ==========  ==========
 Code        dV (mV)
 ==========  ==========
-00000       -12.75
-00001       -10.75
-01111       15.75
-10000       17.50
-11110       41.00
-11111       42.50
+00000       below -12
+00001       -11.75
+01100       14.00
+01101       16.75
+01110       18.75
+01111       21.25
+10000       23.00
 ==========  ==========
 
-``python3 -m tools.trim --nominal`` on the same models finds the nominal
-code 01111 at 15.75 mV, with 17.5 mV at 10000. The range of -12.75 to
-42.5 mV covers the planned -10 to +40 mV, but its mean step of 1.78 mV and
-the 2.0 mV step from 00000 to 00001 exceed the 1.7 mV of the architecture,
-section 5. The staircase reads in 0.25 mV steps, so each step is known to
-about 0.25 mV. At the low end of the range the pair carries the least trim
-current, so one finger pair there moves the ratio most.
+``python3 -m tools.trim --nominal`` on the same netlist finds the nominal
+code 01101. The range reaches below -12 mV and covers the planned -10 to
++40 mV. The steps near the nominal code are 2.0 to 2.75 mV, above the
+1.7 mV of the architecture, section 5, since the drawn p1 and p2 carry more
+capacitance for the same segment current.
 
 3.2 Decision time, drift and energy
 -----------------------------------
@@ -476,32 +481,28 @@ cycles, which give the decision time and the comparator energy (its own
 supply), and then 0.05 mV below and above it. A near-threshold decision
 passes if FIRE crosses 0.2 VIN and 0.8 VIN at most once each and ends
 outside that band. The table gives the figures of ``signoff sim`` on the
-schematic, with dV at the nominal code from the drift bench.
+extracted comparator at code 01101, with the decision time of
+benches/cmp_decision.sp (20 mV outside the trim range, ``signoff run`` of
+signoff/comparator.toml) beside it.
 
-=========  ===========  ==========  ===========  ============  ==============
-Corner     t_dec (ns)   dV (mV)     Runts        Energy (pJ)   Planned (mV)
-=========  ===========  ==========  ===========  ============  ==============
-tt         1.79         16.0        0            0.135         15.0
-ss_cold    3.81         16.0        0            0.094         13.6
-ff_hot     1.28         19.0        0            0.199         17.2
-=========  ===========  ==========  ===========  ============  ==============
+=========  ============  ============  ==========  =====  ============
+Corner     t_dec at      t_dec 20 mV   dV (mV)     Runts  Energy (pJ)
+           2 mV (ns)     outside (ns)
+=========  ============  ============  ==========  =====  ============
+tt         1.73          1.54          16.5        0      0.282
+ss_cold    4.45          3.78          15.3        0      0.211
+ff_hot     1.06          0.96          16.5        0      0.376
+=========  ============  ============  ==========  =====  ============
 
-The decision bench read dV as 15.53, 15.53 and 18.58 mV at tt, ss_cold
-and ff_hot, against 16.0, 16.0 and 19.0 mV from the 0.5 mV staircase of the
-drift bench. Every near-threshold decision ended full swing with a single
-FIRE edge and no simulator stop. At ss_cold three of the five
-near-threshold decisions went the wrong way, as expected 0.05 mV from a
-threshold that depends on the previous decision (see 3.4).
-
-The input pair runs in moderate inversion, so dV does not follow kT/q. It
-reads the same at ss_cold as at tt, and misses the planned drift by 2.4 mV
-at ss_cold and 1.8 mV at ff_hot. The tail is 1.4 um, wider than in the
-first cut, so that the later start of the evaluation still leaves a
-decision within 4 ns at ss_cold. The energy at tt (0.135 pJ a cycle, against
-0.149 pJ in the first cut) is still above the 0.08 pJ of the architecture,
-section 5.
-Most of it charges p1 and p2 to VIN in every evaluation, and each carries
-the drains of the main device and of 62 trim fingers or their dummy.
+dV now holds within 1.2 mV over the corners, inside the 13.6 to 17.2 mV that
+the architecture plans from kT/q. The decision 2 mV from threshold misses
+the 4 ns row at ss_cold by 0.45 ns, while the decision 20 mV outside the
+range meets its row. At ss_cold three of the five decisions 0.05 mV from
+threshold went the wrong way, as expected from a threshold that depends on
+the previous decision (see 3.4). The energy in this bench includes the SR
+latch and FIRE switching every cycle. It is about twice that of the
+schematic, since p1, p2, ckd, x1 and x2 charge their drawn wire every
+cycle (section 7.4).
 
 3.3 Input range
 ---------------
@@ -510,10 +511,16 @@ Start-up begins with both held nodes at 0 V, so the comparator must decide
 from there upward. benches/inputrange.sp steps the common mode from 0 V to
 0.6 VIN in steps of 0.1 VIN, with V_PAST 15 mV below V_NOW, where FIRE must
 stay low, and 45 mV above it, where FIRE must go high, at the nominal code.
-It found no wrong decision at tt, ss_cold or ff_hot (``signoff sim``,
-schematic). Without the segment held off on p2, the offset at 0 V lay
-between -20 and -15 mV at ss_cold, and with fifteen finger pairs there in
-place of eleven FIRE stayed low at 45 mV at ff_hot.
+On the extraction (``signoff sim``) it finds one wrong decision at tt and
+ff_hot and two at ss_cold. The first decision after power-up, at 0 V with
+every node at 0 V, fires at all three corners. A threshold staircase of
+the extraction with held inputs (plain ngspice, tt) reads -6, 14, 20 and
+13 mV at 0, 0.1, 0.48 and 0.6 VIN once the first cycle has passed. At
+ss_cold and 0.6 VIN the decision with V_PAST 45 mV above V_NOW is not made
+within 20 ns. Both misses are listed in ``signoff/pending``. The first is
+harmless in operation, where a decision that fires at power-up starts a
+burst that start-up needs anyway. The second lies above the operating level
+of 0.46 to 0.48 VIN.
 
 3.4 Trim procedure
 ------------------
@@ -1166,25 +1173,25 @@ deck allows for (section 4).
 7.4 Comparator
 --------------
 
-The comparator is drawn in two rows. The lower row holds the clock delay,
-the trim decode, the SR latch with the output inverters, and the latch core.
-The core is mirrored about its middle: x1, p1 and their devices on the
-left, x2, p2 and theirs on the right, with the right half drawn flipped.
-x1 and x2 share one track in the upper channel, each on its own half, and
-so do p1 and p2. The crossing of the cross-coupled gates lies in the lower
-channel, under a ckd track that both gate tracks pass at the same distance.
+The comparator is drawn in two rows. The lower row holds the trim decode,
+the clock delay, the q half of the SR latch, the latch core, and the qb
+half of the SR latch with the output inverter. The core is mirrored about
+its middle: x1, p1 and their devices on the left, x2, p2 and theirs on the
+right, with the right half drawn flipped. x1 and x2 share one track in the
+upper channel, each on its own half, and so do p1 and p2. Each half of the
+SR latch stands beside the read inverter that drives it, so y1 and y2 stay
+short, and q and qb cross the core, since they change only with the
+decision.
 
-The upper row holds the tail device among the source switches and the input
-pair. The pair is one array, mirrored about its middle: each device is
-split into two halves that stand at equal distances from the middle, so
-every INP and INN device has its centroid there. A device with an odd
-finger count leaves one finger to a middle group (bit 0 and the held-off
-segment). Shorted dummies end the array, and the p2 drain dummy stands in
-two halves at its ends. The middle of the array lies over the middle of
-the latch core, and p1 and p2 rise between them in a free slot, so the two
-nets mirror each other from the latch to the pair. The rows share VIN,
-VSS, ckd and the trim lines through columns at the left edge. Devices stand
-0.3 um apart in this cell, the least that their Metal1 landings allow.
+The upper row holds the input array, mirrored about its middle. Each of
+the main pair, the fixed segment, bits 3 and 4 and the held-off segment is
+split into two halves at equal distances from the middle, each half with
+its own source switch beside it. Bits 0 to 2 stand in the middle, each
+beside its switch, with the tail next to them. Shorted dummies end the
+array, and the p2 drain dummy stands in two halves at its ends. The middle
+of the array lies over the middle of the latch core, and p1, ckd and p2
+rise between them in a free slot. Pins stand at their drivers. The rows
+share VIN, VSS and the trim lines through columns at the left edge.
 
 The table gives the checks of signoff/comparator.toml.
 
@@ -1192,66 +1199,33 @@ The table gives the checks of signoff/comparator.toml.
 Check                   Result
 ======================  ==============================================
 DRC                     no violation
-LVS                     69 devices and 11 ports match
-Area                    7 811 um2 (185.3 um x 42.2 um)
-Wiring capacitance      707 fF in all
+LVS                     90 devices and 44 nets match uniquely
+Area                    3 023 um2 (89.0 um x 34.0 um)
+Wiring capacitance      289 fF in all
 ======================  ==============================================
 
 The table gives the wiring capacitance of the nodes that set the offset
-and the decision, from the extraction at tt.
+and the decision, from the extraction.
 
 =========  ===========  =========  ===========
 Node       Wiring (fF)  Node       Wiring (fF)
 =========  ===========  =========  ===========
-x1         6.8          x2         6.8
-p1         46.1         p2         50.5
-sp         20.4         sn         21.9
-tail       33.5         ckd        26.4
+x1         7.6          x2         7.6
+p1         22.2         p2         25.2
+y1         8.3          y2         8.4
+q          17.1         qb         17.6
+tail       26.4         ckd        11.8
 =========  ===========  =========  ===========
 
-About 21 fF of the p1 and p2 figures is the coupling between the two, which
-their common rise does not charge.
+p2 carries 3 fF more wire than p1 and p1 carries more drain junction, and
+the drain dummy sets the balance (doc/failures/layout_comparator_offset_drift.md).
 
-The bench benches/cmp_decision.sp drives the comparator alone at code 10010
-from two 400 fF held nodes behind 10 kOhm, with the differential 20 mV
-outside the trim range (+60 mV and -30 mV), and reads the decision time from
-CK falling to FIRE. The row holds it at 4 ns, the project's decision time.
-The figures below come from signoff sim of the schematic and signoff run on
-the extraction.
-
-=========  =================  =================
-Corner     Schematic (ns)     Extraction (ns)
-=========  =================  =================
-tt         1.66               5.33
-ss_cold    3.35               10.41
-ff_hot     1.20               3.78
-=========  =================  =================
-
-The drawn comparator decides three times slower than its schematic and misses
-the row at tt and ss_cold. The extraction with the wiring of one group of
-nodes removed at a time (plain ngspice, ss_cold, an earlier form of the
-cell) put about 2 ns on p1 and p2, 2 ns on the latch and SR latch nodes,
-1 ns on ckd and 1 ns on the source nodes. The tail and the latch are sized
-for the loads of the schematic, so they have to be sized again for about
-50 fF on each of p1 and p2, or the pair has to shrink.
-
-The offset moves too. A staircase of the same deck in 2 mV steps at code
-10010 (plain ngspice, one run a corner) gives the first level of INP - INN
-at which FIRE is high, as the table shows.
-
-=========  =================  =================
-Corner     Schematic (mV)     Extraction (mV)
-=========  =================  =================
-tt         22                 32
-ss_cold    22                 26
-ff_hot     26                 38
-=========  =================  =================
-
-The drawn cell adds 4 to 12 mV to dV at this code. On an earlier form of
-the cell, making the wiring of x1 and x2, p1 and p2, sp and sn, and INP and
-INN exactly equal in the extracted netlist moved dV by only 2 mV, so the
-shift comes from the added capacitance rather than from its imbalance. The
-trim search has not been run on the extraction.
+The first drawing put the pair in one row of 0.15 um fingers, 130 um long,
+with the switches at one end and four long-channel clock stages. It decided
+in 5.33, 10.41 and 3.78 ns at tt, ss_cold and ff_hot against 1.66, 3.35
+and 1.20 ns on its schematic. doc/failures/layout_comparator_decision_time.md
+tables the steps that brought the drawn cell to 1.54, 3.78 and 0.96 ns
+(benches/cmp_decision.sp, ``signoff run`` of signoff/comparator.toml).
 
 8. Whole converter
 ==================

@@ -33,7 +33,7 @@ The plan was read by reviewers who had no part in it, and each case below was wo
    * - 3
      - An offset made by a width ratio scales with the pair's I/gm, so strong inversion at ff_hot could double dV.
      - serious
-     - Trim at the operating level of 0.48 VIN. The pair could not stay in weak inversion and still decide within 4 ns at ss_cold, so dV reads 16.0, 16.0 and 19.0 mV at tt, ss_cold and ff_hot. This part of the fix is not met and is listed in ``signoff/pending`` (offset_ptat).
+     - Trim at the operating level of 0.48 VIN. The pair could not stay in weak inversion and still decide within 4 ns at ss_cold. On the drawn comparator, with the capacitance of p1 and p2 made equal, dV reads 16.5, 15.3 and 16.5 mV at tt, ss_cold and ff_hot at the nominal code, inside the planned 13.6 to 17.2 mV.
      - drift at every corner (offset_drift, stretch), decision (decision_time), steady at 200 uA and ff_hot (ripple)
    * - 4
      - Leaving trim mode with V_PAST 15 mV high keeps FIRE high, so the burst never ends and no update comes.
@@ -154,10 +154,47 @@ row or test that now covers it.
      - benches/include/capacitance.sp holds the decap, output and fly capacitors once, for the rout deck and tools/record.py. The decision bench measures dV at its own corner with the drift staircase first.
      - tests/test_record.py (output capacitance tests), tests/test_decision.py
 
-3. Changes since the reviews
-============================
+3. Review of the adaptive burst
+===============================
 
 The burst length that follows the load (F2) changes the timing of the
-architecture and has not had an independent review yet. It is listed in
-``signoff/pending``. The full-swing bottom NMOS and the OFFA and OFFB gate
-sense were read in the review of the first cut (F1 and finding 15).
+architecture, so the controller and its rule were read by a reviewer who
+had no part in them. Each finding was shown by a converter run or a bench
+case before its fix. The table gives each finding with its fix and what now
+covers it. The full-swing bottom NMOS and the OFFA and OFFB gate sense were
+read in the review of the first cut (F1 and finding 15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - ss_cold, 60 to 145 uA: the comparator fires six or more cycles after the update, so each burst has one period, and the mean output falls to 0.4514 VIN at 120 uA (steady on the schematic comparator). The vout_band row runs only at 20 and 200 uA.
+     - serious
+     - Not fixed. A window of fifteen cycles restores the floor but puts efficiency_50ua at ff_hot to 54.3 %, and the comparator fires about eight cycles after the update both at ff_hot and 50 uA and at ss_cold and 100 uA, so no window counted in cycles separates them. Listed in ``signoff/pending``.
+     - doc/failures/controller_light_burst_floor.md, steady at ss_cold and 60 to 150 uA (run outside CI)
+   * - A2
+     - ss_cold, 1 mA: a burst running through the forced update ends one cycle later, and the update it should take was blocked, so V_PAST was 33 cycles old at the next forced update.
+     - serious
+     - Every update that falls due starts its own pulse, also on the rising edge right after a forced update.
+     - tests/test_controller.py (case "burst released at the forced update")
+   * - A3
+     - Entering freeze or constant density: UPDATE fell about 1 ns after a rising edge, because its mask followed a mode register that changes there, so freeze held a mid-cycle sample.
+     - serious
+     - The mask is a register set at the falling edge from the mode that the synchroniser will hold next.
+     - tests/test_controller.py (monitor of every UPDATE fall)
+   * - A4
+     - With only the clock pin declared, OpenSTA leaves the clock pins of pas_count[4:1] and the mode synchroniser without a clock, and with generated clocks it reports removal violations of -0.22 to -0.49 ns on the clear of bits 3 and 4.
+     - serious for the flow
+     - Not fixed here. The flow's constraints must declare the generated clocks and state the clear exceptions with their reason, and the race of bit 1 with the clear (doc/failures/controller_ripple_clear_race.md) stays open.
+     - listed in ``signoff/pending`` (controller_flow)
+   * - A5
+     - ss_cold, 500 uA and 1 mA: the mean output is 0.444 and 0.435 VIN, and the steady bench's post-processing stops at 1 mA for too few bursts in its window.
+     - minor
+     - None. No row covers these loads.
+     - steady at ss_cold (run outside CI)
