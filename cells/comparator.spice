@@ -6,9 +6,9 @@
 
 * ---------------------------------------------------------------- clock delay
 * Evaluation starts once both samplers have opened their input switches and
-* grounded their bottom plates again. Two stages wait long enough at every
-* corner. The four stages of long-channel inverters that waited before took
-* 1.3 ns at ss_cold once drawn, inside the decision time.
+* grounded their bottom plates again, 35 to 52 ps earlier on the extraction.
+* Long-channel stages would wait longer, but four of them took 1.3 ns at
+* ss_cold with their drawn wire, all of it inside the decision time.
 xck1n  ckd1   CK     VSS  VSS sg13_lv_nmos w=0.15u  l=0.13u ng=1
 xck1p  ckd1   CK     VIN  VIN sg13_lv_pmos w=0.3u   l=0.13u ng=1
 xck2n  ckd    ckd1   VSS  VSS sg13_lv_nmos w=0.6u   l=0.13u ng=1
@@ -43,7 +43,8 @@ xtb0p  trimb0 TRIM0 VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 * the common centroid, each with its own switch beside it. A source node of
 * an unused segment floats, and once p1 passes the gates by a threshold it
 * takes charge from p1. With both inputs near 0 V that moved the offset by
-* tens of mV when the source nodes ran the length of the array.
+* tens of mV when the source nodes ran the length of the array. Segment x
+* is held off on p2, and its floating source takes the like charge from p2.
 
 * half a
 xswpa  spa    VSS    tail  VIN  sg13_lv_pmos w=2.4u    l=0.13u  ng=1
@@ -93,16 +94,15 @@ xsw0   s0     trimb0 tail  VIN  sg13_lv_pmos w=0.18u   l=0.13u  ng=1
 xpa0   p1     INP    s0    VIN  sg13_lv_pmos w=0.15u   l=0.34u  ng=1
 xna0   p1     INN    s0    VIN  sg13_lv_pmos w=0.15u   l=0.34u  ng=1
 
-* Segment x is held off on p2. Its floating source takes from p2 the charge
-* that the unused segments take from p1 near 0 V.
-* The dummy gives p2 the rest of the drain area of the trim segments on p1.
-* Without it the side with more drain area integrates onto more capacitance
-* and the offset shrinks.
+* The dummy makes the capacitance of p2, wire included, equal to that of p1,
+* so dV follows the width ratio alone. With 4 um dV fell by 1.8 mV from tt
+* to ff_hot, with 6.2 um it holds within 0.8 mV at code 01110.
 xdum   p2     VIN    VIN   VIN  sg13_lv_pmos w=6.2u    l=0.13u ng=4
 
 * ---------------------------------------------------------------- latch
 * Each cross-coupled PMOS sits in its own n-well tied to its source, so it
-* conducts without waiting for p1 or p2 to overcome the body effect.
+* conducts without waiting for p1 or p2 to overcome the body effect. The
+* devices are sized for the 8 fF of drawn wire on x1 and x2.
 xlp1   x1     x2     p1   p1  sg13_lv_pmos w=3u l=0.13u ng=1
 xlp2   x2     x1     p2   p2  sg13_lv_pmos w=3u l=0.13u ng=1
 xln1   x1     x2     VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
@@ -115,9 +115,11 @@ xrx1   x1     ckd    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xrx2   x2     ckd    VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---------------------------------------------------------------- SR latch
-* The latch reads x1 and x2 through inverters that switch near 0.7 V. A
+* The latch reads x1 and x2 through inverters that switch near 0.6 V. A
 * decision near threshold holds both nodes together near 0.4 V for a while,
 * and a NOR latch read directly would start to pull both of its outputs down.
+* The inverters and the NAND latch are sized for 8 and 17 fF of drawn wire
+* on y1, y2, q and qb, which took 1.4 ns of the decision at ss_cold.
 xy1n   y1     x1     VSS  VSS sg13_lv_nmos w=0.9u  l=0.5u  ng=1
 xy1p   y1     x1     VIN  VIN sg13_lv_pmos w=2u    l=0.13u ng=1
 xy2n   y2     x2     VSS  VSS sg13_lv_nmos w=0.9u  l=0.5u  ng=1

@@ -136,30 +136,31 @@ above it in steps, and searches TRIM for the code at which FIRE changes at
 Each budget is a design target inside a row of the specification or of the
 project. The table gives the target and the figure reached, with the bench
 that made it. Figures are at tt unless a corner is named, and come from the
-schematic with the test mux and both samplers extracted.
+converter with the test mux, both samplers and the comparator extracted and
+the other blocks as schematics.
 
 ==================================  ====================  ==========================  ===============
 Quantity                            Target                Reached                     Bench
 ==================================  ====================  ==========================  ===============
 R_out in continuous switching       90 Ohm at ss_cold     86.0 Ohm at ss_cold         rout
-Switching energy a period           0.8 pJ                2.96 pJ                     rout
+Switching energy a period           0.8 pJ                2.97 pJ                     rout
 Dead time at the switch gates       0.3 to 2 ns           0.32 to 1.94 ns             deadtime
-Delay D                             7 to 15 ns            7.7 to 11.0 ns              deadtime
-Clocked energy a cycle, all blocks  0.35 pJ               0.68 pJ                     noload
-Controller energy a cycle           0.4 pJ                0.32 pJ (0.74 at ff_hot)    noload, steady
-Comparator energy a cycle           0.08 pJ               0.11 pJ                     noload
-No-load input power                 16 uW                 15.2 uW                     noload
-Decision time                       4 ns at ss_cold       3.81 ns at ss_cold          decision
-dV at the nominal code              15 mV                 16.0 mV (code 01111)        drift
-dV over corners                     13.6 to 17.2 mV       16.0 to 19.0 mV             drift
-Trim range and step                 -10 to +40 mV, 1.7    -12.75 to 42.5 mV, 1.78     trim staircases
+Delay D                             7 to 15 ns            7.8 to 11.0 ns              deadtime
+Clocked energy a cycle, all blocks  0.35 pJ               0.73 pJ                     noload
+Controller energy a cycle           0.4 pJ                0.26 pJ (0.57 at ff_hot)    noload, steady
+Comparator energy a cycle           0.08 pJ               0.21 pJ                     noload
+No-load input power                 16 uW                 16.2 uW                     noload
+Decision time                       4 ns at ss_cold       4.45 ns at ss_cold          decision
+dV at the nominal code              15 mV                 16.5 mV (code 01101)        decision
+dV over corners                     13.6 to 17.2 mV       15.3 to 16.5 mV             decision
+Trim range and step                 -10 to +40 mV, 1.7    -12 to 42 mV or more, 2.75  trim staircases
 dV before trim, sigma               5 mV                  4.45 mV                     trim
 V_PAST droop over 32 cycles         1 mV at ff_hot        0.20 mV at ff_hot           droop
 ==================================  ====================  ==========================  ===============
 
-The clocked energy is the sum of the controller (0.32 pJ), the comparator
-(0.11 pJ), both samplers with the test mux (0.10 pJ), the non-overlap
-generator (0.09 pJ) and the sampling clock buffer (0.06 pJ). A flip-flop on
+The clocked energy is the sum of the controller (0.26 pJ), the comparator
+(0.21 pJ), both samplers with the test mux (0.10 pJ), the non-overlap
+generator (0.10 pJ) and the sampling clock buffer (0.06 pJ). A flip-flop on
 every clock costs about 100 fJ in the kit's Liberty, where the budget
 assumed 36 fJ, so the controller alone uses most of the 0.35 pJ. The switching energy is set by the switch gates
 and plates (about 1.75 pJ net at the R_out that the rows need) and by their

@@ -439,7 +439,7 @@ a segment of 1.8 um a side held off on p2 takes the like charge from p2
 each with its own source switch beside it, so the floating source nodes
 carry no wire.
 
-The SR latch reads x1 and x2 through inverters that switch near 0.7 V. A
+The SR latch reads x1 and x2 through inverters that switch near 0.6 V. A
 decision near threshold holds both nodes together near 0.4 V for a while,
 and a latch that read them directly, as in the first cut, would start to
 pull both of its outputs down and could pass a runt to FIRE.
@@ -463,11 +463,12 @@ Code        dV (mV)
 01110       18.75
 01111       21.25
 10000       23.00
+11110       above 42
 ==========  ==========
 
 ``python3 -m tools.trim --nominal`` on the same netlist finds the nominal
-code 01101. The range reaches below -12 mV and covers the planned -10 to
-+40 mV. The steps near the nominal code are 2.0 to 2.75 mV, above the
+code 01101. The range reaches from below -12 mV to above 42 mV, the limits
+of the staircase, and covers the planned -10 to +40 mV. The steps near the nominal code are 2.0 to 2.75 mV, above the
 1.7 mV of the architecture, section 5, since the drawn p1 and p2 carry more
 capacitance for the same segment current.
 
@@ -1191,7 +1192,10 @@ beside its switch, with the tail next to them. Shorted dummies end the
 array, and the p2 drain dummy stands in two halves at its ends. The middle
 of the array lies over the middle of the latch core, and p1, ckd and p2
 rise between them in a free slot. Pins stand at their drivers. The rows
-share VIN, VSS and the trim lines through columns at the left edge.
+share VIN, VSS and the trim lines through columns at the left edge. Below
+the upper row the VSS and VIN tracks lie between the devices and the held
+inputs, so that INP and INN couple alike to the drains of p1 and p2, and
+ckd runs farthest from them (doc/failures/layout_comparator_input_coupling.md).
 
 The table gives the checks of signoff/comparator.toml.
 
@@ -1200,8 +1204,8 @@ Check                   Result
 ======================  ==============================================
 DRC                     no violation
 LVS                     90 devices and 44 nets match uniquely
-Area                    3 023 um2 (89.0 um x 34.0 um)
-Wiring capacitance      289 fF in all
+Area                    3 003 um2 (90.0 um x 33.4 um)
+Wiring capacitance      302 fF in all
 ======================  ==============================================
 
 The table gives the wiring capacitance of the nodes that set the offset
@@ -1210,11 +1214,11 @@ and the decision, from the extraction.
 =========  ===========  =========  ===========
 Node       Wiring (fF)  Node       Wiring (fF)
 =========  ===========  =========  ===========
-x1         7.6          x2         7.6
-p1         22.2         p2         25.2
+x1         7.9          x2         7.8
+p1         22.3         p2         25.1
 y1         8.3          y2         8.4
-q          17.1         qb         17.6
-tail       26.4         ckd        11.8
+q          17.3         qb         17.8
+tail       26.3         ckd        11.4
 =========  ===========  =========  ===========
 
 p2 carries 3 fF more wire than p1 and p1 carries more drain junction, and
@@ -1263,7 +1267,9 @@ stage holds at every crossing.
 
 The front end was run through the decision, droop and inputrange benches,
 which hold the comparator, both samplers and the test mux (the samplers and
-the mux from their extraction). The table gives their figures.
+the mux from their extraction, the comparator as the schematic of its
+revision before the drawn one). The table gives their figures. The drawn
+comparator has not been run at the crossings.
 
 =============  ===========  ===========  ============  ============  ==========
 Corner         dV (mV)      t_dec (ns)   Energy (pJ)   Droop (mV)    Wrong
@@ -1290,9 +1296,10 @@ The converter benches run with trapezoidal integration at reltol 5e-4
 (doc/failures/converter_timestep.md). The steady deck at tt and 50 uA read
 60.08 % at reltol 1e-3 and 60.09 % at 5e-4 (plain ngspice reruns of the same
 run folder, windows of 90 and 83 cycles). At ff_hot and 200 uA, however, the
-sign-off runs read 68.17 % at 1e-3 and 70.07 % at 5e-4, so there the figure
-moves by about two points with the tolerance, and the row is met by
-0.07 points. The start-up deck runs at 2.5e-4, since at 5e-4 its run at tt
+sign-off runs read 68.17 % at 1e-3 and 70.07 % at 5e-4 (schematic
+comparator), so there the figure moves by about two points with the
+tolerance. With the drawn comparator the decks that stopped at 1e-3 run to
+the end, but the benches stay at 5e-4 for this reason. The start-up deck runs at 2.5e-4, since at 5e-4 its run at tt
 stopped in a regeneration at 1.18 us.
 
 8.3 Efficiency and energy account

@@ -122,7 +122,7 @@ DUMMY = ("dummy", "pmos", "VIN", "VIN", "VIN", 0.15, 0.34, 1)
 # ---------------------------------------------------------------- spacing
 TIE_SPACING = 8.0     # um from a tie to the next device, well inside the 20 um latch-up rule
 CLOSE = 0.3           # device to device
-MIDDLE_SLOT = 2.6     # free gap in the middle of both rows for the p1, ckd and p2 risers
+MIDDLE_SLOT = 3.6     # free gap in the middle of both rows for the p1, ckd and p2 risers
 RISER_OFFSET = 0.9    # p1 and p2 risers each side of the ckd riser
 
 # ---------------------------------------------------------------- tracks
@@ -137,8 +137,9 @@ LOWER_A = ["ckd", "x1", "x2", "", "ckd1 y2 y1", "q", "qb", "CK",
 LOCAL = " ".join(device[2] for device in HALF_LEFT + HALF_RIGHT
                  if device[0].startswith("xsw") and not device[2].startswith("sn"))
 UPPER_B = ["p1", "", "p2", "", "tail", "", LOCAL, "sna snb s2 s0 s1", "VIN"]
-LOWER_B = ["INP", "INN", "", "VIN", "VSS", "ckd", "trimb4", "trimb3", "trimb2", "trimb1",
-           "trimb0"]
+# The held inputs lie behind two static tracks, so that neither couples to
+# the p1 and p2 drains more than the other, and ckd lies farthest from them.
+LOWER_B = ["VSS", "VIN", "INP", "INN", "trimb4", "trimb3", "trimb2", "trimb1", "trimb0", "ckd"]
 # Nets that pass from the lower row to the upper one at the left edge; p1,
 # ckd and p2 pass in the middle
 RISERS = [("VIN", "up", "up"), ("VSS", "up", "down"),

@@ -38,7 +38,7 @@ The blocks and their ports are listed in the table below.
 
 OFFA and OFFB report that every switch of a phase is off, sensed at the switch gates, so the non-overlap latch turns a phase on only after the opposing switches have stopped conducting.
 
-The top level ties the supply pins of `amrhalfrail_core` together. The core gives each block group its own supply pin (matrix, non-overlap, sampling clock, samplers with the test mux, comparator, controller buffers), so the no-load bench meters each group. The comparator, both samplers and the test mux are drawn by klayout.db scripts in `layout/`, and the test mux and the samplers are simulated from their extraction in every converter bench. The project's own architecture, as built, is in `doc/architecture.rst`, and the design notes are in `doc/design_notes.rst`.
+The top level ties the supply pins of `amrhalfrail_core` together. The core gives each block group its own supply pin (matrix, non-overlap, sampling clock, samplers with the test mux, comparator, controller buffers), so the no-load bench meters each group. The comparator, both samplers and the test mux are drawn by klayout.db scripts in `layout/`, and all three are simulated from their extraction in every converter bench. The project's own architecture, as built, is in `doc/architecture.rst`, and the design notes are in `doc/design_notes.rst`.
 
 ## 2. Results
 
@@ -114,7 +114,7 @@ One bench at one corner runs with `signoff sim signoff/amrhalfrail.toml BENCH --
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges what the project builds and builds nothing itself. Only the verdict SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every failed item is listed in `signoff/pending`, which CI prints, with the best figure reached so far.
 
-The configuration `signoff/amrhalfrail.toml` includes the locked limits `signoff/amrhalfrail.limits.toml` and adds the benches and the project's own block rows. Every row runs at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives) unless it names its corners. `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/test_mux.toml` are of kind analog: DRC, LVS and extraction of each drawn cell, with one row on that cell alone at the same three corners. In the converter the test mux and both samplers are simulated from their extraction, and the comparator, the switch matrix and the non-overlap generator from their schematics; signoff marks each figure accordingly.
+The configuration `signoff/amrhalfrail.toml` includes the locked limits `signoff/amrhalfrail.limits.toml` and adds the benches and the project's own block rows. Every row runs at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 70 C, bcs passives) unless it names its corners. `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/test_mux.toml` are of kind analog: DRC, LVS and extraction of each drawn cell, with one row on that cell alone at the same three corners. In the converter the test mux, both samplers and the comparator are simulated from their extraction, and the switch matrix and the non-overlap generator from their schematics; signoff marks each figure accordingly.
 
 ## 5. Benches
 
@@ -198,7 +198,7 @@ The comparator, the sample-and-hold and the test mux are drawn by one klayout.db
 
 ![Test mux layout](doc/plots/layout_test_mux.png)
 
-The comparator's input row is common-centroid with dummies at both ends, and the two samplers are one cell placed twice. The planted layout fault `held_switch_short_channel` draws the held-side NMOS of the V_PAST T-switch at 0.13 um instead of 0.5 um, and LVS catches it.
+The comparator's input row is common-centroid with dummies at both ends, each larger segment split into two halves with its own source switch beside it, and the two samplers are one cell placed twice. The planted layout fault `held_switch_short_channel` draws the held-side NMOS of the V_PAST T-switch at 0.13 um instead of 0.5 um, and LVS catches it. The planted fault `trim_weights_swapped` swaps trim bits 3 and 4 in the comparator's schematic and layout, and the dv_nominal row catches it on the rebuilt extraction.
 
 ## 7. Measurements
 

@@ -6,6 +6,6 @@ What moved it: the deck that stopped at 1.48 us ran to the end with 40 fF on p1 
 
 With the samplers and the test mux simulated from their extraction, one run of a full sign-off still stopped: steady at ss_cold and 50 uA, at 282.76 ns, 2.6 ns after CK fell. The accepted steps were 0.25 ns, the largest the deck allows, through the slow start of the regeneration at ss_cold, and the next step met its fast part. The same deck stopped at the same instant with gmin raised tenfold, and ran to the end with 40 fF on p1 and p2 and 6 fF on x1 and x2 (3.5 min), with breakpoints every 0.1 ns for 4.5 ns after each falling edge (5.6 min), and with reltol 5e-4 (4.2 min) or 1e-4 (6.9 min), all on one loaded machine.
 
-Fix: the converter benches run at reltol 5e-4, the cheapest of these. The comparator's schematic cannot carry wire loads, since the drawn cell's LVS refuses them, and its drawing is not yet simulated in the converter (signoff/pending, extracted_front_end). Once the drawn comparator's extraction gives the regenerating nodes their wiring, the tolerance can be reviewed.
+Fix: the converter simulates the drawn comparator's extraction, which gives the regenerating nodes their wiring. With it, the steady deck at ss_cold and 50 uA and the steady deck at tt and 20 uA, the first case of these stops, both ran to the end at reltol 1e-3 (plain ngspice from the run folders of signoff sim runs, one run each). The converter benches stay at reltol 5e-4 all the same, because the efficiency at ff_hot and 200 uA read 68.17 % at 1e-3 against 70.07 % at 5e-4 on the schematic comparator (design notes 8.2), so the tighter tolerance is kept for the figures.
 
 The next full sign-off at reltol 5e-4 gave every steady, no-load and mode-change run a value, but the start-up run at tt stopped at 1.18 us, again in a regeneration. Its deck ran to the end at 2.5e-4 (5.1 min), at 1e-4 (6.6 min) and with the breakpoint grid (5.5 min), so the start-up deck alone runs at 2.5e-4.
