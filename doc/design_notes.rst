@@ -1292,15 +1292,15 @@ threshold there depends on the previous decision by about that much.
 8.2 Integration tolerance
 -------------------------
 
-The converter benches run with trapezoidal integration at reltol 5e-4
+The converter benches run with trapezoidal integration at reltol 2.5e-4
 (doc/failures/converter_timestep.md). The steady deck at tt and 50 uA read
 60.08 % at reltol 1e-3 and 60.09 % at 5e-4 (plain ngspice reruns of the same
 run folder, windows of 90 and 83 cycles). At ff_hot and 200 uA, however, the
 sign-off runs read 68.17 % at 1e-3 and 70.07 % at 5e-4 (schematic
 comparator), so there the figure moves by about two points with the
-tolerance. With the drawn comparator the decks that stopped at 1e-3 run to
-the end, but the benches stay at 5e-4 for this reason. The start-up deck runs at 2.5e-4, since at 5e-4 its run at tt
-stopped in a regeneration at 1.18 us.
+tolerance. With the drawn comparator the steady run at tt and 200 uA
+stopped at 5e-4 at the start of a regeneration, and ran to the end at
+2.5e-4, the tolerance the start-up deck already used.
 
 8.3 Efficiency and energy account
 ---------------------------------

@@ -6,6 +6,8 @@ What moved it: the deck that stopped at 1.48 us ran to the end with 40 fF on p1 
 
 With the samplers and the test mux simulated from their extraction, one run of a full sign-off still stopped: steady at ss_cold and 50 uA, at 282.76 ns, 2.6 ns after CK fell. The accepted steps were 0.25 ns, the largest the deck allows, through the slow start of the regeneration at ss_cold, and the next step met its fast part. The same deck stopped at the same instant with gmin raised tenfold, and ran to the end with 40 fF on p1 and p2 and 6 fF on x1 and x2 (3.5 min), with breakpoints every 0.1 ns for 4.5 ns after each falling edge (5.6 min), and with reltol 5e-4 (4.2 min) or 1e-4 (6.9 min), all on one loaded machine.
 
-Fix: the converter simulates the drawn comparator's extraction, which gives the regenerating nodes their wiring. With it, the steady deck at ss_cold and 50 uA and the steady deck at tt and 20 uA, the first case of these stops, both ran to the end at reltol 1e-3 (plain ngspice from the run folders of signoff sim runs, one run each). The converter benches stay at reltol 5e-4 all the same, because the efficiency at ff_hot and 200 uA read 68.17 % at 1e-3 against 70.07 % at 5e-4 on the schematic comparator (design notes 8.2), so the tighter tolerance is kept for the figures.
+The converter now simulates the drawn comparator's extraction, which gives the regenerating nodes their wiring. With it, the steady deck at ss_cold and 50 uA and the steady deck at tt and 20 uA, the first case of these stops, both ran to the end at reltol 1e-3 (plain ngspice from the run folders of signoff sim runs, one run each). The first full sign-off with the drawn comparator, at reltol 5e-4, then stopped in the steady run at tt and 200 uA at 1.231 us, 0.9 ns after CK fell, again at the start of a regeneration: the accepted step had grown to 0.16 ns while x1 and x2 left 0.3 V at 1e9 V/s. In the drawn cell each segment half has its own source switch, and the source nodes between switch and input devices carry only about 1 fF of junction. The same deck ran to the end with 3 fF added to each of those nodes, at reltol 2.5e-4 (3.9 min) and with Gear integration at 5e-4 (4.1 min).
+
+Fix: every converter bench runs at reltol 2.5e-4 through benches/include/converter_rig.sp, which the start-up deck already needed. The stiff source nodes are a property of the drawn array, so the design remedy stays open in signoff/pending (converter_timestep).
 
 The next full sign-off at reltol 5e-4 gave every steady, no-load and mode-change run a value, but the start-up run at tt stopped at 1.18 us, again in a regeneration. Its deck ran to the end at 2.5e-4 (5.1 min), at 1e-4 (6.6 min) and with the breakpoint grid (5.5 min), so the start-up deck alone runs at 2.5e-4.
