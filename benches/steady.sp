@@ -8,6 +8,12 @@ amrhalfrail steady state at one load current
 .include include/converter_dut.sp
 .include include/converter_normal_mode.sp
 
+* At reltol 5e-4 the run at tt and 200 uA stopped at 1.231 us, where the
+* step had grown to 0.16 ns at the start of a regeneration of the drawn
+* comparator, whose segment source nodes carry about 1 fF; 2.5e-4 resolves
+* it. The last .options line sets the simulator's value.
+.options reltol=2.5e-4
+
 .param iload = 50u
 .param vin0  = {vdd}
 .param trst  = 22n

@@ -1292,15 +1292,19 @@ threshold there depends on the previous decision by about that much.
 8.2 Integration tolerance
 -------------------------
 
-The converter benches run with trapezoidal integration at reltol 2.5e-4
-(doc/failures/converter_timestep.md). The steady deck at tt and 50 uA read
+The converter benches run with trapezoidal integration at reltol 5e-4, and
+the steady and start-up decks at 2.5e-4 (doc/failures/converter_timestep.md). The steady deck at tt and 50 uA read
 60.08 % at reltol 1e-3 and 60.09 % at 5e-4 (plain ngspice reruns of the same
 run folder, windows of 90 and 83 cycles). At ff_hot and 200 uA, however, the
 sign-off runs read 68.17 % at 1e-3 and 70.07 % at 5e-4 (schematic
 comparator), so there the figure moves by about two points with the
 tolerance. With the drawn comparator the steady run at tt and 200 uA
 stopped at 5e-4 at the start of a regeneration, and ran to the end at
-2.5e-4, the tolerance the start-up deck already used.
+2.5e-4, the tolerance the start-up deck already used. At ff_hot and 200 uA
+the steady run at 5e-4 fired on the third sample after each update (pulse
+density 0.4, ripple 29.1 mV, 69.7 %) and at 2.5e-4 on the second (0.5,
+20.5 mV, 67.8 %), so that point lies on the boundary between the two, with
+dV at ff_hot (16.5 mV) close to two cycles of droop at the sink's 234 uA.
 
 8.3 Efficiency and energy account
 ---------------------------------

@@ -141,7 +141,7 @@ row or test that now covers it.
    * - F6
      - The steady run at tt and 20 uA stopped with "timestep too small" at 6.58115 us in every run, while the StrongARM regenerated from a near-threshold input.
      - serious
-     - Each stop was reproduced from its run folder: all fall in the StrongARM's regeneration, on nodes that the schematic left without wiring. The SR latch now reads x1 and x2 through inverters, and the converter simulates the drawn comparator, samplers and test mux from their extraction. The stopped decks at tt and 20 uA and at ss_cold and 50 uA then ran to the end at reltol 1e-3, but the run at tt and 200 uA stopped at 5e-4 on the drawn cell's source nodes of about 1 fF, so the benches run at 2.5e-4 and the design remedy stays open. See doc/failures/converter_timestep.md.
+     - Each stop was reproduced from its run folder: all fall in the StrongARM's regeneration, on nodes that the schematic left without wiring. The SR latch now reads x1 and x2 through inverters, and the converter simulates the drawn comparator, samplers and test mux from their extraction. The stopped decks at tt and 20 uA and at ss_cold and 50 uA then ran to the end at reltol 1e-3, but the run at tt and 200 uA stopped at 5e-4 on the drawn cell's source nodes of about 1 fF, so the steady deck runs at 2.5e-4 like the start-up deck, and the design remedy stays open. See doc/failures/converter_timestep.md.
      - decision (near_threshold), every whole-converter run of the configuration
    * - F7
      - tools/power.py accepted a run in which a register clock pin or gated clock had no annotated activity.

@@ -36,9 +36,9 @@ XMSINK sink mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
 
 * ---------------------------------------------------------------- analysis
 * A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
-* node floats; it leaks 0.6 pA at the output level. At reltol 5e-4 the step
-* grew to 0.16 ns at the start of the drawn comparator's regeneration, whose
-* source nodes carry about 1 fF, and the run at tt and 200 uA stopped with
-* "timestep too small"; 2.5e-4 resolves it for about a fifth more time.
-.options reltol=2.5e-4 rshunt=1e12
+* node floats; it leaks 0.6 pA at the output level. At reltol 1e-3 the step
+* grew to 0.25 ns across the comparator's regeneration and a steady run
+* stopped with "timestep too small". The steady and start-up decks need
+* 2.5e-4 and set it themselves.
+.options reltol=5e-4 rshunt=1e12
 .tran 0.25n {tstop}

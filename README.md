@@ -81,7 +81,7 @@ Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of thes
 | Clocked energy per cycle at no load, at each corner | no limit | 0.68111 | pJ | tt | 0.53373 | 0.92615 | measured on the schematic (stretch) |
 | Matrix energy per switching period in the loop at no load | no limit | 3.2407 | pJ | tt | 2.8463 | 4.9349 | measured on the schematic (stretch) |
 
-The three drawn cells are judged in configurations of their own. `signoff run` of `signoff/test_mux.toml` and `signoff/sample_hold.toml` ends SIGNOFF PASS. `signoff/comparator.toml` ends SIGNOFF OPEN: the drawn comparator passes DRC and LVS, but its extracted decision time (5.3, 10.4 and 3.8 ns at tt, ss_cold and ff_hot) misses its 4 ns row, so the converter still simulates its schematic.
+The three drawn cells are judged in configurations of their own, and `signoff run` of `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/test_mux.toml` each ends SIGNOFF PASS. The drawn comparator decides 20 mV outside its trim range in 1.54, 3.75 and 0.96 ns at tt, ss_cold and ff_hot against its 4 ns row.
 
 The steady runs at the typical corner are plotted below (test mux and samplers extracted, run steady of the same signoff run, made by `make plots`).
 

@@ -8,6 +8,6 @@ With the samplers and the test mux simulated from their extraction, one run of a
 
 The converter now simulates the drawn comparator's extraction, which gives the regenerating nodes their wiring. With it, the steady deck at ss_cold and 50 uA and the steady deck at tt and 20 uA, the first case of these stops, both ran to the end at reltol 1e-3 (plain ngspice from the run folders of signoff sim runs, one run each). The first full sign-off with the drawn comparator, at reltol 5e-4, then stopped in the steady run at tt and 200 uA at 1.231 us, 0.9 ns after CK fell, again at the start of a regeneration: the accepted step had grown to 0.16 ns while x1 and x2 left 0.3 V at 1e9 V/s. In the drawn cell each segment half has its own source switch, and the source nodes between switch and input devices carry only about 1 fF of junction. The same deck ran to the end with 3 fF added to each of those nodes, at reltol 2.5e-4 (3.9 min) and with Gear integration at 5e-4 (4.1 min).
 
-Fix: every converter bench runs at reltol 2.5e-4 through benches/include/converter_rig.sp, which the start-up deck already needed. The stiff source nodes are a property of the drawn array, so the design remedy stays open in signoff/pending (converter_timestep).
+Fix: the steady deck runs at reltol 2.5e-4, as the start-up deck already did. A full sign-off with every converter bench at 2.5e-4 gave the no-load and mode-change figures within 0.1 % of the runs at 5e-4 for about 40 % more time, so those two decks stay at 5e-4. The stiff source nodes are a property of the drawn array, so the design remedy stays open in signoff/pending (converter_timestep).
 
 The next full sign-off at reltol 5e-4 gave every steady, no-load and mode-change run a value, but the start-up run at tt stopped at 1.18 us, again in a regeneration. Its deck ran to the end at 2.5e-4 (5.1 min), at 1e-4 (6.6 min) and with the breakpoint grid (5.5 min), so the start-up deck alone runs at 2.5e-4.
