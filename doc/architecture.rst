@@ -151,10 +151,10 @@ Controller energy a cycle           0.4 pJ                0.26 pJ (0.57 at ff_ho
 Comparator energy a cycle           0.08 pJ               0.21 pJ                     noload
 No-load input power                 16 uW                 16.2 uW                     noload
 Decision time                       4 ns at ss_cold       4.45 ns at ss_cold          decision
-dV at the nominal code              15 mV                 16.5 mV (code 01101)        decision
-dV over corners                     13.6 to 17.2 mV       15.3 to 16.5 mV             decision
+dV at the nominal code              15 mV                 16.0 mV (code 01101)        drift
+dV over corners                     13.6 to 17.2 mV       15.0 to 16.0 mV             drift
 Trim range and step                 -10 to +40 mV, 1.7    -12 to 42 mV or more, 2.75  trim staircases
-dV before trim, sigma               5 mV                  4.45 mV                     trim
+dV before trim, sigma               5 mV                  4.01 mV                     trim
 V_PAST droop over 32 cycles         1 mV at ff_hot        0.20 mV at ff_hot           droop
 ==================================  ====================  ==========================  ===============
 

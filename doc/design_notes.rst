@@ -490,13 +490,14 @@ signoff/comparator.toml) beside it.
 Corner     t_dec at      t_dec 20 mV   dV (mV)     Runts  Energy (pJ)
            2 mV (ns)     outside (ns)
 =========  ============  ============  ==========  =====  ============
-tt         1.73          1.54          16.5        0      0.282
-ss_cold    4.45          3.78          15.3        0      0.211
-ff_hot     1.06          0.96          16.5        0      0.376
+tt         1.72          1.54          15.5        0      0.282
+ss_cold    4.45          3.75          14.6        0      0.211
+ff_hot     1.06          0.96          15.0        0      0.377
 =========  ============  ============  ==========  =====  ============
 
-dV now holds within 1.2 mV over the corners, inside the 13.6 to 17.2 mV that
-the architecture plans from kT/q. The decision 2 mV from threshold misses
+dV now holds within 1 mV over the corners (the drift staircase of the same
+run reads 16.0, 15.0 and 15.5 mV), inside the 13.6 to 17.2 mV that the
+architecture plans from kT/q. The decision 2 mV from threshold misses
 the 4 ns row at ss_cold by 0.45 ns, while the decision 20 mV outside the
 range meets its row. At ss_cold three of the five decisions 0.05 mV from
 threshold went the wrong way, as expected from a threshold that depends on
@@ -512,9 +513,10 @@ Start-up begins with both held nodes at 0 V, so the comparator must decide
 from there upward. benches/inputrange.sp steps the common mode from 0 V to
 0.6 VIN in steps of 0.1 VIN, with V_PAST 15 mV below V_NOW, where FIRE must
 stay low, and 45 mV above it, where FIRE must go high, at the nominal code.
-On the extraction (``signoff sim``) it finds one wrong decision at tt and
-ff_hot and two at ss_cold. The first decision after power-up, at 0 V with
-every node at 0 V, fires at all three corners. A threshold staircase of
+On the extraction (the last full sign-off) it finds one wrong decision at
+tt and two at ss_cold and ff_hot. The first decision after power-up, at
+0 V with every node at 0 V, fires at all three corners, and at ff_hot the
+decision at 0.1 VIN with V_PAST 15 mV below V_NOW fires as well. A threshold staircase of
 the extraction with held inputs (plain ngspice, tt) reads -6, 14, 20 and
 13 mV at 0, 0.1, 0.48 and 0.6 VIN once the first cycle has passed. At
 ss_cold and 0.6 VIN the decision with V_PAST 45 mV above V_NOW is not made
@@ -551,11 +553,12 @@ clock edge, and elsewhere it may grow to 2 ns, with the trapezoidal method
 at reltol 1e-3. A longer step in the decision window moved the threshold by
 several mV.
 
-``signoff sim signoff/amrhalfrail.toml trim --corner tt`` ran the 30
-fixed-seed mismatch samples on the schematic. Every sample trimmed to
-within 1.5 mV of 15 mV (offset_trimmed), with codes from 00111 to 10010.
-The untrimmed dV spread from 9.25 to 29.25 mV with a standard deviation of
-4.45 mV (offset_spread), inside the 5 mV of the architecture, section 5.
+The last full sign-off ran the 30 fixed-seed mismatch samples of the trim
+bench on the extraction of the test multiplexer, both samplers and the
+comparator. Every sample trimmed to within 1.5 mV of 15 mV
+(offset_trimmed), with codes from 00111 to 10001. The untrimmed dV spread
+from 7.25 to 27.5 mV with a standard deviation of 4.01 mV (offset_spread),
+inside the 5 mV of the architecture, section 5.
 
 4. Sample-and-hold
 ==================
@@ -1310,22 +1313,22 @@ dV at ff_hot (16.5 mV) close to two cycles of droop at the sink's 234 uA.
 ---------------------------------
 
 The tables come from the last full ``signoff run`` by ``.ci/run`` on a clean
-clone, with the test mux and both samplers extracted. The first gives the
-steady runs.
+clone, with the test mux, both samplers and the comparator extracted. The
+first gives the steady runs.
 
 =========  =======  ==========  ===========  ============  ==========
 Corner     Load     Vout/Vin    Ripple (mV)  Efficiency    Pulse
                                              (%)           density
 =========  =======  ==========  ===========  ============  ==========
-tt         20 uA    0.4772      24.0         45.7          0.051
-tt         50 uA    0.4745      21.8         60.1          0.108
-tt         200 uA   0.4739      24.2         72.2          0.400
-ss_cold    20 uA    0.4646      32.2         44.0          0.033
-ss_cold    50 uA    0.4607      35.5         59.1          0.070
-ss_cold    200 uA   0.4620      25.6         73.1          0.333
-ff_hot     20 uA    0.4765      26.8         43.1          0.056
-ff_hot     50 uA    0.4731      25.2         57.1          0.111
-ff_hot     200 uA   0.4729      29.1         70.1          0.400
+tt         20 uA    0.4766      23.6         44.5          0.050
+tt         50 uA    0.4726      23.5         59.1          0.100
+tt         200 uA   0.4739      24.2         71.8          0.400
+ss_cold    20 uA    0.4652      31.9         42.5          0.034
+ss_cold    50 uA    0.4617      34.9         57.9          0.072
+ss_cold    200 uA   0.4620      25.6         72.6          0.333
+ff_hot     20 uA    0.4790      23.2         41.6          0.062
+ff_hot     50 uA    0.4760      22.0         55.6          0.125
+ff_hot     200 uA   0.4786      20.5         67.8          0.500
 =========  =======  ==========  ===========  ============  ==========
 
 The second gives the energy account of the no-load bench, each supply group
@@ -1336,15 +1339,20 @@ on its own meter, against the first-cut blocks with the controller of 6.2
 Group                                  First cut   tt         ss_cold    ff_hot
 =====================================  ==========  =========  =========  =========
 Matrix, pJ a switching period          4.85        3.24       2.85       4.93
-Non-overlap, pJ a cycle                0.173       0.093      0.070      0.142
-Sampling clock buffer, pJ a cycle      0.062       0.058      0.048      0.071
+Non-overlap, pJ a cycle                0.173       0.098      0.071      0.145
+Sampling clock buffer, pJ a cycle      0.062       0.058      0.048      0.070
 Samplers and test mux, pJ a cycle      0.078       0.099      0.079      0.125
-Comparator, pJ a cycle                 0.126       0.108      0.074      0.159
+Comparator, pJ a cycle                 0.126       0.207      0.153      0.281
 Controller buffers, pJ a cycle         0.002       0.003      0.003      0.006
-Controller, pJ a cycle                 0.324       0.320      0.260      0.423
-Clocked in all, pJ a cycle             0.766       0.681      0.534      0.926
-No-load input power, uW                17.96       15.27      11.98      21.05
+Controller, pJ a cycle                 0.324       0.262      0.214      0.356
+Clocked in all, pJ a cycle             0.766       0.727      0.568      0.983
+No-load input power, uW                17.96       16.18      12.67      22.20
 =====================================  ==========  =========  =========  =========
+
+The drawn comparator takes 0.21 pJ a cycle at tt, against 0.11 pJ for its
+schematic in the run before, and with it the efficiency at 50 uA fell by
+one to one and a half points (section 3.2). At ff_hot and 200 uA the loop
+now fires on the second sample after each update (section 8.2).
 
 The first-cut column already has the controller of 6.2 and one-period
 forced bursts. The first cut as it was drew 29.1 uW with no load.

@@ -33,7 +33,7 @@ The plan was read by reviewers who had no part in it, and each case below was wo
    * - 3
      - An offset made by a width ratio scales with the pair's I/gm, so strong inversion at ff_hot could double dV.
      - serious
-     - Trim at the operating level of 0.48 VIN. The pair could not stay in weak inversion and still decide within 4 ns at ss_cold. On the drawn comparator, with the capacitance of p1 and p2 made equal, dV reads 16.5, 15.3 and 16.5 mV at tt, ss_cold and ff_hot at the nominal code, inside the planned 13.6 to 17.2 mV.
+     - Trim at the operating level of 0.48 VIN. The pair could not stay in weak inversion and still decide within 4 ns at ss_cold. On the drawn comparator, with the capacitance of p1 and p2 made equal, dV reads 16.0, 15.0 and 15.5 mV at tt, ss_cold and ff_hot at the nominal code (drift), inside the planned 13.6 to 17.2 mV.
      - drift at every corner (offset_drift, stretch), decision (decision_time), steady at 200 uA and ff_hot (ripple)
    * - 4
      - Leaving trim mode with V_PAST 15 mV high keeps FIRE high, so the burst never ends and no update comes.

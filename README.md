@@ -42,22 +42,22 @@ The top level ties the supply pins of `amrhalfrail_core` together. The core give
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of these sources, made by `.ci/run` on a clean clone, with the test mux and both samplers simulated from their extraction and the other blocks from their schematics, and the controller in co-simulation. The worst value over the corners is given, with where it occurred. Rows that are not met are listed in `signoff/pending` with their best figure. In that run the start-up deck stopped with "timestep too small" at tt (doc/failures/converter_timestep.md), so its row reads "not measured"; the start-up bench now runs at a tighter tolerance.
+Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of these sources, made by `.ci/run` on a clean clone, with the test mux, both samplers and the comparator simulated from their extraction, the switch matrix and the non-overlap generator from their schematics, and the controller in co-simulation. signoff marks a converter figure "on the schematic" because part of its netlist is a schematic. The worst value over the corners is given, with where it occurred. Rows that are not met are listed in `signoff/pending` with their best figure and the attempts made.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Regulates by pulse density at 50 uA, typical corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.47451 |  | tt iload=5e-05 | 0.47451 | 0.47451 | met on the schematic |
-| Regulates by pulse density at 50 uA, every corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.46073 |  | ss_cold iload=5e-05 | 0.46073 | 0.47451 | met on the schematic |
-| Mean Vout from 20 to 200 uA (Vout/Vin) | at least 0.46, at most 0.5 | 0.46204 |  | ss_cold iload=0.0002 | 0.46204 | 0.4772 | met on the schematic |
-| Output ripple at 200 uA, peak to peak | at most 30 | 29.118 | mV | ff_hot iload=0.0002 | 24.21 | 29.118 | met on the schematic |
-| Spread of comparator-fired burst intervals at 50 uA, (max - min) / mean | at most 0.5 | 0.10844 |  | tt iload=5e-05 | 1.5651e-07 | 0.10844 | met on the schematic |
-| Start-up from 0 V with a 200 uA sink, cycle-averaged Vout within 30 mV of final | at most 10 |  | us |  |  |  | not measured |
-| Efficiency at 50 uA, controller included | at least 55 | 57.119 | % | ff_hot iload=5e-05 | 57.119 | 60.09 | met on the schematic |
-| Efficiency at 200 uA, controller included | at least 70 | 70.072 | % | ff_hot iload=0.0002 | 70.072 | 73.088 | met on the schematic |
-| No-load input power, controller included | at most 24 | 15.265 | uW | tt | 15.265 | 15.265 | met on the schematic |
-| Comparator \|dV - 15 mV\| after trim, mismatch samples at typical | at most 3 | 1.5 | mV | tt sample 22 | 0 | 1.5 | met on the schematic |
-| Comparator dV before trim, standard deviation over mismatch samples | no limit | 3.5 | mV | tt, sigma of 30 samples | 3.5 | 3.5 | measured on the schematic (stretch) |
-| Comparator dV at the nominal trim code, at each corner | no limit | 16 | mV | tt | 16 | 19 | measured on the schematic (stretch) |
+| Regulates by pulse density at 50 uA, typical corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.47265 |  | tt iload=5e-05 | 0.47265 | 0.47265 | met on the schematic |
+| Regulates by pulse density at 50 uA, every corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.46171 |  | ss_cold iload=5e-05 | 0.46171 | 0.47601 | met on the schematic |
+| Mean Vout from 20 to 200 uA (Vout/Vin) | at least 0.46, at most 0.5 | 0.46202 |  | ss_cold iload=0.0002 | 0.46202 | 0.47898 | met on the schematic |
+| Output ripple at 200 uA, peak to peak | at most 30 | 25.607 | mV | ss_cold iload=0.0002 | 20.537 | 25.607 | met on the schematic |
+| Spread of comparator-fired burst intervals at 50 uA, (max - min) / mean | at most 0.5 | 0.14118 |  | ss_cold iload=5e-05 | 1.9111e-08 | 0.14118 | met on the schematic |
+| Start-up from 0 V with a 200 uA sink, cycle-averaged Vout within 30 mV of final | at most 10 | 1.1551 | us | ss_cold | 0.70513 | 1.1551 | met on the schematic |
+| Efficiency at 50 uA, controller included | at least 55 | 55.626 | % | ff_hot iload=5e-05 | 55.626 | 59.081 | met on the schematic |
+| Efficiency at 200 uA, controller included | at least 70 | 67.775 | % | ff_hot iload=0.0002 | 67.775 | 72.618 | missed on the schematic |
+| No-load input power, controller included | at most 24 | 16.178 | uW | tt | 16.178 | 16.178 | met on the schematic |
+| Comparator \|dV - 15 mV\| after trim, mismatch samples at typical | at most 3 | 1.5 | mV | tt sample 5 | 0 | 1.5 | met |
+| Comparator dV before trim, standard deviation over mismatch samples | no limit | 4.0086 | mV | tt, sigma of 30 samples | 4.0086 | 4.0086 | measured (stretch) |
+| Comparator dV at the nominal trim code, at each corner | no limit | 16 | mV | tt | 15 | 16 | measured (stretch) |
 | Model efficiency at 50 uA against transistors, absolute difference | at most 3 |  | points |  |  |  | not measured |
 | Model efficiency at 10 uA | at least 40 |  | % |  |  |  | not measured (stretch) |
 | Controller self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -65,21 +65,21 @@ Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of thes
 | Controller routed by the kit's stock flow, routing violations | at most 0 |  |  |  |  |  | not measured |
 | Controller worst setup and hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller worst setup and hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Switch matrix output resistance in continuous switching | at most 90 | 86.029 | Ohm | ss_cold | 54.266 | 86.029 | met on the schematic |
-| Switch matrix and drivers, energy per switching period | at most 0.8 | 2.9612 | pJ | tt | 2.9612 | 2.9612 | missed on the schematic |
-| Dead time between opposing switches, at the switch gates | at least 0.3 | 0.32312 | ns | ff_hot | 0.32312 | 0.4727 | met on the schematic |
-| Longest dead time between opposing switches | at most 2 | 1.9409 | ns | ss_cold | 0.98548 | 1.9409 | met on the schematic |
-| Non-overlap delay D from CK to the phase edge | at least 7, at most 15 | 7.6811 | ns | ff_hot | 7.6811 | 10.998 | met on the schematic |
-| Comparator decision time after the falling clock edge | at most 4 | 3.834 | ns | ss_cold | 1.292 | 3.834 | met on the schematic |
-| Comparator decisions 0.05 mV from dV with a runt or an unfinished FIRE edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Wrong comparator decisions, common mode from 0 V to 0.6 VIN | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Held V_PAST less held V_NOW after one update, same input | at most 0.3 | 0.22328 | mV | ss_cold | 0.041064 | 0.22328 | met on the schematic |
-| Held V_PAST droop over 32 cycles | at most 1 | 0.19106 | mV | ff_hot | 0.012553 | 0.19106 | met on the schematic |
-| Comparator dV at the nominal trim code, typical corner | at least 12.6, at most 18.2 | 16 | mV | tt | 16 | 16 | met on the schematic |
+| Switch matrix output resistance in continuous switching | at most 90 | 86.019 | Ohm | ss_cold | 54.26 | 86.019 | met on the schematic |
+| Switch matrix and drivers, energy per switching period | at most 0.8 | 2.9651 | pJ | tt | 2.9651 | 2.9651 | missed on the schematic |
+| Dead time between opposing switches, at the switch gates | at least 0.3 | 0.32049 | ns | ff_hot | 0.32049 | 0.4595 | met on the schematic |
+| Longest dead time between opposing switches | at most 2 | 1.9411 | ns | ss_cold | 0.98568 | 1.9411 | met on the schematic |
+| Non-overlap delay D from CK to the phase edge | at least 7, at most 15 | 7.8248 | ns | ff_hot | 7.8248 | 11.025 | met on the schematic |
+| Comparator decision time after the falling clock edge | at most 4 | 4.453 | ns | ss_cold | 1.063 | 4.453 | missed |
+| Comparator decisions 0.05 mV from dV with a runt or an unfinished FIRE edge | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Wrong comparator decisions, common mode from 0 V to 0.6 VIN | at most 0 | 2 |  | ss_cold | 1 | 2 | missed |
+| Held V_PAST less held V_NOW after one update, same input | at most 0.3 | 0.23278 | mV | ss_cold | 0.034103 | 0.23278 | met on the schematic |
+| Held V_PAST droop over 32 cycles | at most 1 | 0.20596 | mV | ff_hot | 0.022615 | 0.20596 | met on the schematic |
+| Comparator dV at the nominal trim code, typical corner | at least 12.6, at most 18.2 | 16 | mV | tt | 16 | 16 | met |
 | Cycles from trim back to normal until the first V_PAST update | at most 33 | 8.4275 | cycles | tt | 8.4275 | 8.4275 | met on the schematic |
-| Clocked energy per cycle at no load, all blocks and the controller | at most 0.35 | 0.68111 | pJ | tt | 0.68111 | 0.68111 | missed on the schematic |
-| Clocked energy per cycle at no load, at each corner | no limit | 0.68111 | pJ | tt | 0.53373 | 0.92615 | measured on the schematic (stretch) |
-| Matrix energy per switching period in the loop at no load | no limit | 3.2407 | pJ | tt | 2.8463 | 4.9349 | measured on the schematic (stretch) |
+| Clocked energy per cycle at no load, all blocks and the controller | at most 0.35 | 0.72673 | pJ | tt | 0.72673 | 0.72673 | missed on the schematic |
+| Clocked energy per cycle at no load, at each corner | no limit | 0.72673 | pJ | tt | 0.56814 | 0.98345 | measured on the schematic (stretch) |
+| Matrix energy per switching period in the loop at no load | no limit | 3.2407 | pJ | tt | 2.8465 | 4.9348 | measured on the schematic (stretch) |
 
 The three drawn cells are judged in configurations of their own, and `signoff run` of `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/test_mux.toml` each ends SIGNOFF PASS. The drawn comparator decides 20 mV outside its trim range in 1.54, 3.75 and 0.96 ns at tt, ss_cold and ff_hot against its 4 ns row.
 
@@ -141,52 +141,43 @@ The bench times of the last full run are given below, from the writing of each d
 
 | Bench | Point | Cycles | Seconds |
 |---|---|---|---|
-| deadtime | ff_hot |  | 14 |
-| deadtime | ss_cold |  | 14 |
-| deadtime | tt |  | 13 |
-| droop | ff_hot |  | 42 |
-| droop | ss_cold |  | 41 |
-| droop | tt |  | 45 |
-| inputrange | ff_hot |  | 22 |
-| inputrange | ss_cold |  | 24 |
-| inputrange | tt |  | 27 |
-| modechange | tt | 70 | 181 |
-| noload | ff_hot | 180 | 528 |
-| noload | ss_cold | 180 | 468 |
-| noload | tt | 180 | 534 |
-| rout | ff_hot |  | 40 |
-| rout | ss_cold |  | 33 |
-| rout | tt |  | 36 |
-| startup | ff_hot | 70 | 322 |
-| startup | ss_cold | 70 | 269 |
-| startup | tt | 70 | 64 |
-| steady | ff_hot_iload_0.0002 | 61 | 249 |
-| steady | ff_hot_iload_2e-05 | 207 | 697 |
-| steady | ff_hot_iload_5e-05 | 110 | 374 |
-| steady | ss_cold_iload_0.0002 | 61 | 260 |
-| steady | ss_cold_iload_2e-05 | 207 | 581 |
-| steady | ss_cold_iload_5e-05 | 110 | 324 |
-| steady | tt_iload_0.0002 | 61 | 278 |
-| steady | tt_iload_2e-05 | 207 | 638 |
-| steady | tt_iload_5e-05 | 110 | 346 |
-| decision | ff_hot |  | 46 |
-| decision | ss_cold |  | 38 |
-| decision | tt |  | 34 |
-| drift | ff_hot |  | 13 |
-| drift | ss_cold |  | 9 |
-| drift | tt |  | 9 |
-| cmp_decision | ff_hot |  | 19 |
-| cmp_decision | ss_cold |  | 20 |
-| cmp_decision | tt |  | 20 |
-| sh_track | ff_hot |  | 1 |
-| sh_track | ss_cold |  | 1 |
-| sh_track | tt |  | 1 |
-| mux_ron | ff_hot |  | 1 |
-| mux_ron | ss_cold |  | 1 |
-| mux_ron | tt |  | 1 |
-| trim | tt, 30 samples |  | 953 in all, 12 to 73 a sample |
+| deadtime | ff_hot |  | 17 |
+| deadtime | ss_cold |  | 17 |
+| deadtime | tt |  | 19 |
+| droop | ff_hot |  | 50 |
+| droop | ss_cold |  | 46 |
+| droop | tt |  | 48 |
+| inputrange | ff_hot |  | 27 |
+| inputrange | ss_cold |  | 25 |
+| inputrange | tt |  | 32 |
+| modechange | tt | 70 | 226 |
+| noload | ff_hot | 180 | 535 |
+| noload | ss_cold | 180 | 506 |
+| noload | tt | 180 | 585 |
+| rout | ff_hot |  | 39 |
+| rout | ss_cold |  | 44 |
+| rout | tt |  | 40 |
+| startup | ff_hot | 70 | 445 |
+| startup | ss_cold | 70 | 376 |
+| startup | tt | 70 | 388 |
+| steady | ff_hot_iload_0.0002 | 61 | 375 |
+| steady | ff_hot_iload_2e-05 | 207 | 826 |
+| steady | ff_hot_iload_5e-05 | 110 | 487 |
+| steady | ss_cold_iload_0.0002 | 61 | 316 |
+| steady | ss_cold_iload_2e-05 | 207 | 757 |
+| steady | ss_cold_iload_5e-05 | 110 | 437 |
+| steady | tt_iload_0.0002 | 61 | 346 |
+| steady | tt_iload_2e-05 | 207 | 790 |
+| steady | tt_iload_5e-05 | 110 | 422 |
+| decision | ff_hot |  | 43 |
+| decision | ss_cold |  | 37 |
+| decision | tt |  | 41 |
+| drift | ff_hot |  | 11 |
+| drift | ss_cold |  | 8 |
+| drift | tt |  | 11 |
+| trim | tt, 30 samples |  | 1717 in all, 8 to 256 a sample |
 
-The runs add up to 127 minutes of run time. They ran eight at a time on this machine, with other simulations beside them, so each figure is an upper bound on its CPU time. The start-up bench now runs at reltol 2.5e-4, which took about 5 minutes a run at tt in a plain ngspice rerun.
+The runs add up to 168 minutes of run time. They ran eight at a time on this machine, one a core, so each figure is close to its CPU time; the same decks took up to 15 % less in the full run before (154 minutes in all). That is over the project's budget of 150 CPU-minutes for CI, and the item is listed in `signoff/pending` (ci_time). The steady and start-up decks run at reltol 2.5e-4, which costs about a fifth more than 5e-4.
 
 ## 6. Layout
 
