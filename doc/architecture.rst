@@ -147,7 +147,7 @@ Switching energy a period           0.8 pJ                2.97 pJ               
 Dead time at the switch gates       0.3 to 2 ns           0.32 to 1.94 ns             deadtime
 Delay D                             7 to 15 ns            7.8 to 11.0 ns              deadtime
 Clocked energy a cycle, all blocks  0.35 pJ               0.73 pJ                     noload
-Controller energy a cycle           0.4 pJ                0.26 pJ (0.57 at ff_hot)    noload, steady
+Controller energy a cycle           0.4 pJ                0.26 pJ (0.64 at ff_hot)    noload, steady
 Comparator energy a cycle           0.08 pJ               0.21 pJ                     noload
 No-load input power                 16 uW                 16.2 uW                     noload
 Decision time                       4 ns at ss_cold       4.45 ns at ss_cold          decision
