@@ -120,7 +120,6 @@ MIDDLE_RIGHT = [
 DUMMY = ("dummy", "pmos", "VIN", "VIN", "VIN", 0.15, 0.34, 1)
 
 # ---------------------------------------------------------------- spacing
-TIE_SPACING = 8.0     # um from a tie to the next device, well inside the 20 um latch-up rule
 CLOSE = 0.3           # device to device
 MIDDLE_SLOT = 3.6     # free gap in the middle of both rows for the p1, ckd and p2 risers
 RISER_OFFSET = 0.9    # p1 and p2 risers each side of the ckd riser
@@ -150,15 +149,13 @@ PORTS_A = {"CK": "down", "TRIM4": "down", "TRIM3": "down", "TRIM2": "down", "TRI
 PORTS_B = {"INP": "down", "INN": "down"}
 
 
-def place(cell, devices, x, tie=None, mirror=False):
-    """Place devices left to right, with a tie whenever the last is 8 um back.
+def place(cell, devices, x, mirror=False):
+    """Place devices left to right.
 
     Devices stand 0.3 um apart, the least that their Metal1 landings allow,
     to keep p1, p2 and the latch nodes short. Ties keep 0.6 um.
     """
     for name, kind, drain, gate, source, w, l, ng in devices:
-        if tie and x - cell.last_tap > TIE_SPACING:
-            x = cell.tap(tie, x + GAP - CLOSE, well=(tie == "VIN")) + GAP
         x = cell.mos(name, kind, drain, gate, source, w, l, ng, x, mirror) + CLOSE
     return x - CLOSE + GAP
 
