@@ -97,9 +97,9 @@ plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	@mkdir -p doc/plots
 	$(PYTHON) -m tools.plot_steady $(RUNS)/tt_iload_5e-05 doc/plots/steady_tt_50ua.png \
-	  --title "Steady state at tt, 50 uA (mux and samplers extracted, signoff run steady)"
+	  --title "Steady state at tt, 50 uA (mux, samplers and comparator extracted, signoff run steady)"
 	$(PYTHON) -m tools.plot_steady $(RUNS)/tt_iload_0.0002 doc/plots/steady_tt_200ua.png \
-	  --title "Steady state at tt, 200 uA (mux and samplers extracted, signoff run steady)"
+	  --title "Steady state at tt, 200 uA (mux, samplers and comparator extracted, signoff run steady)"
 
 pending:
 	@cat signoff/pending

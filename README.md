@@ -83,7 +83,7 @@ Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of thes
 
 The three drawn cells are judged in configurations of their own, and `signoff run` of `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/test_mux.toml` each ends SIGNOFF PASS. The drawn comparator decides 20 mV outside its trim range in 1.54, 3.75 and 0.96 ns at tt, ss_cold and ff_hot against its 4 ns row.
 
-The steady runs at the typical corner are plotted below (test mux and samplers extracted, run steady of the same signoff run, made by `make plots`).
+The steady runs at the typical corner are plotted below (test mux, samplers and comparator extracted, run steady of the same signoff run, made by `make plots`).
 
 ![Steady state at tt and 50 uA](doc/plots/steady_tt_50ua.png)
 
