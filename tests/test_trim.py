@@ -159,3 +159,56 @@ def test_short_wrdata_fails(tmp_path):
     times, fire = trim.read_wrdata(path)
     with pytest.raises(trim.TrimError, match="ends at"):
         trim.threshold_mv(times, fire, [0.0, 0.25, 0.5], VDD)
+
+
+# ---------------------------------------------------------------- staircase widening
+class FakeBench(trim.Bench):
+    """Staircases decided against a fixed threshold, with no simulation."""
+
+    def __init__(self, threshold_mv):
+        super().__init__(None, None, None, 1.2)
+        self.threshold_mv = threshold_mv
+        self.levels = []
+
+    def staircase(self, code, levels):
+        self.runs += 1
+        self.levels.append(levels)
+        if levels[0] >= self.threshold_mv:
+            raise trim.NoCrossing(f"FIRE is already high at {levels[0]:.2f} mV, the bottom of the staircase")
+        for level in levels:
+            if level >= self.threshold_mv:
+                self.cycles += trim.SETTLE_CYCLES + levels.index(level) + 1
+                return level
+        self.cycles += trim.SETTLE_CYCLES + len(levels)
+        raise trim.NoCrossing(f"FIRE stays low up to {levels[-1]:.2f} mV, the top of the staircase")
+
+
+def test_offset_within_the_first_staircase():
+    bench = FakeBench(15.1)
+    assert bench.offset(13, 15.0, 0.25, 1.25, 6.0) == pytest.approx(15.25)
+    assert bench.runs == 1
+
+
+def test_offset_above_the_staircase_climbs_on():
+    bench = FakeBench(30.3)
+    found = bench.offset(13, 15.0, 0.25, 1.25, 6.0)
+    assert 30.3 <= found < 30.3 + trim.FINE_STEP_MV
+    assert bench.runs == 3
+
+
+def test_offset_below_the_staircase_reaches_down():
+    bench = FakeBench(-3.4)
+    found = bench.offset(13, 15.0, 0.25, 1.25, 6.0)
+    assert -3.4 <= found < -3.4 + trim.FINE_STEP_MV
+    assert bench.levels[1][0] == pytest.approx(15.0 - 1.25 - trim.REACH_MV)
+
+
+def test_offset_outside_the_trim_range_fails():
+    with pytest.raises(trim.TrimError, match="no threshold"):
+        FakeBench(60.0).offset(13, 15.0, 0.25, 1.25, 6.0)
+
+
+def test_expected_offset_follows_the_measured_slope():
+    assert trim.expected_offset({13: 10.0}, 15, lsb_mv=2.0) == pytest.approx(14.0)
+    assert trim.expected_offset({13: 10.0, 14: 12.5}, 16) == pytest.approx(17.5)
+    assert trim.expected_offset({10: 4.0, 13: 10.0, 14: 12.5}, 11) == pytest.approx(6.0)

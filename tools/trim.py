@@ -19,7 +19,7 @@ from pathlib import Path
 
 TARGET_MV        = 15.0
 CODES            = 32
-LSB_MV           = 1.5
+LSB_MV           = 2.4
 ACCEPT_MV        = 0.4
 PERIOD           = 50e-9
 FALL             = 25e-9
@@ -34,10 +34,11 @@ FIRST_BELOW_MV   = 3.0
 FIRST_ABOVE_MV   = 10.0
 FINE_STEP_MV     = 0.25
 FINE_BELOW_MV    = 1.25
-FINE_ABOVE_MV    = 3.0
+FINE_ABOVE_MV    = 6.0
 WIDE_LOW_MV      = -12.0
 WIDE_HIGH_MV     = 42.0
 WIDE_STEP_MV     = 1.0
+REACH_MV         = 8.0
 NOMINAL_FILE     = Path(__file__).with_name("nominal_trim.json")
 STDCELLS         = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -259,15 +260,31 @@ class Bench:
             raise TrimError(f"ngspice failed on {deck.name}; see {deck.with_suffix('.log').name}")
 
     def offset(self, code, expected_mv, step_mv, below_mv, above_mv):
-        """Staircase from below an expected offset, widened once if it misses."""
-        levels = staircase_levels(expected_mv - below_mv, step_mv, expected_mv + above_mv)
-        try:
-            return self.staircase(code, levels)
-        except NoCrossing:
-            return self.wide_offset(code)
+        """Staircase from below an expected offset, widened on the side it missed.
 
-    def wide_offset(self, code):
-        coarse = self.staircase(code, staircase_levels(WIDE_LOW_MV, WIDE_STEP_MV, WIDE_HIGH_MV))
+        A transient stops at the decision, so a high top costs nothing until
+        it is reached. A miss below extends the search downwards by REACH_MV
+        at a time, a miss above climbs on from the top to WIDE_HIGH_MV, both
+        in coarse steps that a fine staircase then splits.
+        """
+        low, high = expected_mv - below_mv, expected_mv + above_mv
+        try:
+            return self.staircase(code, staircase_levels(low, step_mv, high))
+        except NoCrossing as miss:
+            below = "already high" in str(miss)
+        while True:
+            if below:
+                low, high = max(low - REACH_MV, WIDE_LOW_MV), low
+            else:
+                low, high = high, WIDE_HIGH_MV
+            if high <= low:
+                raise TrimError(f"no threshold of code {code:05b} between {WIDE_LOW_MV} and {WIDE_HIGH_MV} mV")
+            try:
+                coarse = self.staircase(code, staircase_levels(low, WIDE_STEP_MV, high))
+                break
+            except NoCrossing as miss:
+                if ("already high" in str(miss)) != below:
+                    raise TrimError(f"code {code:05b} decides high below {high:.2f} mV and low above {low:.2f} mV")
         return self.staircase(code, staircase_levels(
             coarse - WIDE_STEP_MV - FINE_STEP_MV, FINE_STEP_MV, coarse))
 
@@ -295,6 +312,18 @@ def nominal_code():
         raise TrimError(f"cannot read the nominal code from {NOMINAL_FILE.name}: {problem}")
 
 
+def expected_offset(measured, code, lsb_mv=LSB_MV):
+    """Offset of code from the two measured codes nearest to it, or from one and lsb_mv."""
+    nearest = sorted(measured, key=lambda known: (abs(known - code), known))[:2]
+    if len(nearest) == 2 and nearest[0] != nearest[1]:
+        first, second = nearest
+        slope = (measured[second] - measured[first]) / (second - first)
+        if slope > 0:
+            return measured[first] + (code - first) * slope
+    first = nearest[0]
+    return measured[first] + (code - first) * lsb_mv
+
+
 def predicted_code(start, offset_mv, lsb_mv=LSB_MV, target=TARGET_MV, codes=CODES):
     return min(max(start + round((target - offset_mv) / lsb_mv), 0), codes - 1)
 
@@ -314,11 +343,13 @@ def main(argv=None):
             print(f"dv_mv = {untrimmed:.3f}")
             return 0
 
+        measured = {start: untrimmed}
+
         def measure(code):
-            if code == start:
-                return untrimmed
-            expected = untrimmed + (code - start) * LSB_MV
-            return bench.offset(code, expected, FINE_STEP_MV, FINE_BELOW_MV, FINE_ABOVE_MV)
+            if code not in measured:
+                expected = expected_offset(measured, code)
+                measured[code] = bench.offset(code, expected, FINE_STEP_MV, FINE_BELOW_MV, FINE_ABOVE_MV)
+            return measured[code]
 
         code, known = search_code(measure, predicted_code(start, untrimmed))
         known.setdefault(start, untrimmed)
