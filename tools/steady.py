@@ -15,7 +15,7 @@ def figures(run, corner, capacitor_corner, noload=False):
     from .power import controller_energy
 
     data = record.read(run / "converter.dat")
-    start, stop, bursts = record.window(data, SETTLE_SECONDS, 4 if noload else 5)
+    start, stop, bursts = record.window(data, SETTLE_SECONDS, 3 if noload else 5)
     supplied, delivered = record.energies(data, start, stop, capacitor_corner)
     controller = controller_energy(run / "controller.vcd", start, stop, corner)
     density, cycles = record.pulse_density(data, start, stop)
