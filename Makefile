@@ -91,8 +91,9 @@ controller-power: build/controller.syn.v
 	$(PYTHON) -m tools.power $(VCD) $(START) $(STOP) --corner $(or $(CORNER),tt)
 
 # ---------------------------------------------------------------- plots
-# Plots of the steady runs that the last signoff run left in build/signoff.
-RUNS := build/signoff/amrhalfrail/spec/steady
+# Plots of the runs that the last signoff run left in build/signoff.
+SPEC := build/signoff/amrhalfrail/spec
+RUNS := $(SPEC)/steady
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	@mkdir -p doc/plots
@@ -100,6 +101,8 @@ plots:
 	  --title "Steady state at tt, 50 uA (mux, samplers and comparator extracted, signoff run steady)"
 	$(PYTHON) -m tools.plot_steady $(RUNS)/tt_iload_0.0002 doc/plots/steady_tt_200ua.png \
 	  --title "Steady state at tt, 200 uA (mux, samplers and comparator extracted, signoff run steady)"
+	$(PYTHON) -m tools.plot_datasheet $(SPEC) doc/plots \
+	  --source "front end extracted, signoff runs steady, startup and trim"
 
 pending:
 	@cat signoff/pending
