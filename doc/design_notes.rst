@@ -514,16 +514,25 @@ from there upward. benches/inputrange.sp steps the common mode from 0 V to
 0.6 VIN in steps of 0.1 VIN, with V_PAST 15 mV below V_NOW, where FIRE must
 stay low, and 45 mV above it, where FIRE must go high, at the nominal code.
 On the extraction (the last full sign-off) it finds one wrong decision at
-tt and two at ss_cold and ff_hot. The first decision after power-up, at
-0 V with every node at 0 V, fires at all three corners, and at ff_hot the
-decision at 0.1 VIN with V_PAST 15 mV below V_NOW fires as well. A threshold staircase of
-the extraction with held inputs (plain ngspice, tt) reads -6, 14, 20 and
-13 mV at 0, 0.1, 0.48 and 0.6 VIN once the first cycle has passed. At
-ss_cold and 0.6 VIN the decision with V_PAST 45 mV above V_NOW is not made
-within 20 ns. Both misses are listed in ``signoff/pending``. The first is
-harmless in operation, where a decision that fires at power-up starts a
-burst that start-up needs anyway. The second lies above the operating level
-of 0.46 to 0.48 VIN.
+tt and two at ss_cold and ff_hot. At 0 V with V_PAST 15 mV below V_NOW the
+comparator fires at all three corners, and at ff_hot the decision at
+0.1 VIN with V_PAST 15 mV below V_NOW fires as well. At the nominal code
+01101 the 0 V decision fires in every cycle, not only after power-up (the
+tt extraction with its first cycle repeated five times), while at 11111 and
+11101 it does not. The floating source nodes of an unused segment couple
+0.9 fF each to the drain track beside them, p1 for segment 4 and p2 for the
+x segment, through the side-by-side straps of the fingers, and with gates
+near 0 V they pass that charge to the drain. With those couplings moved to
+VSS in the netlist, the repeated 0 V decisions are right. The x segment
+therefore balances one set of codes only, and the fix is to switch each
+segment on its drain side, so that the floating node of an unused segment
+is its drain, held at the tail voltage by its own devices
+(doc/failures/layout_comparator_source_nodes.md). At ss_cold and 0.6 VIN
+the decision with V_PAST 45 mV above V_NOW is not made within 20 ns. Both
+misses are listed in ``signoff/pending``. The first does no harm in start-up,
+where the output rises from 0 V and a burst is wanted anyway, but it holds
+the converter in bursts until V_NOW leaves the lowest 0.1 VIN. The second
+lies above the operating level of 0.46 to 0.48 VIN.
 
 3.4 Trim procedure
 ------------------
@@ -532,11 +541,19 @@ of 0.46 to 0.48 VIN.
 section 3, on the transistor netlist, one transient per staircase. The
 first staircase, at the nominal code, climbs from 12 mV in 0.5 mV steps and
 gives the untrimmed dV. The code is then predicted from a mean step of
-1.5 mV, and a staircase in 0.25 mV steps at that code, starting 1.25 mV
-below its expected dV, measures it. If that dV lies more than 0.4 mV from
-15 mV, the search strides away from the code, doubling the stride until
-15 mV is bracketed, and then bisects. A staircase that misses the
-threshold is repeated from -12 to 42 mV in 1 mV steps and refined.
+2.4 mV, the step of the extraction near the nominal code (section 3.1).
+Each further code is measured by a staircase in 0.25 mV steps that starts
+1.25 mV below its expected dV, which follows the two measured codes nearest
+to it, or the mean step while only one is known. If the dV of the predicted
+code lies more than 0.4 mV from 15 mV, the search strides away from it,
+doubling the stride until 15 mV is bracketed, and then bisects. A staircase
+that misses the threshold is widened on the side it missed only: upwards in
+1 mV steps to 42 mV, or downwards 8 mV at a time to -12 mV, and the 1 mV
+step that holds the threshold is then split in 0.25 mV steps. With the
+earlier mean step of 1.5 mV and a full -12 to 42 mV staircase after a miss,
+the slowest sample took 18 transients and 274 cycles; it now takes 5 and 63
+and lands on the same code (samples 13, 14, 17, 18, 29 and 30 of the last
+full run rerun by hand, every code unchanged).
 
 The update strobe of the V_PAST sampler is driven as the controller drives
 it in trim mode: it rises at each rising CK edge and falls 0.3 ns after the
