@@ -529,9 +529,9 @@ segment on its drain side, so that the floating node of an unused segment
 is its drain, held at the tail voltage by its own devices
 (doc/failures/layout_comparator_source_nodes.md). At ss_cold and 0.6 VIN
 the decision with V_PAST 45 mV above V_NOW is not made within 20 ns. Both
-misses are listed in ``signoff/pending``. The first does no harm in start-up,
-where the output rises from 0 V and a burst is wanted anyway, but it holds
-the converter in bursts until V_NOW leaves the lowest 0.1 VIN. The second
+misses are listed in ``signoff/pending``. By reasoning, not by a separate
+run, the first can only keep the matrix switching while the output is near
+0 V in start-up, where a burst is wanted anyway. The second
 lies above the operating level of 0.46 to 0.48 VIN.
 
 3.4 Trim procedure
