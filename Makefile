@@ -11,7 +11,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 export PDK_ROOT
 
 .PHONY: all setup build sim check test pending clean plots controller-test cosim-check controller-power crossings \
-        layout layout-plots
+        layout layout-plots flow flow-plot
 SCRATCH ?= /tmp
 
 all: build
@@ -21,20 +21,50 @@ setup: build/.setup
 build/.setup: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice iverilog yosys sta signoff; do \
+	@for tool in ngspice iverilog yosys sta openroad klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
+	@test -f $(FLOW_HOME)/Makefile || { echo "error: no OpenROAD flow at FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
 	@touch $@
 
 # ---------------------------------------------------------------- build from source
-build: setup build/controller.vvp build/controller.syn.v benches/include/trim_nominal.sp layout
+build: setup build/controller.vvp flow benches/include/trim_nominal.sp layout
 
 build/controller.vvp: rtl/controller_cosim.sv rtl/controller.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/controller_cosim.sv rtl/controller.sv
 
+# The synthesised netlist alone, for comparisons with the routed one
 build/controller.syn.v: rtl/controller.sv tools/synth.tcl
 	@mkdir -p build
 	LIBERTY=$(LIBERTY) yosys -q -l build/controller.syn.log -c tools/synth.tcl
+
+# ---------------------------------------------------------------- controller flow
+# The kit's stock OpenROAD flow runs in build/orfs, where it keeps all its
+# outputs, and the routed result is copied to build/flow.
+FLOW_HOME    ?= /opt/orfs/flow
+FLOW_THREADS ?= 2
+FLOW_WORK    := $(CURDIR)/build/orfs
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/controller/base
+FLOW_SOURCES := rtl/controller.sv $(wildcard flow/*)
+
+flow: build/flow/controller.v
+
+build/flow/controller.v: $(FLOW_SOURCES) | setup
+	rm -rf $(FLOW_WORK) build/flow
+	mkdir -p $(FLOW_WORK) build/flow
+	cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) NUM_CORES=$(FLOW_THREADS) \
+	  > $(CURDIR)/build/flow/flow.log 2>&1 || { tail -40 $(CURDIR)/build/flow/flow.log; exit 1; }
+	cp -r $(FLOW_WORK)/logs/ihp-sg13g2/controller/base build/flow/logs
+	cp $(FLOW_WORK)/reports/ihp-sg13g2/controller/base/5_route_drc.rpt build/flow/route_drc.rpt
+	cp $(FLOW_RESULTS)/6_final.odb build/flow/controller.odb
+	cp $(FLOW_RESULTS)/6_final.gds build/flow/controller.gds
+	cp $(FLOW_RESULTS)/6_final.spef build/flow/controller.spef
+	cp $(FLOW_RESULTS)/6_final.v build/flow/controller.v
+
+flow-plot: flow
+	@mkdir -p doc/plots
+	$(PYTHON) layout/plot.py build/flow/controller.gds doc/plots/layout_controller.png
 
 benches/include/trim_nominal.sp: tools/nominal_trim.json tools/trimcode.py
 	$(PYTHON) -m tools.trimcode tools/nominal_trim.json $@
@@ -87,7 +117,7 @@ cosim-check: build/controller.vvp
 
 # Energy of one PAS period of a cosim-check run, e.g.
 #   make controller-power VCD=/tmp/cosim_check.XXXXXX/controller.vcd START=1.655e-6 STOP=3.255e-6
-controller-power: build/controller.syn.v
+controller-power: flow
 	$(PYTHON) -m tools.power $(VCD) $(START) $(STOP) --corner $(or $(CORNER),tt)
 
 # ---------------------------------------------------------------- plots

@@ -11,13 +11,23 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "controller.syn.v"
+NETLIST = ROOT / "build" / "flow" / "controller.v"
+SPEF = ROOT / "build" / "flow" / "controller.spef"
 TOP = "controller"
 DUT_SCOPE = ("controller_cosim", "dut")
 CLOCK_PERIOD_NS = 50.0
-INVERTER_CELL = r"sg13g2_inv_\d+"
 CLOCK_PINS = ("CLK", "GCLK")
+REGISTER_OUTPUT_PINS = ("Q", "Q_N")
 STA_TIMEOUT_SECONDS = 300
+
+# Single-input cells whose output net repeats or inverts the input net:
+# cell pattern, input pin, output pin, inverting
+FOLLOWER_CELLS = (
+    (r"sg13g2_inv_\d+",          "A", "Y", True),
+    (r"sg13g2_buf_\d+",          "A", "X", False),
+    (r"sg13g2_dlygate4sd\d_\d+", "A", "X", False),
+)
+REGISTER_CELL = r"sg13g2_(dfr\w*|sdf\w*|dll\w*|dlh\w*|einvn)_\d+"
 
 LIBERTY_FOLDER = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 LIBERTY = {
@@ -215,74 +225,110 @@ def cut(dump, t_start, t_stop):
 
 
 # ---------------------------------------------------------------- netlist
+@dataclass
+class Netlist:
+    ports: set
+    pins: dict
+    followers: dict
+    register_outputs: set
+
+
 def _net_name(text):
     text = text.strip()
     return text[1:].strip() if text.startswith("\\") else text
 
 
+def _port_bits(body, ports):
+    """Port names with each bit of a bus port named as in the VCD."""
+    bits = set(ports)
+    for direction, msb, lsb, names in re.findall(r"^\s*(input|output|inout)\s*\[(\d+):(\d+)\]\s*([^;]+);", body, re.M):
+        low, high = sorted((int(msb), int(lsb)))
+        for name in names.split(","):
+            name = _net_name(name)
+            if name in ports:
+                bits.update(f"{name}[{index}]" for index in range(low, high + 1))
+    return bits
+
+
 def read_netlist(path, top=TOP):
-    """Ports, the instance pins on every net, and the inverters (output net to
-    input net) of a flat Yosys netlist."""
+    """Ports, the instance pins on every net, the buffer and inverter outputs
+    (output net to input net and sense) and the register output pins of a
+    flat netlist from Yosys or OpenROAD."""
     path = Path(path)
     if not path.is_file():
-        raise PowerError(f"netlist {path} does not exist (build it with the Yosys script first)")
+        raise PowerError(f"netlist {path} does not exist (build it with make build first)")
     text = path.read_text()
     module = re.search(rf"module\s+{top}\s*\((.*?)\);(.*?)endmodule", text, re.S)
     if not module:
         raise PowerError(f"netlist {path} has no module {top}")
-    ports = {_net_name(port) for port in module.group(1).split(",")}
     body = module.group(2)
+    ports = _port_bits(body, {_net_name(port) for port in module.group(1).split(",")})
 
     alias = {}
     for left, right in re.findall(r"assign\s+(\\\S+\s|[\w\[\]\.$]+)\s*=\s*(\\\S+\s|[\w\[\]\.$]+)\s*;", body):
         alias[_net_name(left)] = _net_name(right)
 
     pins = {}
-    inverters = {}
+    followers = {}
+    register_outputs = set()
     for cell, instance, connections in re.findall(r"^\s*(\w+)\s+(\\\S+\s|\w+)\s*\((.*?)\);", body, re.S | re.M):
-        if cell in ("input", "output", "wire", "assign", "module"):
+        if cell in ("input", "output", "inout", "wire", "assign", "module"):
             continue
+        instance = _net_name(instance)
         wiring = {pin: _net_name(net) for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^\s()]+)\s*\)", connections)}
         for pin, net in wiring.items():
-            pins.setdefault(net, []).append(f"{_net_name(instance)}/{pin}")
-        if re.fullmatch(INVERTER_CELL, cell) and {"A", "Y"} <= wiring.keys():
-            inverters[wiring["Y"]] = wiring["A"]
+            pins.setdefault(net, []).append(f"{instance}/{pin}")
+        for pattern, source, output, inverting in FOLLOWER_CELLS:
+            if re.fullmatch(pattern, cell) and {source, output} <= wiring.keys():
+                followers[wiring[output]] = (wiring[source], inverting)
+        if re.fullmatch(REGISTER_CELL, cell):
+            register_outputs.update(f"{instance}/{pin}" for pin in REGISTER_OUTPUT_PINS if pin in wiring)
     for left, right in alias.items():
         pins.setdefault(right, []).extend(pins.pop(left, []))
         pins.setdefault(left, pins[right])
     if not pins:
         raise PowerError(f"netlist {path} has no cell instances")
-    inverters = {alias.get(output, output): alias.get(source, source) for output, source in inverters.items()}
-    return ports, pins, inverters
+    followers = {alias.get(output, output): (alias.get(source, source), inverting)
+                 for output, (source, inverting) in followers.items()}
+    return Netlist(ports, pins, followers, register_outputs)
 
 
 # ---------------------------------------------------------------- VCD writing
-def invert(window, name, inverted_name):
-    """Adds to the window the complement of one of its bits."""
-    flip = {"0": "1", "1": "0"}
-    window.initial[inverted_name] = flip.get(window.initial[name], window.initial[name])
-    window.changes[inverted_name] = [(time, flip.get(value, value)) for time, value in window.changes[name]]
+def follow(window, name, follower_name, inverting):
+    """Adds to the window a copy of one of its bits, or its complement."""
+    flip = {"0": "1", "1": "0"} if inverting else {}
+    window.initial[follower_name] = flip.get(window.initial[name], window.initial[name])
+    window.changes[follower_name] = [(time, flip.get(value, value)) for time, value in window.changes[name]]
 
 
-def pin_vcd(window, ports, pins, inverters=None, scope=DUT_SCOPE, top=TOP):
+def pin_vcd(window, netlist, scope=DUT_SCOPE, top=TOP):
     """The window as a VCD whose variables are the netlist's ports and instance pins.
 
-    The output of an inverter whose input is in the window is written as the
-    complement of that input, so that the clock pins behind the inverters of
-    negative-edge registers carry the run's own activity."""
+    The output of a buffer or inverter whose input is known is written as a
+    copy or the complement of that input, stage after stage, so that the
+    clock pins behind the clock tree, the port buffers and the inverters of
+    negative-edge registers carry the run's own activity. Cell delays are
+    left out, which keeps every toggle count."""
     prefix = ".".join(scope) + "."
-    for output, source in (inverters or {}).items():
-        if prefix + source in window.initial and prefix + output not in window.initial:
-            invert(window, prefix + source, prefix + output)
+    pending = dict(netlist.followers)
+    while pending:
+        ready = {output: entry for output, entry in pending.items()
+                 if prefix + entry[0] in window.initial or prefix + output in window.initial}
+        if not ready:
+            break
+        for output, (source, inverting) in ready.items():
+            del pending[output]
+            if prefix + output not in window.initial:
+                follow(window, prefix + source, prefix + output, inverting)
     signals = []
     for name in window.initial:
         if not name.startswith(prefix):
             continue
         net = name[len(prefix):]
         targets = []
-        if net in ports:
+        if net in netlist.ports:
             targets.append(("", net))
-        targets += [tuple(pin.split("/", 1)) for pin in pins.get(net, [])]
+        targets += [tuple(pin.split("/", 1)) for pin in netlist.pins.get(net, [])]
         if targets:
             signals.append((name, targets))
     if not signals:
@@ -355,7 +401,7 @@ def liberty_for(corner):
     return liberty
 
 
-def run_sta(liberty, netlist, vcd_text, folder):
+def run_sta(liberty, netlist, vcd_text, folder, spef=None, connected=()):
     vcd = Path(folder) / "window.vcd"
     vcd.write_text(vcd_text)
     script = Path(folder) / "power.tcl"
@@ -364,6 +410,7 @@ def run_sta(liberty, netlist, vcd_text, folder):
         f"read_verilog {{{netlist}}}",
         f"link_design {TOP}",
         f"create_clock -name clk -period {CLOCK_PERIOD_NS} [get_ports clk]",
+    ] + ([f"read_spef {{{spef}}}", "report_parasitic_annotation -report_unannotated"] if spef else []) + [
         f"read_vcd -scope {TOP} {{{vcd}}}",
         "report_power -digits 6",
         "report_activity_annotation -report_unannotated",
@@ -380,46 +427,93 @@ def run_sta(liberty, netlist, vcd_text, folder):
     (Path(folder) / "power.log").write_text(report)
     if result.returncode != 0 or re.search(r"^Error", report, re.M):
         raise PowerError(f"sta failed (exit {result.returncode}): {report.strip()[-400:]}")
+    if spef:
+        check_parasitics(report, connected)
     annotated = re.search(r"Annotated (\d+) pin activities", report)
     if not annotated or int(annotated.group(1)) == 0:
         raise PowerError("sta annotated no pin from the VCD")
-    missing = unannotated_clock_pins(report)
+    missing = [pin for pin in unannotated_pins(report) if pin.rpartition("/")[2] in CLOCK_PINS]
     if missing:
         raise PowerError(f"clock pins without activity from the run: {' '.join(missing)}")
     return report
 
 
-def unannotated_clock_pins(report):
-    """Register clock and gated-clock pins that the activity report lists as unannotated."""
+def _listed_drivers(report, kind):
+    """Driver pins under one 'Found N ... drivers.' heading of report_parasitic_annotation."""
+    heading = re.search(rf"^Found (\d+) {kind} drivers\.\s*$", report, re.M)
+    if not heading:
+        raise PowerError("the OpenSTA report has no parasitic annotation summary")
+    drivers = []
+    for line in report[heading.end():].splitlines()[1:]:
+        if not line.startswith(" "):
+            break
+        if not line.startswith("  "):
+            drivers.append(line.strip())
+    if len(drivers) != int(heading.group(1)):
+        raise PowerError(f"the OpenSTA list of {kind} drivers does not match its count")
+    return drivers
+
+
+def check_parasitics(report, connected):
+    """Fails unless OpenSTA found parasitics for every driver of a connected
+    net and for each of its loads.
+
+    A driver whose output is left open, such as a dummy load of the clock
+    tree, has no net in the SPEF and is passed over."""
+    missing = [pin for pin in _listed_drivers(report, "unannotated") if pin in connected]
+    if missing:
+        raise PowerError(f"drivers without parasitics from the SPEF: {' '.join(missing)}")
+    partial = _listed_drivers(report, "partially unannotated")
+    if partial:
+        raise PowerError(f"drivers whose loads the SPEF leaves out: {' '.join(partial)}")
+
+
+def unannotated_pins(report):
+    """Pins that the activity report lists as unannotated."""
     heading = re.search(r"^Unannotated pins:\s*$", report, re.M)
     if not heading:
         raise PowerError("the OpenSTA report has no list of unannotated pins")
-    missing = []
+    found = []
     for line in report[heading.end():].splitlines()[1:]:
         words = line.split()
         if len(words) != 1:
             break
-        if words[0].rpartition("/")[2] in CLOCK_PINS:
-            missing.append(words[0])
-    return missing
+        found.append(words[0])
+    return found
 
 
-def controller_power(vcd_path, t_start, t_stop, corner, netlist=NETLIST, scope=DUT_SCOPE):
-    """Power terms in W of the controller over a window of a run, with the annotation count."""
+def unannotated_clock_pins(report):
+    """Register clock and gated-clock pins that the activity report lists as unannotated."""
+    return [pin for pin in unannotated_pins(report) if pin.rpartition("/")[2] in CLOCK_PINS]
+
+
+def controller_power(vcd_path, t_start, t_stop, corner, netlist=NETLIST, spef=SPEF, scope=DUT_SCOPE):
+    """Power terms in W of the controller over a window of a run, with the annotation counts.
+
+    A register output that the run does not annotate fails, since OpenSTA
+    would then guess its activity."""
     window = cut(read_vcd(vcd_path), t_start, t_stop)
-    ports, pins, inverters = read_netlist(netlist)
-    vcd_text, annotated = pin_vcd(window, ports, pins, inverters, scope)
+    cells = read_netlist(netlist)
+    if spef is not None and not Path(spef).is_file():
+        raise PowerError(f"parasitics {spef} do not exist (build them with make build first)")
+    vcd_text, annotated = pin_vcd(window, cells, scope)
     liberty = liberty_for(corner)
     with tempfile.TemporaryDirectory(prefix="controller_power_") as folder:
-        terms = parse_report(run_sta(liberty, netlist, vcd_text, folder))
+        connected = {pin for members in cells.pins.values() for pin in members}
+        report = run_sta(liberty, netlist, vcd_text, folder, spef, connected)
+    missing = sorted(set(unannotated_pins(report)) & cells.register_outputs)
+    if missing:
+        raise PowerError(f"register outputs without activity from the run: {' '.join(missing)}")
+    terms = parse_report(report)
     terms["leakage_scaled"] = terms["leakage"] * LEAKAGE_SCALE[corner]
     terms["total_scaled"] = terms["total"] - terms["leakage"] + terms["leakage_scaled"]
     terms["signals"] = annotated
+    terms["register_outputs"] = len(cells.register_outputs)
     return terms
 
 
 def controller_energy(vcd_path, t_start, t_stop, corner):
-    """Energy in J of the synthesised controller between t_start and t_stop (s) of a run."""
+    """Energy in J of the routed controller between t_start and t_stop (s) of a run."""
     terms = controller_power(vcd_path, t_start, t_stop, corner)
     return terms["total_scaled"] * (t_stop - t_start)
 
@@ -433,9 +527,11 @@ def main(argv=None):
     parser.add_argument("stop", type=float, help="window stop in s")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(LIBERTY))
     parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--spef", default=str(SPEF), help="parasitics of the netlist, or none")
     args = parser.parse_args(argv)
+    spef = None if args.spef == "none" else Path(args.spef)
     try:
-        terms = controller_power(args.vcd, args.start, args.stop, args.corner, Path(args.netlist))
+        terms = controller_power(args.vcd, args.start, args.stop, args.corner, Path(args.netlist), spef)
     except PowerError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -445,6 +541,7 @@ def main(argv=None):
     print(f"controller_leakage_nw = {terms['leakage_scaled'] * 1e9:.6g}")
     print(f"controller_energy_pj = {terms['total_scaled'] * duration * 1e12:.6g}")
     print(f"controller_pj_per_cycle = {terms['total_scaled'] * duration / cycles * 1e12:.6g}")
+    print(f"register_outputs_annotated = {terms['register_outputs']}")
     return 0
 
 

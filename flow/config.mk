@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------
+# config.mk  controller on ihp-sg13g2 through the stock flow
+# ----------------------------------------------------------------
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+
+# ---------------------------------------------------------------- design
+export DESIGN_NAME        = controller
+export PLATFORM           = ihp-sg13g2
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/controller.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/controller.sdc
+
+# The flow unsets SDC_FILE before clock tree synthesis, so the step after
+# the tree reads the constraints under this name.
+export CONTROLLER_SDC     = $(FLOW_DIR)/controller.sdc
+
+# ---------------------------------------------------------------- corners
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# ---------------------------------------------------------------- floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.6
+
+# ---------------------------------------------------------------- clock tree
+# The Liberty fanout limit of 8 binds the clock tree too. The step before
+# the tree leaves the controller's small clock nets without one.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_CTS_TCL            = $(FLOW_DIR)/pre_cts.tcl
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# ---------------------------------------------------------------- routing
+# The platform's tracks miss the cells' grid, and its layer adjustment
+# leaves global routing slow.
+export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Decap cells are left out of the fill.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

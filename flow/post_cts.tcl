@@ -1,0 +1,7 @@
+# ----------------------------------------------------------------
+# post_cts.tcl  constraints and timing repair after the tree
+# ----------------------------------------------------------------
+set ::clock_tree_built 1
+source $::env(CONTROLLER_SDC)
+repair_timing_helper
+detailed_placement
