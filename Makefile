@@ -24,6 +24,7 @@ build/.setup: requirements.txt
 	@for tool in ngspice iverilog yosys sta openroad klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -f $(FLOW_HOME)/Makefile || { echo "error: no OpenROAD flow at FLOW_HOME=$(FLOW_HOME)" >&2; exit 1; }
+	@$${PYTHON_EXE:-python3} -c "import yaml" || { echo "error: the flow's Python has no yaml module" >&2; exit 1; }
 	@touch $@
 
 # ---------------------------------------------------------------- build from source
@@ -45,7 +46,7 @@ FLOW_HOME    ?= /opt/orfs/flow
 FLOW_THREADS ?= 2
 FLOW_WORK    := $(CURDIR)/build/orfs
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/controller/base
-FLOW_SOURCES := rtl/controller.sv $(wildcard flow/*)
+FLOW_SOURCES := rtl/controller.sv flow/config.mk flow/controller.sdc $(wildcard flow/*.tcl)
 
 flow: build/flow/controller.v
 
@@ -64,7 +65,7 @@ build/flow/controller.v: $(FLOW_SOURCES) | setup
 
 flow-plot: flow
 	@mkdir -p doc/plots
-	$(PYTHON) layout/plot.py build/flow/controller.gds doc/plots/layout_controller.png
+	$(PYTHON) flow/plot.py build/flow/controller.gds doc/plots/layout_controller.png
 
 benches/include/trim_nominal.sp: tools/nominal_trim.json tools/trimcode.py
 	$(PYTHON) -m tools.trimcode tools/nominal_trim.json $@

@@ -146,10 +146,10 @@ R_out in continuous switching       90 Ohm at ss_cold     86.0 Ohm at ss_cold   
 Switching energy a period           0.8 pJ                2.97 pJ                     rout
 Dead time at the switch gates       0.3 to 2 ns           0.32 to 1.94 ns             deadtime
 Delay D                             7 to 15 ns            7.8 to 11.0 ns              deadtime
-Clocked energy a cycle, all blocks  0.35 pJ               0.73 pJ                     noload
-Controller energy a cycle           0.4 pJ                0.26 pJ (0.64 at ff_hot)    noload, steady
+Clocked energy a cycle, all blocks  0.35 pJ               0.74 pJ                     noload
+Controller energy a cycle           0.4 pJ                0.28 pJ (0.69 at ff_hot)    noload, steady
 Comparator energy a cycle           0.08 pJ               0.21 pJ                     noload
-No-load input power                 16 uW                 16.2 uW                     noload
+No-load input power                 16 uW                 16.5 uW                     noload
 Decision time                       4 ns at ss_cold       4.45 ns at ss_cold          decision
 dV at the nominal code              15 mV                 16.0 mV (code 01101)        drift
 dV over corners                     13.6 to 17.2 mV       15.0 to 16.0 mV             drift
@@ -158,10 +158,11 @@ dV before trim, sigma               5 mV                  4.01 mV               
 V_PAST droop over 32 cycles         1 mV at ff_hot        0.20 mV at ff_hot           droop
 ==================================  ====================  ==========================  ===============
 
-The clocked energy is the sum of the controller (0.26 pJ), the comparator
-(0.21 pJ), both samplers with the test mux (0.10 pJ), the non-overlap
-generator (0.10 pJ) and the sampling clock buffer (0.06 pJ). A flip-flop on
-every clock costs about 100 fJ in the kit's Liberty, where the budget
-assumed 36 fJ, so the controller alone uses most of the 0.35 pJ. The switching energy is set by the switch gates
-and plates (about 1.75 pJ net at the R_out that the rows need) and by their
+The clocked energy is the sum of the controller (0.28 pJ, routed netlist
+with its parasitics), the comparator (0.21 pJ), both samplers with the test
+mux (0.10 pJ), the non-overlap generator (0.10 pJ) and the sampling clock
+buffer (0.06 pJ). A flip-flop on every clock costs about 100 fJ in the
+kit's Liberty, where the budget assumed 36 fJ, so the controller alone uses
+most of the 0.35 pJ. The switching energy is set by the switch gates and
+plates (about 1.75 pJ net at the R_out that the rows need) and by their
 drive logic. The design notes give the split of each.

@@ -771,22 +771,59 @@ burst_to_update_cycles      1.00    burst start to update rise
 ----------
 
 tools/power.py cuts the run's VCD to the window, maps every register and
-named net of the RTL to the pins of build/controller.syn.v, and runs
-OpenSTA report_power with that activity at the Liberty of the corner. The
-clock pins of the rippled and falling-edge registers sit behind inverters
-that synthesis adds, whose output nets have no name in the RTL. Each such
-net is written into the activity file as the complement of its input, and a
-run in which OpenSTA still lists a register clock pin or a gated clock as
-unannotated fails. The fast Liberty is characterised at -40 C, so its
+named net of the RTL to the pins of the routed netlist (build/flow, section
+6.7), and runs OpenSTA report_power with that activity and the routed
+parasitics (read_spef) at the Liberty of the corner. The flow flattens the
+design and joins the levels of a name with a dot (``mode_gate.clk``), as
+the VCD's scopes are joined under the wrapper's ``dut``. The clock pins of
+the rippled and falling-edge registers sit behind inverters, and the reset
+fanout behind two buffers, whose output nets have no name in the RTL. Each
+such net is written into the activity file as a copy or the complement of
+its input, stage after stage. All 15 register outputs and every register
+clock and gated-clock pin are annotated from the run, and a run that leaves
+one of them unannotated fails, as does a SPEF without parasitics for a
+connected driver. The fast Liberty is characterised at -40 C, so its
 leakage is multiplied by 22 for ff_hot. That ratio is the supply current of
 a few kit cells in ngspice at ff and 1.32 V, 70 C against -40 C, from a
 scratch operating-point run. The slow Liberty at 125 C overstates the
 ss_cold leakage and is used as it is.
 
-The table gives the synthesised controller's energy per cycle over one PAS
-period (1.655 to 3.255 us) of a ``make cosim-check`` run, FIRE low, for
-each clocking of 6.2. The second row read 0.320, 0.260 and 0.423 pJ in a
-later run of its own.
+The next table compares the kept controller as synthesised by
+tools/synth.tcl and as routed, over one PAS period (1.655 to 3.255 us) of a
+``make cosim-check`` run, FIRE low (``python3 -m tools.power`` on each
+netlist). The routed netlist adds two fanout buffers on ``rst_n``, a
+second inverter on the clock of update_taken and the mask gate, and its
+wires, whose capacitance alone takes 0.013 pJ a cycle at tt.
+
+==========================================  =========  =========  =========
+Controller, one PAS period, FIRE low        tt         ss_cold    ff_hot
+                                            (pJ)       (pJ)       (pJ)
+==========================================  =========  =========  =========
+Synthesised (tools/synth.tcl)               0.262      0.214      0.356
+Routed, without its parasitics              0.267      0.218      0.367
+Routed, with its parasitics                 0.280      0.228      0.383
+==========================================  =========  =========  =========
+
+In the converter the routed controller gives the figures below, each
+against the synthesised netlist over the same window of the same run
+(``signoff sim`` of the noload bench at tt and of the steady bench at
+ff_hot and 200 uA, mux, samplers and comparator extracted). At heavy load
+the routed wires take 0.035 pJ of the 0.052 pJ a cycle that routing adds,
+and the efficiency falls by 0.3 points.
+
+==========================================  ===========  ==========
+Bench figure                                Synthesised  Routed
+==========================================  ===========  ==========
+noload, tt, controller (pJ a cycle)         0.262        0.279
+noload, tt, clocked in all (pJ a cycle)     0.727        0.743
+noload, tt, input power (uW)                16.18        16.51
+steady, ff_hot, 200 uA, controller (pJ)     0.639        0.691
+steady, ff_hot, 200 uA, efficiency (%)      67.77        67.46
+==========================================  ===========  ==========
+
+The table below gives the synthesised controller's energy per cycle over
+the same window for each clocking of 6.2. The second row read 0.320, 0.260
+and 0.423 pJ in a later run of its own.
 
 ==========================================  =========  =========  =========
 Controller                                  tt         ss_cold    ff_hot
@@ -805,7 +842,7 @@ unconditional internal-power group of the sg13g2_dfrbpq_1 clock pin to its
 conditional groups, so a flip-flop on every clock counts about 100 fJ where
 the budget of the architecture, section 5, assumed 36 fJ. The figures are
 kept as OpenSTA reports them. The budget of 0.4 pJ is met in this window at
-all three corners.
+all three corners, synthesised and routed.
 
 At heavy load the sequence registers dominate. The table splits the energy
 per cycle of the steady bench at ff_hot and 200 uA (signoff sim, mux and
@@ -1023,6 +1060,92 @@ five cycles after each update, got one period, and the output settled at
 input power at tt from 29.1 uW to 18.0 uW with the first-cut blocks (noload
 bench). The run at tt and 50 uA with N = 2 and the first-cut matrix stopped
 with "timestep too small" at 1.48 us (section 8).
+
+6.7 Place and route
+-------------------
+
+``make build`` runs the kit's stock OpenROAD flow (platform ihp-sg13g2) on
+rtl/controller.sv with flow/config.mk and flow/controller.sdc, from
+synthesis with read_slang to the routed and filled layout, in about one
+minute on two threads. The flow keeps all its outputs in build/orfs, and
+the ODB, GDS, routed netlist, SPEF and logs are copied to build/flow. The
+core is 68 um square inside the platform's power ring and holds 1410 um2
+of cells (32 %). The settings that differ from the platform's are listed
+in the table.
+
+======================================  ====================================================
+Setting                                 Reason
+======================================  ====================================================
+CORNERS = slow fast                     timing repair at both Liberty corners
+HOLD_SLACK_MARGIN = 0.1 ns              hold margin for the routed parasitics
+ABC_AREA = 1                            2 % less energy than the speed script, and the
+                                        50 ns period leaves slack at any depth
+DONT_BUFFER_PORTS = 1                   the wrapper and the top level drive each output
+                                        through a kit buffer already
+CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE  the Liberty fanout limit of 8 binds a clock tree
+= 100                                   too
+PRE_CTS_TCL (flow/pre_cts.tcl)          no clock tree on the controller's clock nets
+SKIP_CTS_REPAIR_TIMING = 1,             after the tree step the constraints are read again
+POST_CTS_TCL (flow/post_cts.tcl)        with propagated clocks, then timing repair and
+                                        detailed placement
+MAKE_TRACKS (flow/make_tracks.tcl)      tracks of 0.48 um in x and 0.42 um in y on Metal1
+                                        to Metal5, on the cells' grid
+FASTROUTE_TCL (flow/fastroute.tcl)      layer adjustment of 0.3
+FILL_CELLS = fill_1 fill_2              no decap cells in the fill
+======================================  ====================================================
+
+The constraints declare clk with a 50 ns period. Bits 1 to 4 of the PAS
+counter are clocked by the inverted bit below, and the mode gate by the
+inverted bit 1, so the SDC declares four generated clocks, each divided by
+two from the bit below, on the clock pins that they reach. The clock gates
+pass their clocks on without a declaration. FIRE arrives up to 5 ns after
+the falling edge, the outputs have 10 ns, and MODE and RST_N are
+asynchronous, bounded at 25 ns with no hold check.
+
+With the generated clocks, OpenSTA reported removal slack of -0.52 and
+-0.16 ns on the clears of bits 4 and 3 (synthesised netlist, slow Liberty,
+5 % derate). The path starts at update_mark, whose rising edge can end the
+update pulse, and the ripple edges of the same clock edge reach bits 3 and
+4 later through the counter. The pulse ends at a rising edge only after a
+reset released while CK is low. The counter is then zero and bit 0 rises,
+so no ripple edge reaches bits 1 to 4 at that edge, and the path from
+update_mark to their clears is declared false
+(doc/failures/controller_flow_clear_removal.md). The release by
+update_taken at the falling edge stays timed, with 24.6 ns of removal
+slack. The race of bit 1 with the asserted clear
+(doc/failures/controller_ripple_clear_race.md) is not a timing check and
+stays open.
+
+The stock tree builder put 35 buffers on the clock nets, three of them
+delay buffers that matched bit 0 to the insertion delay of the sequence
+gate, and the routed controller took 0.638 pJ a cycle at tt in the window
+of 6.4 (doc/failures/controller_flow_clock_tree.md). Each clock net has six
+sinks or fewer within a few tens of micrometres, so PRE_CTS_TCL leaves all
+of them without a tree.
+
+The flow bench (``python3 -m tools.flow``) reads the router's last
+violation count, checks it against the router's report, and times the
+routed netlist with its SPEF and a derate of 0.95 early and 1.05 late in
+OpenSTA, one Liberty corner loaded at a time. It uses the kit's Liberty in
+PDK_ROOT (revision 0.1.4, where the flow carries 0.1.3) and the flow's one
+OpenRCX extraction at both corners. A run with an unclocked register or an
+unconstrained endpoint fails, as does a routed result older than its
+sources. The table gives ``signoff sim`` of the bench and the figures
+behind it.
+
+==========================================  ==========  ==========
+Flow bench                                  slow        fast
+==========================================  ==========  ==========
+Routing violations                          0
+Worst setup slack (ns)                      9.27        9.69
+Worst hold slack (ns)                       0.38        0.16
+==========================================  ==========  ==========
+
+The worst setup path runs from FIRE to ``en`` within the port budgets and
+takes 0.73 ns inside the controller at the slow corner. The worst hold
+paths are the toggles of the rippled bits, from each register's output
+through its inverter back to its input. The routed layout is shown in
+doc/plots/layout_controller.png (``make flow-plot``, Metal1 to TopMetal2).
 
 7. Layout
 =========

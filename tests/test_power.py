@@ -239,7 +239,7 @@ def test_missing_spef_fails(tmp_path):
 def test_garbled_spef_fails(tmp_path):
     garbled = tmp_path / "controller.spef"
     garbled.write_text(CLOCK_SPEF.read_text().replace("*D_NET clk_b", "*D_NET"))
-    with pytest.raises(power.PowerError):
+    with pytest.raises(power.PowerError, match="sta failed.*syntax error"):
         power.controller_power(clock_vcd(tmp_path / "clock.vcd"), 10e-9, 390e-9, "tt",
                                netlist=CLOCK_NETLIST, spef=garbled)
 

@@ -17,7 +17,7 @@ SPEF = FLOW / "controller.spef"
 ROUTE_LOG = FLOW / "logs" / "5_2_route.log"
 ROUTE_REPORT = FLOW / "route_drc.rpt"
 SDC = ROOT / "flow" / "controller.sdc"
-SOURCES = [ROOT / "rtl" / "controller.sv", *sorted((ROOT / "flow").glob("*"))]
+SOURCES = [ROOT / "rtl" / "controller.sv", ROOT / "flow" / "config.mk", SDC, *sorted((ROOT / "flow").glob("*.tcl"))]
 
 CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",

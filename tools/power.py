@@ -27,7 +27,7 @@ FOLLOWER_CELLS = (
     (r"sg13g2_buf_\d+",          "A", "X", False),
     (r"sg13g2_dlygate4sd\d_\d+", "A", "X", False),
 )
-REGISTER_CELL = r"sg13g2_(dfr\w*|sdf\w*|dll\w*|dlh\w*|einvn)_\d+"
+REGISTER_CELL = r"sg13g2_(dfr\w*|sdf\w*|dll\w*|dlh\w*)_\d+"
 
 LIBERTY_FOLDER = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 LIBERTY = {
