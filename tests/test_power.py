@@ -270,3 +270,13 @@ def test_driver_with_loads_left_out_of_the_spef_fails():
               " clock_inverter/Y\n  falling/CLK\n")
     with pytest.raises(power.PowerError, match="loads the SPEF leaves out: clock_inverter/Y"):
         power.check_parasitics(report, {"clock_inverter/Y"})
+
+
+def test_bus_port_bits_are_ports(tmp_path):
+    netlist = tmp_path / "controller.v"
+    netlist.write_text("module controller (clk,\n    mode);\n input clk;\n input [2:0] mode;\n\n"
+                       " sg13g2_buf_1 input1 (.A(mode[2]),\n    .X(net1));\nendmodule\n")
+    cells = power.read_netlist(netlist)
+    assert {"clk", "mode[0]", "mode[1]", "mode[2]"} <= cells.ports
+    assert "mode[3]" not in cells.ports
+    assert cells.followers["net1"] == ("mode[2]", False)

@@ -241,7 +241,7 @@ def _net_name(text):
 def _port_bits(body, ports):
     """Port names with each bit of a bus port named as in the VCD."""
     bits = set(ports)
-    for direction, msb, lsb, names in re.findall(r"^\s*(input|output|inout)\s*\[(\d+):(\d+)\]\s*([^;]+);", body, re.M):
+    for msb, lsb, names in re.findall(r"^\s*(?:input|output|inout)\s*\[(\d+):(\d+)\]\s*([^;]+);", body, re.M):
         low, high = sorted((int(msb), int(lsb)))
         for name in names.split(","):
             name = _net_name(name)
