@@ -1478,4 +1478,7 @@ one to one and a half points (section 3.2). At ff_hot and 200 uA the loop
 now fires on the second sample after each update (section 8.2).
 
 The first-cut column already has the controller of 6.2 and one-period
-forced bursts. The first cut as it was drew 29.1 uW with no load.
+forced bursts. The first cut as it was drew 29.1 uW with no load. Both
+tables were made with the synthesised controller. The routed controller
+adds 0.017 pJ a cycle at tt with no load and 0.052 pJ at ff_hot and
+200 uA, where the efficiency reads 67.46 % (section 6.4).
