@@ -11,7 +11,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 export PDK_ROOT
 
 .PHONY: all setup build sim check test pending clean plots controller-test cosim-check controller-power crossings \
-        layout layout-plots
+        layout layout-plots model
 SCRATCH ?= /tmp
 
 all: build
@@ -90,9 +90,18 @@ cosim-check: build/controller.vvp
 controller-power: build/controller.syn.v
 	$(PYTHON) -m tools.power $(VCD) $(START) $(STOP) --corner $(or $(CORNER),tt)
 
+# ---------------------------------------------------------------- model
+# The model bench at the three corners, two at a time, into build/model.
+# Plot it with make plots MODEL_RUNS=build/model/spec/model.
+model: build
+	signoff sim signoff/amrhalfrail.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/model \
+	  | grep -E "^model|^row|Not a sign-off"
+
 # ---------------------------------------------------------------- plots
-# Plots of the steady runs that the last signoff run left in build/signoff.
+# Plots of the steady and model runs that the last signoff run left in
+# build/signoff.
 RUNS := build/signoff/amrhalfrail/spec/steady
+MODEL_RUNS ?= build/signoff/amrhalfrail/spec/model
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	@mkdir -p doc/plots
@@ -100,6 +109,8 @@ plots:
 	  --title "Steady state at tt, 50 uA (mux, samplers and comparator extracted, signoff run steady)"
 	$(PYTHON) -m tools.plot_steady $(RUNS)/tt_iload_0.0002 doc/plots/steady_tt_200ua.png \
 	  --title "Steady state at tt, 200 uA (mux, samplers and comparator extracted, signoff run steady)"
+	$(PYTHON) -m tools.plot_model doc/plots/model_sweep.png $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_cold $(MODEL_RUNS)/ff_hot \
+	  --title "Model against load, transistor points at 50 uA (bench model)"
 
 pending:
 	@cat signoff/pending

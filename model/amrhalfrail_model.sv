@@ -29,6 +29,8 @@ module amrhalfrail_model #(
     parameter real E_UPDATE         = 0.0,
 
     // load and start
+    parameter real SINK_OFFSET      = 1.0,
+    parameter real SINK_SLOPE       = 0.0,
     parameter real C_DECAP          = 1e-9,
     parameter real V_START          = 0.0
 ) (
@@ -156,7 +158,10 @@ module amrhalfrail_model #(
     );
 
     // ------------------------------------------------------------ load
-    load_model sink (
+    load_model #(
+        .SINK_OFFSET(SINK_OFFSET),
+        .SINK_SLOPE (SINK_SLOPE)
+    ) sink (
         .iload  (iload),
         .vout   (vout),
         .current(load_current)

@@ -4,13 +4,20 @@
 `timescale 1ns/1ps
 
 module load_model #(
-    parameter real V_KNEE = 0.1
+    parameter real SINK_OFFSET = 1.0,
+    parameter real SINK_SLOPE  = 0.0,
+    parameter real V_KNEE      = 0.1
 ) (
     input  real iload,
     input  real vout,
     output real current
 );
-    // Below V_KNEE the mirror sink leaves saturation, modelled as a
-    // resistor, so a start from 0 V draws no charge from an empty output.
-    assign current = (vout >= V_KNEE) ? iload : ((vout > 0.0) ? iload * vout / V_KNEE : 0.0);
+    // iload is the mirror's reference current. In saturation the sink draws
+    // it scaled by a line in VOUT, its output conductance, and below V_KNEE
+    // it falls to zero like a resistor, so a start from 0 V draws no charge
+    // from an empty output.
+    real saturated;
+
+    assign saturated = iload * (SINK_OFFSET + SINK_SLOPE * vout);
+    assign current   = (vout >= V_KNEE) ? saturated : ((vout > 0.0) ? saturated * vout / V_KNEE : 0.0);
 endmodule

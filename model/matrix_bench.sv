@@ -15,13 +15,12 @@ module matrix_bench;
     parameter real VIN      = 1.2;
     parameter real V_START  = 0.583;
     parameter real ILOAD    = 200e-6;
+    parameter int  SETTLE   = 6;
+    parameter int  WINDOW   = 10;
 
-    // Clock and window of the transistor bench: CK falls first at 35 ns,
-    // six periods settle and ten are measured.
+    // Clock of the transistor bench, whose CK falls first at 35 ns
     localparam real FIRST_FALL_NS = 35.0;
     localparam real PERIOD_NS     = 50.0;
-    localparam int  SETTLE        = 6;
-    localparam int  WINDOW        = 10;
 
     logic ck = 1'b1;
     logic phase_b;

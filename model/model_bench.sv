@@ -18,6 +18,8 @@ module model_bench;
     parameter real E_CONTROL_CYCLE  = 0.26e-12;
     parameter real E_CONTROL_PERIOD = 0.0;
     parameter real E_UPDATE         = 0.0;
+    parameter real SINK_OFFSET      = 1.0;
+    parameter real SINK_SLOPE       = 0.0;
     parameter real C_DECAP          = 1e-9;
     parameter real VIN              = 1.2;
     parameter real V_START          = 0.57;
@@ -53,7 +55,7 @@ module model_bench;
         .DV_NOMINAL(DV_NOMINAL), .NOMINAL_CODE(NOMINAL_CODE), .DECISION_NS(DECISION_NS),
         .E_CLOCKED(E_CLOCKED), .E_CONTROL_CYCLE(E_CONTROL_CYCLE),
         .E_CONTROL_PERIOD(E_CONTROL_PERIOD), .E_UPDATE(E_UPDATE),
-        .C_DECAP(C_DECAP), .V_START(V_START)
+        .SINK_OFFSET(SINK_OFFSET), .SINK_SLOPE(SINK_SLOPE), .C_DECAP(C_DECAP), .V_START(V_START)
     ) model (
         .ck(ck), .rst_n(rst_n), .mode(3'b000), .trim(5'(NOMINAL_CODE)),
         .vin(vin), .iload(iload), .pad_now(0.0), .pad_past(0.0),
@@ -69,7 +71,7 @@ module model_bench;
     // cycles, as on the transistors.
     int    settle_cycles, least_bursts, least_cycles, most_cycles;
     string vcd;
-    real   start_time, start_in, start_load, start_stored, start_integral;
+    real   start_time, start_in, start_load, start_stored, start_integral, start_vout;
     real   low, high;
     int    start_cycles, start_periods, bursts, fired;
     logic  open_window = 1'b0;
@@ -95,6 +97,8 @@ module model_bench;
         $display("fired_bursts = %0d", fired);
         $display("pulse_density = %.6e", $itor(periods - start_periods) / $itor(cycles - start_cycles));
         $display("vout_ratio = %.6e", (vout_integral - start_integral) / span / vin);
+        $display("vout_update_v = %.6e", start_vout);
+        $display("current_a = %.6e", (energy_load - start_load) / (vout_integral - start_integral));
         $display("ripple_mv = %.6e", (high - low) * 1e3);
         $display("delivered_j = %.9e", energy_load - start_load + energy_stored - start_stored);
         $display("input_j = %.9e", energy_in - start_in);
@@ -127,6 +131,7 @@ module model_bench;
             $dumpfile(vcd);
             $dumpvars(0, model_bench.model.control);
         end
+        @(negedge ck) #0.05 start_vout = vout;
 
         forever begin
             @(posedge update);
@@ -136,10 +141,11 @@ module model_bench;
                 report();
                 $finish;
             end
-            if (cycles > most_cycles) begin
-                $display("error: the window did not close within %0d cycles", most_cycles);
-                $finish;
-            end
         end
+    end
+
+    always @(posedge ck) if (cycles > most_cycles) begin
+        $display("error: the window did not close within %0d cycles", most_cycles);
+        $finish;
     end
 endmodule

@@ -40,3 +40,48 @@ The ports of `amrhalfrail_model` are listed below. The logic ports follow the IP
 | updates | output | int | V_PAST updates since time zero |
 
 The parameters of the top hold typical values, so the model runs without any set. `tools/model.py` replaces them with the values extracted at a corner.
+
+## 3. Equations
+
+### 3.1 Switch matrix
+
+In phase A, C1 sits between VIN and VOUT and C2 between VOUT and VSS; phase B swaps them. Each capacitor reaches VOUT through a loop of two switches of total resistance R_LOOP. With v1 and v2 the voltages across the fly capacitors, the loop voltages are x = VIN - v - VOUT for the capacitor in series and x = v - VOUT for the one in parallel. C_node is the output capacitor and the decap, and I is the load current, constant between two events. The sum s and the difference d of the two loop voltages then obey
+
+    ds/dt = -s / tau_s + 2 I / C_node,    1 / tau_s = (1 / C_FLY + 2 / C_node) / R_LOOP
+    dd/dt = -d / tau_d,                   tau_d = R_LOOP C_FLY
+
+and both are solved in closed form over each interval. The charge that each loop moves into VOUT follows from their integrals, and the charge of the series loop is drawn from VIN. With ideal switches each swap closes 4 C_FLY / (C_node + 2 C_FLY) of the deficit VIN/2 - VOUT, 27 % with the nominal capacitors. That is the slow switching limit with a finite output capacitor: 54.2 Ohm at 20 MHz and 200 uA, against 1 / (8 C_FLY f) = 62.5 Ohm for a stiff output. A finite R_LOOP adds the fast switching limit, once tau_d approaches half a period.
+
+At each phase edge one bottom plate rises from VSS to VOUT and takes C_PLATE VOUT from the output, and the top-gate drivers return Q_RETURN / 2 to it. E_DRIVE, the energy of the gates, drivers and non-overlap generator for one period, is drawn from VIN at the edge that starts phase B. The matrix stays in phase A between bursts, so both fly capacitors keep following VOUT.
+
+### 3.2 Timing, samplers and comparator
+
+The non-overlap model delays CK by D: the matrix goes to phase B at F + D if EN is high then, and returns to phase A at R + D. Both samplers take VOUT through the test mux (or the pads in trim mode) at the falling edge of the sampling clock, V_NOW at every edge and V_PAST when UPDATE is high, and add their pedestal. V_PAST droops at DROOP between updates. The comparator sets FIRE DECISION_NS after the falling edge when V_PAST - V_NOW exceeds dV, with dV = DV_NOMINAL + DV_STEP (TRIM - NOMINAL_CODE), and holds it until the next decision. The sampling clock lags CK by 0.1 ns and the controller's clock by 0.3 ns, as the clock buffer and the co-simulation bridges do, so that UPDATE falls after V_PAST has been held.
+
+### 3.3 Load and energy
+
+The load is the testbenches' mirror sink: iload is its reference current, and in saturation it draws iload (SINK_OFFSET + SINK_SLOPE VOUT). Below 0.1 V it falls linearly to zero. The decap model reports its capacitance to the matrix, which owns the output node.
+
+The energy drawn from VIN is the charge of the series loops times VIN, plus E_DRIVE for each period, E_CLOCKED and E_CONTROL_CYCLE for each cycle, E_CONTROL_PERIOD for each period and E_UPDATE for each V_PAST update. The delivered energy is the integral of I VOUT plus the change of energy stored on the output, the decap and the fly capacitors. Efficiency is taken from one update to a later one, as on the transistors.
+
+## 4. Parameters
+
+`python3 -m tools.model` extracts every parameter at its corner from short transistor runs through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The table gives each parameter and its source.
+
+| Parameter | Meaning | Source |
+|---|---|---|
+| C_FLY, C_OUTPUT, C_DECAP | fly, output and decap capacitance | `benches/include/capacitance.sp`, scaled by the corner's capacitor factor |
+| C_PLATE | bottom plate of one fly capacitor | the cparasitic estimates on B1 in the switch matrix netlist |
+| DELAY_NS | CK falling to PB rising | matrix run, 200 uA, EN high |
+| R_LOOP | resistance of one capacitor loop | bisection of the model's matrix bench until the slope of mean VOUT from no load to 200 uA matches the matrix run's |
+| Q_RETURN | charge returned to VOUT a period | the matrix run's no-load VOUT above VIN/2, against the model's at the fitted R_LOOP |
+| E_DRIVE | drive energy a period | the matrix run's no-load energy a period, less the model's own at the fitted R_LOOP and Q_RETURN |
+| DV_NOMINAL, NOMINAL_CODE | dV at the nominal code | trim staircase of `tools/trim.py` at 0.5 mV, then 0.1 mV below the first step that fires, minus half a step |
+| DECISION_NS | decision time, 14 mV beyond dV | front-end run |
+| E_CLOCKED | energy of every cycle: sampling clock buffer, samplers, test mux, comparator, non-overlap generator with EN low | front-end run (cycles without update or decision) and matrix run with EN low |
+| E_UPDATE | extra energy of a V_PAST update | front-end run |
+| E_CONTROL_CYCLE, E_CONTROL_PERIOD | controller energy a cycle and a switching period | OpenSTA through `tools/power.py` on the model's own controller activity in two windows, at 10 uA and 1 mA |
+| SINK_OFFSET, SINK_SLOPE | the mirror's current against VOUT | DC sweep of the testbenches' mirror from 0.4 to 0.7 V at each reference current, fitted by a line |
+| PEDESTAL_NOW, PEDESTAL_PAST, DROOP | sampler pedestals and V_PAST droop | left at zero: the trim staircase takes both samplers through their hold sequence, so the pedestal difference is part of dV, and the droop bench reads at most 0.21 mV over 32 cycles |
+
+The matrix run is a short form of the rout bench (four periods of settling and eight measured, at 200 uA and at no load, and four with EN low). The front-end run holds the test mux, both samplers, the sampling clock buffer and the comparator at 0.475 VIN for eight cycles, with one update and a 30 mV step that fires the comparator.
