@@ -165,3 +165,31 @@ def test_model_matrix_resistance_plate_and_drive_terms(tmp_path):
     plated = model.matrix_parameters(runner, dict(base, C_PLATE=0.5e-12), 1.2, 0.6, 0.0, "plated")
     assert plated["energy_pj"] == pytest.approx(0.36, rel=0.05)
     assert plated["vout_mean_v"] < 0.6
+
+
+# ---------------------------------------------------------------- compared window
+def square_record(update_times, burst_times, stop=3e-6, step=1e-9):
+    import numpy
+
+    time = numpy.arange(0.0, stop, step)
+    update = numpy.zeros_like(time)
+    en = numpy.zeros_like(time)
+    for instant in update_times:
+        update[(time >= instant) & (time < instant + 25e-9)] = 1.2
+    for instant in burst_times:
+        en[(time >= instant) & (time < instant + 50e-9)] = 1.2
+    return {"time": time, "vin": numpy.full_like(time, 1.2), "update": update, "en": en}
+
+
+def test_compared_window_stops_at_the_update_that_closes_the_bursts():
+    data = square_record([0.05e-6, 0.55e-6, 1.05e-6, 1.55e-6, 2.05e-6], [0.45e-6, 0.95e-6, 1.45e-6, 1.95e-6])
+    start, stop, bursts = model.compared_window(data, 0.3e-6, 2)
+    assert start == pytest.approx(0.55e-6, abs=2e-9)
+    assert stop == pytest.approx(1.55e-6, abs=2e-9)
+    assert bursts == 2
+
+
+def test_compared_window_in_a_short_run_fails():
+    data = square_record([0.05e-6, 0.55e-6, 1.05e-6], [0.45e-6, 0.95e-6])
+    with pytest.raises(model.record.RecordError, match="too short"):
+        model.compared_window(data, 0.3e-6, 2)

@@ -48,7 +48,7 @@ MODEL_TIMEOUT_S = 120
 # the operating point and is still settling (model README, section 5).
 SETTLE_BURSTS   = 1
 COMPARED_BURSTS = 2
-SPARE_BURSTS    = 1.5
+SPARE_BURSTS    = 2.0
 
 
 class ModelError(RuntimeError):
@@ -506,6 +506,22 @@ def converter_deck(header, netlist, vdd, start, stop, vvp):
 """
 
 
+def compared_window(data, settle, least_bursts):
+    """(start, stop, bursts): from the first update after settle to the first later update that closes least_bursts bursts.
+
+    The run is made longer than the model expects, so that a slower loop
+    still closes the window; the window itself does not grow with it."""
+    level = record.logic_level(data)
+    updates = record.crossings(data["time"], data["update"], level)
+    updates = updates[updates > settle]
+    starts = record.burst_starts(data)
+    for stop in updates[1:]:
+        bursts = int(((starts > updates[0]) & (starts < stop)).sum())
+        if bursts >= least_bursts:
+            return float(updates[0]), float(stop), bursts
+    raise record.RecordError(f"fewer than {least_bursts} bursts between updates after {settle * 1e6:.3g} us: the run is too short")
+
+
 def converter_point(runner, header, netlist, vdd, corner, capacitor_corner, model_50):
     from .power import controller_energy
 
@@ -518,7 +534,7 @@ def converter_point(runner, header, netlist, vdd, corner, capacitor_corner, mode
     shutil.copyfile(COSIM_VVP, vvp)
     runner.spice("converter", converter_deck(header, netlist, vdd, model_50["vout_update_v"], stop, vvp))
     data = record.read(runner.folder / "converter.dat")
-    start, end, bursts = record.window(data, settle - interval / 2, COMPARED_BURSTS)
+    start, end, bursts = compared_window(data, settle - interval / 2, COMPARED_BURSTS)
     supplied, delivered = record.energies(data, start, end, capacitor_corner)
     controller = controller_energy(runner.folder / "controller.vcd", start, end, corner)
     density, cycles = record.pulse_density(data, start, end)
