@@ -11,7 +11,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 export PDK_ROOT
 
 .PHONY: all setup build sim check test pending clean plots controller-test cosim-check controller-power crossings \
-        layout layout-plots model
+        layout layout-plots model model-plot
 SCRATCH ?= /tmp
 
 all: build
@@ -92,7 +92,7 @@ controller-power: build/controller.syn.v
 
 # ---------------------------------------------------------------- model
 # The model bench at the three corners, two at a time, into build/model.
-# Plot it with make plots MODEL_RUNS=build/model/spec/model.
+# Plot it with make model-plot MODEL_RUNS=build/model/spec/model.
 model: build
 	signoff sim signoff/amrhalfrail.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/model \
 	  | grep -E "^model|^row|Not a sign-off"
@@ -109,8 +109,13 @@ plots:
 	  --title "Steady state at tt, 50 uA (mux, samplers and comparator extracted, signoff run steady)"
 	$(PYTHON) -m tools.plot_steady $(RUNS)/tt_iload_0.0002 doc/plots/steady_tt_200ua.png \
 	  --title "Steady state at tt, 200 uA (mux, samplers and comparator extracted, signoff run steady)"
+	$(MAKE) model-plot MODEL_RUNS=$(MODEL_RUNS)
+
+model-plot:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+	@mkdir -p doc/plots
 	$(PYTHON) -m tools.plot_model doc/plots/model_sweep.png $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_cold $(MODEL_RUNS)/ff_hot \
-	  --title "Model against load, transistor points at 50 uA (bench model)"
+	  --title "Model and transistors at 50 uA, bench model (mux, samplers, comparator extracted)"
 
 pending:
 	@cat signoff/pending

@@ -40,7 +40,7 @@ def plot(sweeps, target, title):
                        markerfacecolor="none", markersize=8, linestyle="none")
     upper.set_xscale("log")
     upper.set_ylabel("efficiency (%)")
-    upper.set_title(title, fontsize=9)
+    upper.set_title(title, fontsize=8)
     upper.grid(alpha=0.3, which="both")
     upper.legend(fontsize=7, ncol=2, loc="lower right")
     lower.set_ylabel("pulse density")

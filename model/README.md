@@ -85,3 +85,47 @@ The energy drawn from VIN is the charge of the series loops times VIN, plus E_DR
 | PEDESTAL_NOW, PEDESTAL_PAST, DROOP | sampler pedestals and V_PAST droop | left at zero: the trim staircase takes both samplers through their hold sequence, so the pedestal difference is part of dV, and the droop bench reads at most 0.21 mV over 32 cycles |
 
 The matrix run is a short form of the rout bench (four periods of settling and eight measured, at 200 uA and at no load, and four with EN low). The front-end run holds the test mux, both samplers, the sampling clock buffer and the comparator at 0.475 VIN for eight cycles, with one update and a 30 mV step that fires the comparator.
+
+## 5. Bench and results
+
+The bench `model` in `signoff/amrhalfrail.toml` runs `python3 -m tools.model` once a corner. It extracts the parameters of section 4, sweeps the model from 10 uA to 1 mA of mirror reference current (13 points, each from the first update after 300 cycles over at least eight bursts and 200 cycles), and runs the transistor converter at 50 uA for the comparison. It prints `eff50_error_pts` (|model - transistors| at 50 uA), `eff10_pct`, the efficiency and pulse density of every sweep point, and the extracted parameters, and writes `model_sweep.json` in its run folder for `tools/plot_model.py`. Any failed simulation or measurement ends it with a non-zero exit.
+
+The transistor run uses the steady deck's rig, record and measurement code, but starts at the model's output level at an update, with the fly capacitors at their phase-A levels, and runs one burst of settling and two bursts of window, plus two bursts of margin. At tt it reads 59.58 %. The full steady run at tt and 50 uA reads 59.08 %, because its window opens while the output is still settling from 0.485 VIN: its own single-burst windows rise from 56.4 % to 59.8 % over the run, and its last four read 59.7 to 59.8 %. The short run therefore matches the settled loop within 0.2 points and the full run's figure within 0.5 points. Its initial conditions hold the enable latch low: with the rig's clock starting low, the latch state of `benches/include/converter_phase_a.sp` requests phase B at once and lifts the output by about 9 mV in the first 20 ns.
+
+The figures below come from `make model` (`signoff sim signoff/amrhalfrail.toml model --corner tt,ss_cold,ff_hot`), with the test mux, both samplers and the comparator extracted and the switch matrix and non-overlap generator as schematics.
+
+| Corner | Model at 50 uA (%) | Transistors at 50 uA (%) | Difference (points) | Model at 10 uA (%) | Density, model / transistors | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 60.07 | 59.58 | 0.48 | 33.72 | 0.111 / 0.100 | 163 |
+| ss_cold | 60.64 | 60.43 | 0.21 | 33.66 | 0.083 / 0.067 | 193 |
+| ff_hot | 56.27 | 55.73 | 0.54 | 31.17 | 0.143 / 0.125 | 146 |
+
+The specification's model row (within 3 points at 50 uA) is met at every corner. Its stretch row (40 % at 10 uA) is not: the clocked energy of 0.46 pJ and the controller's 0.24 pJ a cycle at tt draw 14 uW, against the 8.4 uW that the 14.7 uA of the sink takes at 0.575 V. The full steady runs at ss_cold and ff_hot read 57.90 % and 55.63 %, and their last windows 59.9 % and 56.1 %. The ss_cold run is still settling at its end.
+
+The extracted parameters are listed below.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| R_out of the matrix run (Ohm) | 54.98 | 86.56 | 56.46 |
+| R_LOOP (Ohm) | 47.6 | 163.6 | 28.6 |
+| Q_RETURN (pC) | 1.59 | 1.48 | 1.86 |
+| E_DRIVE (pJ) | 3.55 | 2.87 | 4.49 |
+| dV (mV) | 15.55 | 14.65 | 15.05 |
+| DECISION_NS (ns) | 1.64 | 3.47 | 1.03 |
+| E_CLOCKED (pJ) | 0.457 | 0.345 | 0.646 |
+| E_UPDATE (pJ) | 0.134 | 0.102 | 0.163 |
+| E_CONTROL_CYCLE, E_CONTROL_PERIOD (pJ) | 0.242, 0.483 | 0.198, 0.385 | 0.336, 0.472 |
+| Controller on the transistors at 50 uA (pJ a cycle) | 0.299 | 0.228 | 0.427 |
+
+The model also lands near the transistors at 200 uA, which no row compares: 72.0, 71.5 and 68.3 % against 71.8, 72.6 and 67.8 % in the last full sign-off run (design notes, section 8.3).
+
+The bench runs the model about 70 times, for the fits and the sweep, in about 3 s. The CPU time above is nearly all ngspice, of which the transistor converter takes 110 to 150 s and the block runs about 40 s.
+
+## 6. What the model leaves out
+
+- dV is the trim staircase's. In the loop the comparator fires one to three samples later than in the model at 50 uA, so the model's pulse density is 11 to 25 % higher there. A front-end run on a fixed copy of the loop's waveform could not give the loop's threshold, since the decision near threshold depends on the cycles before it (`doc/failures/model_dv_from_loop_waveform.md`).
+- Both loops of the matrix share one R_LOOP, and the dead time is not modelled. The phase edges are the fixed delay from CK to PB.
+- The sampler pedestals, the V_PAST droop, the sampler tracking residue and the comparator kickback are left at zero.
+- Leakage of the matrix and the charge that the sense path takes from VOUT between periods are not modelled. The no-load account puts them at about 0.5 pJ a period at tt.
+- The mirror's line is fitted from 0.4 to 0.7 V. Below it, the sink is only roughly right, so start-up from 0 V is qualitative.
+- The controller's energy is a line in cycles and switching periods, from two windows of the model's own activity on the synthesised netlist. `tools/power.py` gives it, so a routed netlist there will be taken up unchanged.
