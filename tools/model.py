@@ -13,6 +13,7 @@ import time
 from pathlib import Path
 
 from . import record, trim
+from .power import PowerError, controller_energy, controller_power
 
 ROOT       = Path(__file__).resolve().parent.parent
 MODEL      = ROOT / "model"
@@ -455,8 +456,6 @@ def model_point(runner, parameters, mirror, load, arguments=()):
 
 def controller_fit(runner, parameters, mirror, corner):
     """Controller energy per cycle and per period from OpenSTA on two windows of the model's own activity."""
-    from .power import controller_power
-
     windows = []
     for load in (LIGHT_LOAD, max(SWEEP_LOADS)):
         vcd = runner.folder / f"controller_{load * 1e6:g}ua.vcd"
@@ -523,8 +522,6 @@ def compared_window(data, settle, least_bursts):
 
 
 def converter_point(runner, header, netlist, vdd, corner, capacitor_corner, model_50):
-    from .power import controller_energy
-
     interval = model_50["window_s"] / model_50["window_bursts"]
     settle = 22e-9 + SETTLE_BURSTS * interval
     stop = settle + (COMPARED_BURSTS + SPARE_BURSTS) * interval
@@ -621,12 +618,7 @@ def main(argv=None):
 
         sweep = {load: model_point(runner, parameters, mirror, load) for load in SWEEP_LOADS}
         transistors = converter_point(runner, header, netlist, vdd, corner, capacitor_corner, sweep[COMPARED_LOAD])
-    except (ModelError, trim.TrimError, record.RecordError) as problem:
-        print(f"model: {problem}", file=sys.stderr)
-        return 1
-    except Exception as problem:
-        if type(problem).__name__ != "PowerError":
-            raise
+    except (ModelError, trim.TrimError, record.RecordError, PowerError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
 

@@ -123,7 +123,7 @@ The bench runs the model about 70 times, for the fits and the sweep, in about 3 
 
 ## 6. What the model leaves out
 
-- dV is the trim staircase's. In the loop the comparator fires one to three samples later than in the model at 50 uA, so the model's pulse density is 11 to 25 % higher there. A front-end run on a fixed copy of the loop's waveform could not give the loop's threshold, since the decision near threshold depends on the cycles before it (`doc/failures/model_dv_from_loop_waveform.md`).
+- dV is the trim staircase's. In the loop the comparator fires one to three samples later than in the model at 50 uA, so the model's pulse density is 11 to 25 % higher there. A front-end run on a fixed copy of the loop's waveform could not give the loop's threshold, since the decision near threshold depends on the cycles before it (failure note "model: dV taken from the loop's own waveform disagreed with itself").
 - Both loops of the matrix share one R_LOOP, and the dead time is not modelled. The phase edges are the fixed delay from CK to PB.
 - The sampler pedestals, the V_PAST droop, the sampler tracking residue and the comparator kickback are left at zero.
 - Leakage of the matrix and the charge that the sense path takes from VOUT between periods are not modelled. The no-load account puts them at about 0.5 pJ a period at tt.
