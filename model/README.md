@@ -39,7 +39,7 @@ The ports of `amrhalfrail_model` are listed below. The logic ports follow the IP
 | periods | output | int | switching periods since time zero |
 | updates | output | int | V_PAST updates since time zero |
 
-The parameters of the top hold typical values, so the model runs without any set. `tools/model.py` replaces them with the values extracted at a corner.
+A testbench compiles `model/amrhalfrail_model.sv`, the block files `model/*_model.sv` and `rtl/controller.sv` with its own top (`iverilog -g2012 -s TOP ...`), as `model/model_bench.sv` does. The parameters of the top hold typical values, so the model runs without any set. `tools/model.py` replaces them with the values extracted at a corner.
 
 ## 3. Equations
 
