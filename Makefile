@@ -11,7 +11,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 export PDK_ROOT
 
 .PHONY: all setup build sim check test pending clean plots controller-test cosim-check controller-power crossings \
-        layout layout-plots flow flow-plot
+        layout layout-plots flow flow-plot model model-plot
 SCRATCH ?= /tmp
 
 all: build
@@ -121,10 +121,18 @@ cosim-check: build/controller.vvp
 controller-power: flow
 	$(PYTHON) -m tools.power $(VCD) $(START) $(STOP) --corner $(or $(CORNER),tt)
 
+# ---------------------------------------------------------------- model
+# The model bench at the three corners, two at a time, into build/model.
+# Plot it with make model-plot MODEL_RUNS=build/model/spec/model.
+model: build
+	signoff sim signoff/amrhalfrail.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/model \
+	  | grep -E "^model|^row|Not a sign-off"
+
 # ---------------------------------------------------------------- plots
 # Plots of the runs that the last signoff run left in build/signoff.
 SPEC := build/signoff/amrhalfrail/spec
 RUNS := $(SPEC)/steady
+MODEL_RUNS ?= $(SPEC)/model
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	@mkdir -p doc/plots
@@ -134,6 +142,13 @@ plots:
 	  --title "Steady state at tt, 200 uA (mux, samplers and comparator extracted, signoff run steady)"
 	$(PYTHON) -m tools.plot_datasheet $(SPEC) doc/plots \
 	  --source "front end extracted, signoff runs steady, startup and trim"
+	$(MAKE) model-plot MODEL_RUNS=$(MODEL_RUNS)
+
+model-plot:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+	@mkdir -p doc/plots
+	$(PYTHON) -m tools.plot_model doc/plots/model_sweep.png $(MODEL_RUNS)/tt $(MODEL_RUNS)/ss_cold $(MODEL_RUNS)/ff_hot \
+	  --title "Model and transistors at 50 uA, bench model (mux, samplers, comparator extracted)"
 
 pending:
 	@cat signoff/pending
