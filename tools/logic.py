@@ -88,6 +88,7 @@ def run_bench(name, sources, folder):
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
+        Path(folder).mkdir(parents=True, exist_ok=True)
         run_all(Path(folder))
     else:
         with tempfile.TemporaryDirectory(prefix="logic_") as scratch:

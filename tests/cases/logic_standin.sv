@@ -24,7 +24,6 @@ module converter_standin #(
     real vout   = 0.59;
     real v_now  = 0.59;
     real v_past = 0.59;
-    real dv;
 
     logic fire = 1'b0;
     logic en, update, trimsel, obssel, test_out;
@@ -42,8 +41,10 @@ module converter_standin #(
     );
 
     // ------------------------------------------------------------ comparator dV
-    // Offset binary, about -10 mV at 00000 and +40 mV at 11111
-    always_comb dv = -10e-3 + 50e-3 * trim / 31.0;
+    // Offset binary, 15 mV at the nominal code 01101 and 1.6 mV a step
+    function automatic real offset(input logic [4:0] code);
+        return 15e-3 + 1.6e-3 * (int'(code) - 13);
+    endfunction
 
     // ------------------------------------------------------------ load
     always @(negedge clk) begin
@@ -55,7 +56,7 @@ module converter_standin #(
     always @(negedge clk) begin
         v_now = trimsel ? pad_now : vout;
         if (update) v_past = trimsel ? pad_past : vout;
-        #(T_DEC) fire = (v_past - v_now > dv);
+        #(T_DEC) fire = (v_past - v_now > offset(trim));
     end
 
     // ------------------------------------------------------------ switch matrix
