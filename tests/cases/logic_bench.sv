@@ -5,6 +5,7 @@
 
 module logic_bench;
     localparam real PERIOD       = 50.0;
+    localparam real T_DEC        = 4.0;
     localparam real D            = 9.0;
     localparam int  N            = 2;
     localparam int  L            = 1;
@@ -33,16 +34,33 @@ module logic_bench;
     logic [2:0] mode  = NORMAL;
     logic [4:0] trim  = TRIM_NOMINAL;
 
-    converter_standin loop (.clk(clk), .rst_n(rst_n), .mode(mode), .trim(trim));
+    real        vin          = 1.2;
+    real        load_current = NO_LOAD;
+    real        pad_now      = 0.576;
+    real        pad_past     = 0.591;
+
+    converter_standin loop (
+        .ck      (clk),
+        .rst_n   (rst_n),
+        .mode    (mode),
+        .trim    (trim),
+        .vin     (vin),
+        .iload   (load_current),
+        .pad_now (pad_now),
+        .pad_past(pad_past)
+    );
 
     // ------------------------------------------------------------ controller pins
-    wire       fire     = loop.controller_instance.fire;
-    wire       en       = loop.controller_instance.en;
-    wire       update   = loop.controller_instance.update;
-    wire       trimsel  = loop.controller_instance.trimsel;
-    wire       obssel   = loop.controller_instance.obssel;
-    wire       test_out = loop.controller_instance.test_out;
-    wire [2:0] mode_in_effect = loop.controller_instance.mode_sync;
+    // The checks follow the controller's own clock, which the loop may
+    // delay from CK.
+    wire       controller_clock = loop.control.clk;
+    wire       fire             = loop.control.fire;
+    wire       en               = loop.control.en;
+    wire       update           = loop.control.update;
+    wire       trimsel          = loop.control.trimsel;
+    wire       obssel           = loop.control.obssel;
+    wire       test_out         = loop.control.test_out;
+    wire [2:0] mode_in_effect   = loop.control.mode_sync;
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -109,13 +127,13 @@ module logic_bench;
     int pair_burst [8][8];
 
     always @(negedge rst_n) reset_seen = 1'b1;
-    always @(posedge clk) reset_seen = !rst_n;
+    always @(posedge controller_clock) reset_seen = !rst_n;
 
     // Burst in progress: its length so far, and 0 forced, 1 light, 2 heavy
     int run_length = 0;
     int run_kind   = 0;
 
-    always @(negedge clk) begin : reference
+    always @(negedge controller_clock) begin : reference
         logic       update_at_edge, in_reset, burst, heavy, pas_start, trigger, active, burst_end, due;
         logic       fired;
         logic [2:0] code;
@@ -205,7 +223,7 @@ module logic_bench;
     // in mid-cycle, away from the edge where V_NOW is held.
     logic [2:0] mode_before_edge = NORMAL;
 
-    always @(posedge clk) mode_before_edge <= mode_in_effect;
+    always @(posedge controller_clock) mode_before_edge <= mode_in_effect;
 
     realtime released = -1.0;
 
@@ -214,7 +232,7 @@ module logic_bench;
     always @(negedge update)
         if (rst_n === 1'b1) begin
             checks++;
-            if (clk !== 1'b0) begin
+            if (controller_clock !== 1'b0) begin
                 failures++;
                 if ($realtime - released < PERIOD)
                     $display("FAIL update fell while clk was high at %0t ps, first rising edge after reset release",
@@ -227,21 +245,25 @@ module logic_bench;
 
     // ------------------------------------------------------------ mode pins
     // Pins change after the decision of a cycle, at a random point of the
-    // low phase, and the synchroniser must take them within MODE_LATENCY
-    // cycles.
+    // low phase. The latency is the count of rising edges up to the one at
+    // which the new mode takes effect.
     task automatic set_mode(input logic [2:0] value);
-        int waited;
+        int latency;
 
         @(negedge clk);
         #(D + 1 + random_below(14));
         mode = value;
-        waited = 0;
-        while (mode_in_effect !== value && waited <= MODE_LATENCY) begin
-            @(negedge clk);
-            waited++;
+        latency = 0;
+        while (mode_in_effect !== value && latency <= MODE_LATENCY) begin
+            @(posedge controller_clock);
+            #1 latency++;
         end
-        expect_true($sformatf("mode %b in effect within %0d cycles", value, MODE_LATENCY),
-                    mode_in_effect === value);
+        if (mode_in_effect !== value)
+            expect_true($sformatf("mode %b in effect %0d cycles after the pins changed", value, latency), 1'b0);
+        else
+            expect_true($sformatf("mode %b in effect after %0d cycles, within %0d", value, latency, MODE_LATENCY),
+                        latency <= MODE_LATENCY);
+        @(negedge clk);
     endtask
 
     task automatic run(input int cycles);
@@ -252,7 +274,7 @@ module logic_bench;
     task automatic run_trim(input int cycles);
         repeat (cycles) begin
             @(negedge clk);
-            #1 loop.pad_past = loop.pad_now + 1e-3 * (random_below(40));
+            #1 pad_past = pad_now + 1e-3 * (random_below(40));
         end
     endtask
 
@@ -284,12 +306,17 @@ module logic_bench;
     endtask
 
     // ------------------------------------------------------------ scenarios
-    int missing = 0;
+    int   missing     = 0;
+    logic forcing     = 1'b0;
+    logic forced_fire = 1'b0;
+
+    always @(negedge controller_clock)
+        if (forcing) #(T_DEC) forced_fire = update_due;
 
     task automatic mode_pair(input logic [2:0] from, input logic [2:0] to, input logic in_burst);
         int reached;
 
-        loop.load_current = in_burst ? OVERLOAD : NO_LOAD;
+        load_current = in_burst ? OVERLOAD : NO_LOAD;
         for (int attempt = 0; attempt < 6; attempt++) begin
             reached = in_burst ? pair_burst[from][to] : pair_idle[from][to];
 
@@ -323,31 +350,35 @@ module logic_bench;
         #10 rst_n = 1'b1;
 
         $display("case PAS without fire");
-        loop.load_current = NO_LOAD;
+        load_current = NO_LOAD;
         run(100);
 
         $display("case light and heavy load");
-        loop.load_current = LIGHT_LOAD;
+        load_current = LIGHT_LOAD;
         run(200);
-        loop.load_current = HEAVY_LOAD;
+        load_current = HEAVY_LOAD;
         run(200);
 
         $display("case loads across the heavy-load window");
         for (int step = 0; step < 9; step++) begin
-            loop.load_current = 60e-6 + 10e-6 * step;
-            run(100);
+            load_current = 60e-6 + 10e-6 * step;
+            run(60);
+            set_mode(OBSERVE);
+            run(20 + random_below(4));
+            set_mode(NORMAL);
+            run(20);
         end
 
         $display("case burst held by FIRE past the periodic update");
-        loop.load_current = OVERLOAD;
+        load_current = OVERLOAD;
         run(200);
 
         $display("case FIRE held through updates at the lowest trim code");
         trim = TRIM_LOWEST;
-        loop.load_current = HEAVY_LOAD;
+        load_current = HEAVY_LOAD;
         run(120);
         trim = TRIM_NOMINAL;
-        loop.load_current = LIGHT_LOAD;
+        load_current = LIGHT_LOAD;
         run(60);
 
         $display("case mode changes");
@@ -358,21 +389,40 @@ module logic_bench;
                     if (from[2:0] != CONSTANT) mode_pair(from[2:0], to[2:0], 1'b0);
                 end
         set_mode(NORMAL);
-        loop.load_current = HEAVY_LOAD;
+        load_current = HEAVY_LOAD;
         run(80);
 
         $display("case spare codes under load");
         for (int code = 5; code <= 7; code++) begin
             set_mode(code[2:0]);
-            loop.load_current = LIGHT_LOAD;
+            load_current = LIGHT_LOAD;
             run(70);
-            loop.load_current = HEAVY_LOAD;
+            load_current = HEAVY_LOAD;
             run(70);
         end
         set_mode(NORMAL);
 
+        // The loop does not hold this pattern by itself, so the decision is
+        // forced. FIRE comes in every cycle that starts with an update and
+        // not in the next, which V_PAST frozen above VOUT allows, and the
+        // PAS count then never reaches two.
+        $display("case leaving freeze while FIRE comes in every update cycle");
+        load_current = LIGHT_LOAD;
+        set_mode(FREEZE);
+        run(40);
+        forced_fire = 1'b0;
+        force loop.fire = forced_fire;
+        forcing = 1'b1;
+        run(40);
+        set_mode(NORMAL);
+        run(40);
+        forcing = 1'b0;
+        release loop.fire;
+        set_mode(NORMAL);
+        run(20);
+
         $display("case reset in mid-burst");
-        loop.load_current = OVERLOAD;
+        load_current = OVERLOAD;
         for (int n = 0; n < 16; n++) begin
             run(random_below(40));
             wait (en === 1'b1);
@@ -384,7 +434,7 @@ module logic_bench;
             reset_pulse(2, n % 2 == 1);
             run(40);
         end
-        loop.load_current = LIGHT_LOAD;
+        load_current = LIGHT_LOAD;
         run(100);
 
         // ------------------------------------------------------------ coverage

@@ -4,32 +4,40 @@
 `timescale 1ns/1ps
 
 module converter_standin #(
-    parameter real VIN         = 1.2,
     parameter real C_OUT       = 1.5e-9,
     parameter real PERIOD      = 50.0,
     parameter real T_DEC       = 4.0,
     parameter real D           = 9.0,
-    parameter real PERIOD_GAIN = 0.47
+    parameter real PERIOD_GAIN = 0.47,
+    parameter real V_START     = 0.59
 ) (
-    input  logic       clk,
+    input  logic       ck,
     input  logic       rst_n,
     input  logic [2:0] mode,
-    input  logic [4:0] trim
+    input  logic [4:0] trim,
+    input  real        vin,
+    input  real        iload,
+    input  real        pad_now,
+    input  real        pad_past,
+    output logic       en,
+    output logic       update,
+    output logic       fire,
+    output logic       test_out,
+    output real        vout,
+    output real        vnow,
+    output real        vpast
 );
-    // Set by the bench
-    real load_current = 50e-6;
-    real pad_now      = 0.576;
-    real pad_past     = 0.591;
+    logic trimsel, obssel;
 
-    real vout   = 0.59;
-    real v_now  = 0.59;
-    real v_past = 0.59;
+    initial begin
+        vout  = V_START;
+        vnow  = V_START;
+        vpast = V_START;
+        fire  = 1'b0;
+    end
 
-    logic fire = 1'b0;
-    logic en, update, trimsel, obssel, test_out;
-
-    controller controller_instance (
-        .clk     (clk),
+    controller control (
+        .clk     (ck),
         .rst_n   (rst_n),
         .fire    (fire),
         .mode    (mode),
@@ -47,23 +55,23 @@ module converter_standin #(
     endfunction
 
     // ------------------------------------------------------------ load
-    always @(negedge clk) begin
-        vout = vout - load_current * PERIOD * 1e-9 / C_OUT;
+    always @(negedge ck) begin
+        vout = vout - iload * PERIOD * 1e-9 / C_OUT;
         if (vout < 0.0) vout = 0.0;
     end
 
     // ------------------------------------------------------------ samplers and comparator
-    always @(negedge clk) begin
-        v_now = trimsel ? pad_now : vout;
-        if (update) v_past = trimsel ? pad_past : vout;
-        #(T_DEC) fire = (v_past - v_now > offset(trim));
+    always @(negedge ck) begin
+        vnow = trimsel ? pad_now : vout;
+        if (update) vpast = trimsel ? pad_past : vout;
+        #(T_DEC) fire = (vpast - vnow > offset(trim));
     end
 
     // ------------------------------------------------------------ switch matrix
     // One switching period for each cycle that the enable latch takes EN
     // at the falling edge plus D; each period closes a fixed share of the
     // deficit to VIN/2.
-    always @(negedge clk) begin
-        #(D) if (en === 1'b1) vout = vout + PERIOD_GAIN * (VIN / 2.0 - vout);
+    always @(negedge ck) begin
+        #(D) if (en === 1'b1) vout = vout + PERIOD_GAIN * (vin / 2.0 - vout);
     end
 endmodule
