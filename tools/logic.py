@@ -14,8 +14,8 @@ LOOP       = ["tests/cases/logic_standin.sv"]
 TIMEOUT    = 600
 SHOWN      = 40
 
-# Sources and printed counts of each bench; the first count is its figure
-# and the rest go out as they are.
+# Sources and printed counts of each bench. The first count must equal the
+# number of FAIL lines in its output.
 BENCHES = {
     "logic_bench": (["tests/cases/logic_bench.sv", *LOOP, CONTROLLER],
                     ["failures", "checks", "uncovered", "cycles", "mode_changes"]),

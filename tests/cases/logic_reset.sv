@@ -6,6 +6,7 @@
 module logic_reset;
     localparam real PERIOD     = 50.0;
     localparam real T_DEC      = 4.0;
+    // Shorter than the 22 ns reset of the converter benches
     localparam real RESET_TIME = 20.0;
     localparam real STEP       = 0.5;
     localparam int  EPISODES   = 400;
