@@ -10,14 +10,16 @@ from pathlib import Path
 
 ROOT       = Path(__file__).resolve().parent.parent
 CONTROLLER = "rtl/controller.sv"
-LOOP       = ["tests/cases/logic_standin.sv"]
+MODEL      = [f"model/{name}.sv" for name in ("amrhalfrail_model", "switch_matrix_model", "nonoverlap_model",
+                                                 "sample_hold_model", "comparator_model", "test_mux_model",
+                                                 "load_model", "decap_model")]
 TIMEOUT    = 600
 SHOWN      = 40
 
 # Sources and printed counts of each bench. The first count must equal the
 # number of FAIL lines in its output.
 BENCHES = {
-    "logic_bench": (["tests/cases/logic_bench.sv", *LOOP, CONTROLLER],
+    "logic_bench": (["tests/cases/logic_bench.sv", *MODEL, CONTROLLER],
                     ["failures", "checks", "uncovered", "cycles", "mode_changes"]),
     "logic_reset": (["tests/cases/logic_reset.sv", CONTROLLER],
                     ["unknown_outputs", "episodes", "resets_in_burst", "resets_unclocked", "samples"]),

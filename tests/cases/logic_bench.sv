@@ -39,7 +39,10 @@ module logic_bench;
     real        pad_now      = 0.576;
     real        pad_past     = 0.591;
 
-    converter_standin loop (
+    // Starts near the operating point, so the first cases need no start-up
+    amrhalfrail_model #(
+        .V_START(0.57)
+    ) loop (
         .ck      (clk),
         .rst_n   (rst_n),
         .mode    (mode),
@@ -259,9 +262,11 @@ module logic_bench;
             #1 latency++;
         end
         if (mode_in_effect !== value)
-            expect_true($sformatf("mode %b in effect %0d cycles after the pins changed", value, latency), 1'b0);
+            expect_true($sformatf("mode %b not in effect %0d cycles after the pins changed, %0.0f uA",
+                                  value, latency, load_current * 1e6), 1'b0);
         else
-            expect_true($sformatf("mode %b in effect after %0d cycles, within %0d", value, latency, MODE_LATENCY),
+            expect_true($sformatf("mode %b in effect after %0d cycles, more than %0d, %0.0f uA",
+                                  value, latency, MODE_LATENCY, load_current * 1e6),
                         latency <= MODE_LATENCY);
         @(negedge clk);
     endtask
@@ -402,7 +407,7 @@ module logic_bench;
         end
         set_mode(NORMAL);
 
-        // The loop does not hold this pattern by itself, so the decision is
+        // The model does not hold this pattern by itself, so the decision is
         // forced. FIRE comes in every cycle that starts with an update and
         // not in the next, which V_PAST frozen above VOUT allows, and the
         // PAS count then never reaches two.
