@@ -88,3 +88,25 @@ def test_tool_prints_every_figure(tmp_path):
     assert printed["checks"] > 10000
     assert printed["episodes"] > 100
     assert printed["uncovered"] == 0
+
+
+def reset_counts(controller, folder):
+    sources, names = logic.BENCHES["logic_reset"]
+    sources = [str(controller) if source == logic.CONTROLLER else source for source in sources]
+    return logic.check_output(logic.run_bench("logic_reset", sources, folder), names)
+
+
+def test_reset_bench_finds_every_output_known(tmp_path):
+    counts = reset_counts(logic.ROOT / logic.CONTROLLER, tmp_path)
+    assert counts["unknown_outputs"] == 0
+    assert counts["resets_in_burst"] > 100
+    assert counts["resets_unclocked"] >= 2
+
+
+def test_reset_bench_counts_a_register_without_reset(tmp_path):
+    text = (logic.ROOT / logic.CONTROLLER).read_text()
+    reset = "if (!rst_n) update_masked <= 1'b0;"
+    assert reset in text
+    controller = tmp_path / "controller.sv"
+    controller.write_text(text.replace(reset, "if (1'b0) update_masked <= 1'b0;"))
+    assert reset_counts(controller, tmp_path)["unknown_outputs"] > 0
