@@ -179,7 +179,7 @@ module logic_bench;
         expect_bit("test_out", test_out, code == TRIM && fired);
         if ((^{en, update_at_edge, trimsel, obssel, test_out}) === 1'bx) begin
             failures++;
-            $display("FAIL unknown output at cycle %0d: en update trimsel obssel test_out = %b",
+            $display("FAIL unknown output at cycle %0d, en update trimsel obssel test_out %b",
                      cycle, {en, update_at_edge, trimsel, obssel, test_out});
         end
 
