@@ -17,7 +17,9 @@ amrhalfrail start-up from 0 V with a 200 uA sink
 * Every node starts at 0 V and the supply ramps in 100 ns.
 .param vin0  = 0
 .param trst  = 200n
-.param tstop = 3.5u
+* The slowest start settled in 1.16 us (ss_cold), and the final value is
+* the mean of the last 20 cycles, from 1.8 us on.
+.param tstop = 2.8u
 
 .include include/converter_record.sp
 .end

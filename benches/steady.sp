@@ -18,9 +18,11 @@ amrhalfrail steady state at one load current
 .param vin0  = {vdd}
 .param trst  = 22n
 * Five or more bursts after 0.6 us of settling, one burst being the
-* droop to dV plus the burst, or the periodic activation.
-.param tburst = {min(1.6u, 25p/iload + 0.25u)}
-.param tstop  = {0.6u + 6.5*tburst}
+* droop to dV plus the burst, or the periodic activation. The interval
+* follows the slowest corner, ss_cold, where bursts came every 1.4 to
+* 1.6 us at 20 uA, 0.6 to 0.75 us at 50 uA and 0.3 us at 200 uA.
+.param tburst = {min(1.6u, 25p/iload + 0.2u)}
+.param tstop  = {0.8u + 6*tburst}
 .param vstart = {0.485*vdd}
 .ic v(vout)={vstart}
 .include include/converter_phase_a.sp

@@ -42,7 +42,7 @@ XMSINK sink mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
 * 2.5e-4 and set it themselves.
 * The step is capped at 1 ns rather than the 0.25 ns print step: the
 * error control sets it through every edge, and steady at tt and 50 uA and
-* at tt and ff_hot and 200 uA gave the same figures in three fewer
-* minutes in four.
+* at tt and ff_hot and 200 uA gave the same figures in three quarters of
+* the time.
 .options reltol=5e-4 rshunt=1e12
 .tran 0.25n {tstop} 0 1n
