@@ -674,8 +674,9 @@ forced update falls exactly 32 cycles after the last one. At a count of 31
 the update is also forced in mid-burst. An update is forced at reset
 release (the update pulse is high during reset) and whenever the
 synchronised mode changes. Freeze and constant density mask it at the
-output with a register that is set before the new mode acts (6.2). The
-choice of two periods at heavy load, one at light load and one forced
+output with a register that is set before the new mode acts (6.2). Trim
+mode holds ``update`` high, and the same register ends it at the last
+falling edge before freeze or constant density. The choice of two periods at heavy load, one at light load and one forced
 period is made in 6.6.
 
 6.2 Registers and clocks
@@ -683,7 +684,10 @@ period is made in 6.6.
 
 Only bit 0 of the PAS counter and one clock gate (sg13g2_lgcp_1, taken by
 synthesis from a latch-and-AND model in the RTL) see every clock. The other
-registers sit behind a gate or ripple, as the table shows.
+registers sit behind a gate or ripple, as the table shows. update_taken is
+the kit's latch with reset (sg13g2_dllrq_1), placed directly under
+SYNTHESIS, because Yosys merges the reset of an inferred latch into its
+gate.
 
 =======================  ====  ===============================================
 Register                 Bits  Clock
@@ -691,12 +695,12 @@ Register                 Bits  Clock
 pas_count[0]             1     clk
 pas_count[4:1]           4     falling edge of the bit below, cleared by the
                                update pulse
-mode_meta                3     falling edge of pas_count[1], gated while
+mode_meta                3     falling edge of pas_count[0], gated while
                                MODE, mode_meta and mode_sync agree
 mode_sync                3     the same gated edge
 burst_left               1     sequence_clock
 update_mark              1     sequence_clock
-update_taken             1     falling edge of sequence_clock
+update_taken             1     latch, transparent while sequence_clock is low
 update_masked            1     falling edge of sequence_clock, gated while the
                                mask would keep its value
 =======================  ====  ===============================================
@@ -705,7 +709,7 @@ The sequence gate ticks while a burst or a trigger is pending, at the
 rising edge that starts an update, and while the two synchroniser stages
 differ. ``update`` is high while update_mark and update_taken are equal.
 update_mark turns at the rising edge that starts an update, and
-update_taken takes its complement at the next falling edge, so an update
+update_taken takes its complement when the gate's clock falls, so an update
 costs one tick of the gate. The strobe of the previous controller was set
 and cleared by the gate, which took a second tick and clocked three
 registers on each. The pulse also clears pas_count[4:1], which releases at
@@ -714,31 +718,75 @@ edge starts a pulse, also one due at the edge right after another update.
 The strobe controller and the first update pulse gave no second pulse
 there, and the update of a burst that ran through the forced update was
 lost (failure note "the update after a burst was lost behind a forced
-update"). Both registers reset to zero, so ``update`` is high during reset
-and falls at the first clock edge after release.
+update"). Both registers reset to zero, so ``update`` is high during reset.
+After a release while CK is high it falls just after the next falling
+edge. After a release while CK is low the latch is already transparent, so
+it falls at the release, and the PAS interval counts from the falling edge
+before it, where V_PAST was held. The flip-flop that held update_taken
+before ended that pulse at the next rising edge, while CK was high (failure
+note "UPDATE falls at the first rising edge after a reset released while CK
+is low"). The sequence gate stays enabled by the pulse during reset, so a
+release while CK is high still waits for the falling edge.
 
 Freeze and constant density mask ``update`` with update_masked. A mask
 decoded from mode_sync changed just after the rising edge of the forced
 update that enters either mode and cut that pulse short while CK was high.
 update_masked is taken at a falling edge from the mode that the next rising
 edge leaves in mode_sync. That is mode_meta when the stages differ and
-pas_count[1] is high, since an update then clears pas_count[1] and clocks
-the synchroniser, and mode_sync otherwise. Its gate sits on the inverted
+pas_count[0] is high, since bit 0 then falls at that edge and clocks the
+synchroniser, and mode_sync otherwise. Its gate sits on the inverted
 sequence clock and opens only when that mode would change the mask, so with
 steady pins the register is never clocked, and the mask changes only in a
-cycle that starts with no update.
+cycle that starts with no update. The mask gates trim mode's ``update`` as
+well as the pulse. A change from trim straight to freeze or constant
+density therefore ends ``update`` just after the last falling edge in trim
+mode, where V_PAST holds the pad level, and not after the rising edge at
+which the decoded trim mode falls (failure note "UPDATE falls at a rising
+edge when trim mode goes straight to freeze or constant density"). A
+change from trim to a mode that takes updates keeps ``update`` high into
+the forced update's pulse, as before.
 
-pas_count[1] falls every fourth cycle, and at every update that clears a
-count of two or more. Updates are at least three cycles apart, except for
-the update of a burst that runs through the forced update, which comes at
-the next rising edge. The forced update has cleared a count of 31, and the
-update after the pair is again at least three cycles later, so the mode
-synchroniser never stalls. A mode change takes effect within eight cycles,
-or nine when such a pair comes while it is on its way. Its gate opens only
-while MODE differs from mode_meta or the two stages differ, so with steady
-pins neither stage is clocked. The gate latch sees the asynchronous pins
-and can end late, but only while the stages agree, and a short clock then
-reloads mode_sync with its own value.
+The mode synchroniser runs on the falling edge of pas_count[0]. Bit 0 falls
+at every rising edge that follows an odd count, whether the edge counts up
+or starts an update, and it stays low for two cycles at most, when a burst
+runs through the forced update and two updates come in a row. The update
+of a mode change is forced at the next odd count, where bit 0 falls and
+takes the new mode into mode_sync at the same edge. The falling edge of
+pas_count[1], which clocked the synchroniser before, is missing at an
+update that clears a count of four or five, and it never comes while
+updates are two cycles apart, as in freeze mode with FIRE in every update
+cycle (failure note "the mode synchroniser ticks too seldom at some loads
+and stops in freeze mode"). Bit 0 is also a register output, so the clear
+race of the upper bits (failure note "bit 1 of the PAS counter races the
+update clear") no longer reaches the synchroniser. With BURST_CYCLES of
+one, FIRE in every cycle of freeze mode would start an update at every edge
+and hold bit 0 low, so the bound holds for bursts of two or more periods.
+
+A mode change takes effect at the third to sixth rising edge after the
+pins change. A scratch Icarus bench made 20,000 random changes at random
+points of the low phase, with FIRE random at densities from 0 to 1 and,
+for a quarter of the time, high in every cycle that starts with an update.
+The table gives the latency of both synchronisers in that bench. The old
+count includes the changes that had not taken effect after 40 edges.
+
+========================  ================  ================
+Rising edges to effect    pas_count[0]      pas_count[1]
+                          (changes)         (changes)
+========================  ================  ================
+2                         0                 2
+3                         8719              1
+4                         9570              435
+5                         1540              3163
+6                         171               3630
+7 to 9                    0                 8687
+10 to 39                  0                 1664
+40 or more                0                 2418
+========================  ================  ================
+
+The mode gate opens only while MODE differs from mode_meta or the two
+stages differ, so with steady pins neither stage is clocked. The gate latch
+sees the asynchronous pins and can end late, but only while the stages
+agree, and a short clock then reloads mode_sync with its own value.
 
 6.3 Co-simulation
 -----------------
@@ -796,7 +844,13 @@ Quarter clock gate, update_taken on clk     0.390      0.316      0.510
 One clock gate, mode synchroniser rippled   0.324      0.264      0.429
 Update pulse, synchroniser gated            0.273      0.223      0.368
 Second update pulse, update mask register   0.262      0.214      0.356
+Synchroniser on pas_count[0], latch taken   0.275      0.224      0.373
 ==========================================  =========  =========  =========
+
+The last row is the controller as built. Its synchroniser gate sees a clock
+edge every second cycle instead of every fourth, which adds 4 fJ a cycle at
+tt, and bit 0 of the counter drives the gate and the mode-change decode,
+which adds about 4 fJ on its net and 5 fJ in the gates that it toggles.
 
 By instance at tt, bit 0 of the counter takes 99 fJ a cycle, bit 1 50 fJ,
 the sequence gate 19 fJ and the synchroniser's gate 4 fJ. The three
@@ -925,6 +979,30 @@ Controller (pJ a cycle)                     0.639
 Efficiency (%)                              67.62
 ==========================================  ==========
 
+The synchroniser on pas_count[0] and the latch for update_taken were
+measured against the controller before them with the same stimulus. At
+heavy load the latch saves more than the faster synchroniser costs,
+because it takes less energy on each tick of the sequence gate than a
+flip-flop on the falling edge and needs no clock inverter. The table gives
+OpenSTA's energy a cycle at tt over 640 cycles of the real-number model at
+200 uA (a scratch Icarus run of the model bench's loop around each RTL, its
+VCD on each netlist), and the noload and steady benches at tt (signoff sim,
+comparator, samplers and mux extracted), each run with both controllers.
+Both steady runs give the same output, ripple and pulse density, and the
+efficiency at 50 uA falls by 0.06 points.
+
+==========================================  ==========  ==========
+Run, tt                                     Before      As built
+==========================================  ==========  ==========
+Model at 200 uA, controller (pJ a cycle)    0.435       0.421
+Noload, controller (pJ a cycle)             0.262       0.275
+Noload, input power (uW)                    16.17       16.43
+Steady at 50 uA, controller (pJ a cycle)    0.299       0.302
+Steady at 50 uA, efficiency (%)             58.99       58.93
+Steady at 50 uA, Vout/Vin                   0.4728      0.4728
+Steady at 50 uA, ripple (mV)                23.50       23.50
+==========================================  ==========  ==========
+
 6.5 Verification
 ----------------
 
@@ -943,6 +1021,49 @@ before the second pulse and the update mask fails both new checks. The
 reset now starts with a falling edge of rst_n, since the asynchronous
 resets act on the edge in simulation. The controller with the update pulse
 passes the same checks.
+
+Four cases were added with the synchroniser on pas_count[0] and the latch.
+They change from trim mode straight to freeze and to constant density, and
+expect ``update`` high at the last trim edge and low from the first edge of
+the new mode. They change modes while FIRE comes three cycles after each
+update, so that every burst ends at a count of four, and leave freeze mode
+while FIRE comes in every cycle that starts with an update, and each
+change must take effect within the bench's mode latency. They release a reset while CK is low and expect the
+next update 31 edges later. The bench now passes 2318 checks with 2, 1 and
+1, and the copies with 4, 1 and 4, 5, 1 and 1, 3, 1 and 1, and 2, 2 and 2
+pass too. The controller before fails six checks in these cases: two
+UPDATE falls while CK is high on leaving trim mode, one after the reset,
+both mode changes, and the update of the change out of freeze mode.
+
+The logic bench (``python3 -m tools.logic``, the logic bench of signoff)
+runs the controller's RTL inside the real-number model. It checks every
+output at each falling edge against a reference of the sequence, the age of
+V_PAST, each UPDATE fall and each mode latency, changes between every pair
+of mode codes in mid-burst and between bursts, and releases resets at
+random points of both clock phases. Its reset bench samples every output of
+two controllers, one with the clock idle high and one idle low, every
+0.5 ns after each of 407 resets. The table gives the figures of
+``signoff sim signoff/amrhalfrail.toml logic --corner tt``. The controller
+before this change gave 32 failures in 62,797 checks (13 and 2 UPDATE falls
+on leaving trim mode, 12 after resets released while CK was low, and five
+mode changes that took more than nine edges or none).
+
+======================  ==========
+Figure                  Value
+======================  ==========
+failures                0
+checks                  49441
+uncovered               0
+cycles                  8303
+mode_changes            319
+unknown_outputs         0
+episodes                407
+======================  ==========
+
+The bench runs fewer cycles than before because each mode change takes
+effect sooner and the bench waits for it. The planted fault
+periodic_update_waits_for_burst, made on a scratch copy of this controller,
+gives 301 failures.
 
 The update pulse and the gated synchroniser were also compared with the
 strobe controller in a scratch Icarus bench, both instances driven by the
@@ -969,6 +1090,18 @@ to freeze or constant density. The synthesised netlists of both, simulated
 as above, differed only within 400 ns of a mode change that the counter's
 race brought one quarter period early, and the new netlist cut no UPDATE
 pulse short.
+
+The synchroniser on pas_count[0] and the latch were compared in the same
+way with the controller before them, three seeds of 60,000 cycles with
+steady pins in normal mode and resets released while CK is high, and
+30,000 cycles in each other mode code. The outputs never differed, so they
+change only where a mode change takes effect, on leaving trim mode for
+freeze or constant density, and after a reset released while CK is low.
+The synthesised netlist, simulated as above against its RTL over two seeds
+of 60,000 cycles with about 800 mode changes and 35 resets released while
+CK was low, gave the same outputs at every falling edge and D after it, and
+no UPDATE fall while CK was high. The previous netlist gave 27 such falls
+over the first seed.
 
 6.6 Periods per burst
 ---------------------

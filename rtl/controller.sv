@@ -26,6 +26,29 @@ module clock_gate (
 `endif
 endmodule
 
+// ---------------------------------------------------------------- reset latch
+// Transparent while gate_n is low. Synthesis takes the kit's latch with
+// reset, since an inferred one gets its reset merged into the gate.
+module reset_latch (
+    input  logic gate_n,
+    input  logic reset_n,
+    input  logic d,
+    output logic q
+);
+`ifdef SYNTHESIS
+    sg13g2_dllrq_1 kit_latch (
+        .D      (d),
+        .GATE_N (gate_n),
+        .RESET_B(reset_n),
+        .Q      (q)
+    );
+`else
+    always_latch
+        if (!reset_n)     q <= 1'b0;
+        else if (!gate_n) q <= d;
+`endif
+endmodule
+
 // ---------------------------------------------------------------- controller
 module controller #(
     parameter int BURST_CYCLES  = 2,
@@ -78,7 +101,7 @@ module controller #(
     assign loop_mode     = !constant_mode && !trim_mode;
 
     // ------------------------------------------------------------ sequence terms
-    logic burst, heavy, pas_start, trigger, active, burst_end, mode_change, quarter, update_set;
+    logic burst, heavy, pas_start, trigger, active, burst_end, mode_change, mode_next, update_set;
     logic [LEFT_BITS-1:0] left_next, fired_left;
 
     // A decision that comes within HEAVY_WITHIN cycles of the last update,
@@ -95,14 +118,17 @@ module controller #(
                        : burst   ? burst_left - 1'b1 : '0;
     assign burst_end   = active && (left_next == '0);
     assign mode_change = (mode_meta != mode_sync);
-    assign quarter     = pas_count[1] && pas_count[0];
-    assign update_set  = burst_end || (pas_count == PAS_LAST) || (mode_change && quarter);
+
+    // The update of a mode change is forced at an odd count, because bit 0
+    // falls at that edge and clocks the new mode into mode_sync.
+    assign mode_next   = mode_change && pas_count[0];
+    assign update_set  = burst_end || (pas_count == PAS_LAST) || mode_next;
 
     // ------------------------------------------------------------ outputs
     // en is combinational in fire: the enable latch of the non-overlap
     // generator takes it at the falling edge plus D, before any register here.
     assign en       = constant_mode || (loop_mode && active);
-    assign update   = trim_mode || (update_pulse && !update_masked);
+    assign update   = (trim_mode || update_pulse) && !update_masked;
     assign trimsel  = trim_mode;
     assign obssel   = observe_mode;
     assign test_out = trim_mode && fire;
@@ -110,12 +136,14 @@ module controller #(
     // ------------------------------------------------------------ clock gates
     // The sequence gate is the only cell besides the counter's first bit
     // that sees every clock. It ticks for a burst and for the rising edge
-    // that starts an update. The mode synchroniser runs on the falling edge
-    // of pas_count[1], which comes every fourth cycle and at each update
-    // that clears a count of two or more, so it never stalls. The sequence
-    // gate also ticks while the stages differ, so the update mask is set
-    // before the new mode acts.
-    logic sequence_clock, quarter_clock, mode_clock;
+    // that starts an update, and while the synchroniser stages differ, so
+    // the update mask is set before the new mode acts. The mode
+    // synchroniser runs on the falling edge of pas_count[0], a register
+    // output without the clear race of the upper bits. Bit 0 falls at every
+    // rising edge that follows an odd count, whether that edge counts or
+    // clears, and stays low for two cycles at most (two updates in a row),
+    // so the synchroniser ticks at least every third cycle.
+    logic sequence_clock, half_clock, mode_clock;
 
     clock_gate sequence_gate (
         .clk        (clk),
@@ -123,13 +151,13 @@ module controller #(
         .gated_clock(sequence_clock)
     );
 
-    assign quarter_clock = pas_count_n[1];
+    assign half_clock = pas_count_n[0];
 
     // The gate latch sees the asynchronous pins and may resolve late, but
     // only while the two stages agree, so a short clock then reloads
     // mode_sync with its own value.
     clock_gate mode_gate (
-        .clk        (quarter_clock),
+        .clk        (half_clock),
         .enable     (mode != mode_meta || mode_change),
         .gated_clock(mode_clock)
     );
@@ -169,14 +197,16 @@ module controller #(
     // after the rising edge that starts the forced update, so a mask decoded
     // from it cut that pulse to a runt. The mask is taken at a falling edge
     // from the mode that the next rising edge leaves in mode_sync, which is
-    // mode_meta when the stages differ and pas_count[1] is high, since an
-    // update then clears pas_count[1] and clocks the synchroniser. Its gate
-    // ticks only when that mode changes the mask, which happens in a cycle
-    // that starts with no update.
+    // mode_meta when the stages differ and pas_count[0] is high, since bit 0
+    // then falls at that edge, and mode_sync otherwise. Its gate ticks only
+    // when that mode changes the mask, which happens in a cycle that starts
+    // with no update. The mask also ends trim mode's UPDATE at the last
+    // falling edge before freeze or constant density, where V_PAST holds
+    // the pad level, because trim_mode itself falls after the rising edge.
     logic [2:0] coming_mode;
     logic       coming_masked, mask_clock;
 
-    assign coming_mode   = (mode_change && pas_count[1]) ? mode_meta : mode_sync;
+    assign coming_mode   = mode_next ? mode_meta : mode_sync;
     assign coming_masked = (coming_mode == MODE_CONSTANT) || (coming_mode == MODE_FREEZE);
 
     clock_gate mask_gate (
@@ -197,21 +227,30 @@ module controller #(
     // ------------------------------------------------------------ update pulse
     // The pulse is high while update_mark and update_taken are equal. The
     // mark turns at the rising edge that starts an update and update_taken
-    // follows at the next falling edge, so UPDATE is low again before the
-    // next rising edge, where it would reopen the V_PAST sampler without its
-    // bottom-plate sequence. An update due at the very next rising edge, as
-    // when a burst runs through the forced update, starts a pulse of its
+    // follows when the sequence clock falls, so UPDATE is low again before
+    // the next rising edge, where it would reopen the V_PAST sampler without
+    // its bottom-plate sequence. An update due at the very next rising edge,
+    // as when a burst runs through the forced update, starts a pulse of its
     // own, since the comparator cannot fire at an update edge and the burst
     // ends one cycle late. Both registers reset to zero, so UPDATE is high
-    // during reset. A pulse still high at a rising edge (reset released
-    // while the clock is low) ends there unless an update is due.
+    // during reset.
+    //
+    // update_taken is a latch, transparent while the sequence clock is low,
+    // so the pulse of a reset released while CK is low ends at the release,
+    // after its last falling edge. A flip-flop ended that pulse at the next
+    // rising edge, while CK was high. The sequence gate stays enabled by the
+    // pulse during reset, so a release while CK is high still waits for the
+    // falling edge.
     assign update_pulse = (update_mark == update_taken);
 
     always_ff @(posedge sequence_clock or negedge rst_n)
         if (!rst_n) update_mark <= 1'b0;
         else        update_mark <= update_taken ~^ update_set;
 
-    always_ff @(negedge sequence_clock or negedge rst_n)
-        if (!rst_n) update_taken <= 1'b0;
-        else        update_taken <= !update_mark;
+    reset_latch taken_latch (
+        .gate_n (sequence_clock),
+        .reset_n(rst_n),
+        .d      (!update_mark),
+        .q      (update_taken)
+    );
 endmodule

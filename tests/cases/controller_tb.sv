@@ -48,6 +48,12 @@ module controller_tb;
     int failures = 0;
     int mode_cycle;
 
+    // With fire_offset at zero or above, FIRE follows the update pulse
+    // instead of the argument of step: it is high in the cycle that starts
+    // fire_offset cycles after an update, as a load of fixed size gives.
+    int fire_offset = -1;
+    int since_update = 0;
+
     task automatic expect_bit(input string what, input int at, input logic got, input logic want);
         checks++;
         if (got !== want) begin
@@ -62,6 +68,9 @@ module controller_tb;
         @(negedge clk);
         cycle++;
         update_log[cycle] = update;
+        if (dut.update_pulse === 1'b1) since_update = 0;
+        else                           since_update++;
+        if (fire_offset >= 0) fire_value = (since_update == fire_offset);
         #(T_DEC) fire = fire_value;
         #(D - T_DEC);
         en_log[cycle]       = en;
@@ -83,7 +92,7 @@ module controller_tb;
     endtask
 
     // Mode pins change after the decision of the current cycle, before its
-    // rising edge. The synchroniser runs on every fourth clock at least, so
+    // rising edge. The synchroniser runs on every third clock at least, so
     // the new mode takes effect within MODE_LATENCY cycles.
     task automatic set_mode(input logic [2:0] value);
         mode = value;
@@ -148,6 +157,7 @@ module controller_tb;
 
     // ------------------------------------------------------------ sequence
     int base, start, last_update, hold_start;
+    logic [2:0] code;
 
     initial begin
         $display("check reset release and PAS without fire");
@@ -357,6 +367,50 @@ module controller_tb;
         run(L + 3, 1'b0);
         expect_single_burst("light burst just outside the heavy window", start, L);
 
+        // Trim mode's UPDATE ends at its last falling edge, where V_PAST
+        // holds the pad level, and not after the rising edge that leaves it.
+        for (int n = 0; n < 2; n++) begin
+            code = n == 0 ? 3'b010 : 3'b001;
+            $display("check trim to %b", code);
+            set_mode(3'b100);
+            wait_mode(3'b100);
+            run(6, 1'b0);
+            set_mode(code);
+            wait_mode(code);
+            run(6, 1'b0);
+            expect_update(mode_cycle - 1, mode_cycle - 1, 1'b1);
+            expect_update(mode_cycle, mode_cycle + 6, 1'b0);
+        end
+
+        // A burst that ends at a count of four clears the PAS counter
+        // before bit 1 can fall, and a synchroniser clocked by that fall
+        // ticked only once in five cycles.
+        $display("check mode changes with updates every five cycles");
+        set_mode(3'b000);
+        wait_mode(3'b000);
+        fire_offset = 3;
+        run(24, 1'b0);
+        set_mode(3'b011);
+        wait_mode(3'b011);
+        set_mode(3'b000);
+        wait_mode(3'b000);
+        fire_offset = -1;
+        run(6, 1'b0);
+
+        // In freeze mode FIRE can come in a cycle that starts with an update,
+        // and the PAS count then never passes one.
+        $display("check leaving freeze with FIRE in every update cycle");
+        set_mode(3'b010);
+        wait_mode(3'b010);
+        step(1'b1);
+        fire_offset = 0;
+        run(12, 1'b0);
+        set_mode(3'b000);
+        wait_mode(3'b000);
+        expect_update(mode_cycle, mode_cycle, 1'b1);
+        fire_offset = -1;
+        run(6, 1'b0);
+
         // reset in mid-burst
         $display("check reset during a burst");
         set_mode(3'b000);
@@ -372,6 +426,24 @@ module controller_tb;
         expect_update(start, start, 1'b1);
         expect_update(start + 1, start + 5, 1'b0);
         expect_en(start, start + 5, 1'b0);
+
+        // A reset released while CK is low has held V_PAST at its last
+        // falling edge, so UPDATE falls at the release and the PAS interval
+        // starts from that edge.
+        $display("check reset released while the clock is low");
+        step(1'b1);
+        @(negedge clk);
+        #(D + 3) rst_n = 1'b0;
+        fire = 1'b0;
+        repeat (2) @(posedge clk);
+        @(negedge clk);
+        #(D + 3) rst_n = 1'b1;
+        start = cycle + 1;
+        run(PAS + 2, 1'b0);
+        expect_update(start, start + PAS - 2, 1'b0);
+        expect_update(start + PAS - 1, start + PAS - 1, 1'b1);
+        expect_en(start, start + PAS - F - 2, 1'b0);
+        expect_en(start + PAS - F - 1, start + PAS - 2, 1'b1);
 
         $display("controller_tb: checks = %0d failures = %0d", checks, failures);
         $finish;
