@@ -8,7 +8,7 @@ create_clock -name clk -period 50 [get_ports clk]
 
 # ---------------------------------------------------------------- ripple clocks
 # Bits 1 to 4 of the PAS counter are clocked by the inverted bit below, and
-# the mode gate by the inverted bit 1. Each divided clock is placed on the
+# the mode gate by the inverted bit 0, like bit 1. Each divided clock is placed on the
 # clock pins that it reaches, since the inverters between them are data
 # too and the tree step may clone them.
 proc counter_register {bit} {
@@ -20,10 +20,10 @@ proc clock_pin {cell} {
 }
 
 create_generated_clock -name pas_clock_1 -master_clock clk -divide_by 2 \
-    -source [clock_pin [counter_register 0]] [clock_pin [counter_register 1]]
+    -source [clock_pin [counter_register 0]] \
+    [list [clock_pin [counter_register 1]] [clock_pin [get_cells mode_gate.kit_gate]]]
 create_generated_clock -name pas_clock_2 -master_clock pas_clock_1 -divide_by 2 \
-    -source [clock_pin [counter_register 1]] \
-    [list [clock_pin [counter_register 2]] [clock_pin [get_cells mode_gate.kit_gate]]]
+    -source [clock_pin [counter_register 1]] [clock_pin [counter_register 2]]
 create_generated_clock -name pas_clock_3 -master_clock pas_clock_2 -divide_by 2 \
     -source [clock_pin [counter_register 2]] [clock_pin [counter_register 3]]
 create_generated_clock -name pas_clock_4 -master_clock pas_clock_3 -divide_by 2 \
