@@ -23,7 +23,9 @@ amrhalfrail steady state at one load current
 * 1.6 us at 20 uA, 0.6 to 0.75 us at 50 uA and 0.3 us at 200 uA.
 .param tburst = {min(1.6u, 25p/iload + 0.2u)}
 .param tstop  = {0.8u + 6*tburst}
-.param vstart = {0.485*vdd}
+* The loop settles at 0.46 to 0.48 VIN over the corners. From 0.485 VIN
+* the runs at ss_cold were still falling at their end.
+.param vstart = {0.475*vdd}
 .ic v(vout)={vstart}
 .include include/converter_phase_a.sp
 .include include/converter_record.sp

@@ -33,7 +33,12 @@ def figures(run, corner, capacitor_corner, noload=False):
         found.update(account(run, data, start, stop, cycles, density, controller))
     else:
         found["efficiency_pct"] = record.finite("efficiency", delivered / (supplied + controller) * 100)
-        found["burst_spread"] = record.burst_spread(data, start, stop)
+        # At 20 uA and ss_cold most bursts are the forced ones, and a spread
+        # needs three fired bursts. The stability row reads it at 50 uA, where
+        # a missing figure fails the row.
+        found["fired_bursts"] = len(record.fired_burst_starts(data, start, stop))
+        if found["fired_bursts"] >= 3:
+            found["burst_spread"] = record.burst_spread(data, start, stop)
     return found
 
 
