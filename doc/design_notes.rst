@@ -1582,6 +1582,24 @@ density 0.4, ripple 29.1 mV, 69.7 %) and at 2.5e-4 on the second (0.5,
 20.5 mV, 67.8 %), so that point lies on the boundary between the two, with
 dV at ff_hot (16.5 mV) close to two cycles of droop at the sink's 234 uA.
 
+The step is capped at 1 ns, not at the 0.25 ns print step. The error control
+sets the step through every edge, and steady at tt and 50 uA gave 59.081 %
+with either cap, in 308 s against 418 s (signoff sim, same load on the
+machine), and at tt and ff_hot and 200 uA the same figures as the last full
+run. Each steady run lasts 0.8 us plus six burst intervals of
+25 pC / I + 0.2 us, which holds five bursts at ss_cold (bursts every 1.4 to
+1.6 us at 20 uA, 0.6 to 0.75 us at 50 uA and 0.3 us at 200 uA), and the
+start-up run lasts 2.8 us, since the slowest start settles in 1.16 us and the
+final value is the mean of the last 20 cycles. The no-load run holds three
+periodic activations in its window (6.6 us), with the same figures as four.
+Together with the trim search of section 3.4 these brought a whole
+``.ci/run`` to 91 CPU-minutes.
+
+The steady deck starts at 0.475 VIN with the non-overlap generator's enable
+latch empty. It started at 0.485 VIN with the latch set, which swapped the
+phases at once, and at ss_cold the output was still falling through the
+whole window (doc/failures/converter_steady_settling.md).
+
 8.3 Efficiency and energy account
 ---------------------------------
 

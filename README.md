@@ -38,7 +38,7 @@ The blocks and their ports are listed in the table below.
 
 OFFA and OFFB report that every switch of a phase is off, sensed at the switch gates, so the non-overlap latch turns a phase on only after the opposing switches have stopped conducting.
 
-The top level ties the supply pins of `amrhalfrail_core` together. The core gives each block group its own supply pin (matrix, non-overlap, sampling clock, samplers with the test mux, comparator, controller buffers), so the no-load bench meters each group. The comparator, both samplers and the test mux are drawn by klayout.db scripts in `layout/`, and all three are simulated from their extraction in every converter bench. The project's own architecture, as built, is in `doc/architecture.rst`, and the design notes are in `doc/design_notes.rst`.
+The top level ties the supply pins of `amrhalfrail_core` together. The core gives each block group its own supply pin (matrix, non-overlap, sampling clock, samplers with the test mux, comparator, controller buffers), so the no-load bench meters each group. The comparator, both samplers and the test mux are drawn by klayout.db scripts in `layout/`, and all three are simulated from their extraction in every converter bench. The project's own architecture, as built, is in `doc/architecture.rst`, the design notes are in `doc/design_notes.rst`, and the datasheet is `doc/datasheet.md`. The real-number model of the matrix, samplers and comparator, which runs the controller's RTL inside it, is in `model/` and described in `model/README.md`.
 
 ## 2. Results
 
@@ -98,13 +98,17 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 | `make sim` | Builds the controller and the layouts, then runs the whole converter at the typical corner and 50 uA and prints Vout/Vin, ripple, efficiency and pulse density |
 | `make check` | Builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` calls `make check`. The tools that the machine image carries are used where they lie: ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Other targets are listed below.
+`.ci/run` calls `make check`. The tools that the machine image carries are used where they lie: ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout and its Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. `make setup` stops with a message if one of them is missing. Other targets are listed below.
 
 | Target | What it does |
 |---|---|
 | `make layout` | Draws the comparator, the sample-and-hold and the test mux into `build/layout/` |
 | `make layout-plots` | Writes the layout pictures in `doc/plots/` |
-| `make plots` | Plots the steady runs of the last sign-off run |
+| `make flow` | Places and routes the controller with the kit's OpenROAD flow into `build/flow/` (part of `make build`) |
+| `make flow-plot` | Writes the picture of the routed controller in `doc/plots/` |
+| `make model` | Runs the model bench at the three corners into `build/model/` |
+| `make model-plot` | Plots the model sweep of a model bench run |
+| `make plots` | Plots the steady, start-up, trim and model runs of the last sign-off run, the datasheet's curves |
 | `make cosim-check` | Clocks the controller's co-simulation wrapper alone and prints its PAS and burst timing |
 | `make crossings` | Runs the block benches at the crossed corners of `benches/crossings/crossings.toml`, outside CI |
 
@@ -118,7 +122,7 @@ The configuration `signoff/amrhalfrail.toml` includes the locked limits `signoff
 
 ## 5. Benches
 
-The benches are plain ngspice decks in `benches/`, except those that must be commands (the trim search, the decision bench). The converter decks share `benches/include/converter_rig.sp` (supply, 20 MHz clock through 50 Ohm, reset, trim pins, pads, 1 nF decap and mirror sink, analysis options), and `benches/include/capacitance.sp` holds the output and fly capacitance for every stored-energy correction. The table says what each bench measures.
+The benches are plain ngspice decks in `benches/`, except those that must be commands (the trim search, the decision bench, the model, the logic benches and the flow). The converter decks share `benches/include/converter_rig.sp` (supply, 20 MHz clock through 50 Ohm, reset, trim pins, pads, 1 nF decap and mirror sink, analysis options), and `benches/include/capacitance.sp` holds the output and fly capacitance for every stored-energy correction. The table says what each bench measures.
 
 | Bench | Configuration | Measures |
 |---|---|---|
@@ -131,6 +135,9 @@ The benches are plain ngspice decks in `benches/`, except those that must be com
 | decision | amrhalfrail | dV at its corner, decision time, comparator energy and near-threshold decisions |
 | inputrange | amrhalfrail | wrong comparator decisions for a common mode from 0 V to 0.6 VIN |
 | droop | amrhalfrail | V_PAST droop over 32 cycles and the pedestal of the two samplers with the operating strobe |
+| model | amrhalfrail | the real-number model (`model/`) with its parameters from short block runs at the corner, swept from 10 uA to 1 mA, against a short transistor run at 50 uA |
+| logic | amrhalfrail | the controller's self-checking bench around the model and its reset bench, in Icarus |
+| flow | amrhalfrail | routing violations and the worst setup and hold slack of the routed controller at the slow and fast Liberty, with a 5 % derate |
 | rout | amrhalfrail | switch matrix output resistance, energy a switching period, clocked energy with EN low |
 | deadtime | amrhalfrail | delay D and the dead time at the switch gates, with a start-up case |
 | mux_ron | test_mux | on-resistance of the four sampler input paths, drawn cell |
@@ -141,43 +148,48 @@ The bench times of the last full run are given below, from the writing of each d
 
 | Bench | Point | Cycles | Seconds |
 |---|---|---|---|
-| deadtime | ff_hot |  | 17 |
-| deadtime | ss_cold |  | 17 |
-| deadtime | tt |  | 19 |
-| droop | ff_hot |  | 50 |
-| droop | ss_cold |  | 46 |
-| droop | tt |  | 48 |
-| inputrange | ff_hot |  | 27 |
-| inputrange | ss_cold |  | 25 |
-| inputrange | tt |  | 32 |
-| modechange | tt | 70 | 226 |
-| noload | ff_hot | 180 | 535 |
-| noload | ss_cold | 180 | 506 |
-| noload | tt | 180 | 585 |
-| rout | ff_hot |  | 39 |
-| rout | ss_cold |  | 44 |
-| rout | tt |  | 40 |
-| startup | ff_hot | 70 | 445 |
-| startup | ss_cold | 70 | 376 |
-| startup | tt | 70 | 388 |
-| steady | ff_hot_iload_0.0002 | 61 | 375 |
-| steady | ff_hot_iload_2e-05 | 207 | 826 |
-| steady | ff_hot_iload_5e-05 | 110 | 487 |
-| steady | ss_cold_iload_0.0002 | 61 | 316 |
-| steady | ss_cold_iload_2e-05 | 207 | 757 |
-| steady | ss_cold_iload_5e-05 | 110 | 437 |
-| steady | tt_iload_0.0002 | 61 | 346 |
-| steady | tt_iload_2e-05 | 207 | 790 |
-| steady | tt_iload_5e-05 | 110 | 422 |
-| decision | ff_hot |  | 43 |
-| decision | ss_cold |  | 37 |
-| decision | tt |  | 41 |
-| drift | ff_hot |  | 11 |
-| drift | ss_cold |  | 8 |
-| drift | tt |  | 11 |
-| trim | tt, 30 samples |  | 1717 in all, 8 to 256 a sample |
+| deadtime | ff_hot |  | 11 |
+| deadtime | ss_cold |  | 12 |
+| deadtime | tt |  | 12 |
+| droop | ff_hot |  | 39 |
+| droop | ss_cold |  | 36 |
+| droop | tt |  | 37 |
+| inputrange | ff_hot |  | 22 |
+| inputrange | ss_cold |  | 22 |
+| inputrange | tt |  | 22 |
+| modechange | tt | 70 | 127 |
+| noload | ff_hot | 132 | 226 |
+| noload | ss_cold | 132 | 213 |
+| noload | tt | 132 | 229 |
+| rout | ff_hot |  | 33 |
+| rout | ss_cold |  | 29 |
+| rout | tt |  | 28 |
+| startup | ff_hot | 56 | 212 |
+| startup | ss_cold | 56 | 172 |
+| startup | tt | 56 | 185 |
+| steady | ff_hot_iload_0.0002 | 55 | 208 |
+| steady | ff_hot_iload_2e-05 | 190 | 446 |
+| steady | ff_hot_iload_5e-05 | 100 | 268 |
+| steady | ss_cold_iload_0.0002 | 55 | 185 |
+| steady | ss_cold_iload_2e-05 | 190 | 410 |
+| steady | ss_cold_iload_5e-05 | 100 | 241 |
+| steady | tt_iload_0.0002 | 55 | 193 |
+| steady | tt_iload_2e-05 | 190 | 427 |
+| steady | tt_iload_5e-05 | 100 | 255 |
+| decision | ff_hot |  | 31 |
+| decision | ss_cold |  | 31 |
+| decision | tt |  | 32 |
+| drift | ff_hot |  | 7 |
+| drift | ss_cold |  | 6 |
+| drift | tt |  | 8 |
+| flow | tt |  | 0 |
+| logic | tt |  | 4 |
+| model | ff_hot | 35 | 127 |
+| model | ss_cold | 60 | 169 |
+| model | tt | 45 | 142 |
+| trim | tt, 30 samples |  | 505 in all, 6 to 44 a sample |
 
-The runs add up to 168 minutes of run time. They ran eight at a time on this machine, one a core, so each figure is close to its CPU time; the same decks took up to 15 % less in the full run before (154 minutes in all). That is over the project's budget of 150 CPU-minutes for CI, and the item is listed in `signoff/pending` (ci_time). The steady and start-up decks run at reltol 2.5e-4, which costs about a fifth more than 5e-4.
+The runs add up to 89 minutes of run time, eight at a time on this machine. The whole `.ci/run` of that commit, on a clean clone with an empty HOME, took 91 CPU-minutes (user and system time of `/usr/bin/time`, 16 minutes of wall time on eight cores), inside the project's budget of 150 CPU-minutes. The steady and start-up decks run at reltol 2.5e-4 with the step capped at 1 ns, and each steady run lasts five bursts at the slowest corner (design notes, section 8.2).
 
 ## 6. Layout
 
@@ -191,6 +203,12 @@ The comparator, the sample-and-hold and the test mux are drawn by one klayout.db
 
 The comparator's input row is common-centroid with dummies at both ends, each larger segment split into two halves with its own source switch beside it, and the two samplers are one cell placed twice. The planted layout fault `held_switch_short_channel` draws the held-side NMOS of the V_PAST T-switch at 0.13 um instead of 0.5 um, and LVS catches it. The planted fault `trim_weights_swapped` swaps trim bits 3 and 4 in the comparator's schematic and layout, and the dv_nominal row catches it on the rebuilt extraction.
 
+The controller is placed and routed by the kit's stock OpenROAD flow from `flow/config.mk` and `flow/controller.sdc` (`make flow`, part of `make build`), with the ripple clocks of the PAS counter declared as generated clocks. The routed netlist and its SPEF give the controller's energy in every converter figure, and the flow bench times the routed result. The picture is made by `make flow-plot`.
+
+![Controller, placed and routed](doc/plots/layout_controller.png)
+
+The planted logic fault `periodic_update_waits_for_burst` makes the update forced at a PAS count of 31 wait until no burst runs, so a burst that FIRE holds past it leaves V_PAST older than 32 cycles, and the logic bench catches it.
+
 ## 7. Measurements
 
-Efficiency is taken over whole burst periods, from one V_PAST update to a later one, as the output energy (load energy plus the change of energy stored on 1.5 nF) over the input energy from VIN plus the controller's energy. The controller's energy is OpenSTA's power of its synthesised (not yet routed) netlist at the Liberty corner of the same supply, with the activity that the co-simulation recorded over the same window; a run in which a register clock or gated clock pin gets no activity from the record fails. Stability is the spread of the intervals between comparator-fired bursts. The measurement code is in `tools/` and its tests are in `tests/`.
+Efficiency is taken over whole burst periods, from one V_PAST update to a later one, as the output energy (load energy plus the change of energy stored on 1.5 nF) over the input energy from VIN plus the controller's energy. The controller's energy is OpenSTA's power of its routed netlist with the parasitics of the flow (SPEF), at the Liberty corner of the same supply, with the activity that the co-simulation recorded over the same window; a run in which a register output, a register clock or a gated clock pin gets no activity from the record fails. Stability is the spread of the intervals between comparator-fired bursts. The measurement code is in `tools/` and its tests are in `tests/`.
