@@ -1604,22 +1604,22 @@ whole window (doc/failures/converter_steady_settling.md).
 ---------------------------------
 
 The tables come from the last full ``signoff run`` by ``.ci/run`` on a clean
-clone, with the test mux, both samplers and the comparator extracted. The
-first gives the steady runs.
+clone, with the test mux, both samplers and the comparator extracted and the
+routed controller. The first gives the steady runs.
 
 =========  =======  ==========  ===========  ============  ==========
 Corner     Load     Vout/Vin    Ripple (mV)  Efficiency    Pulse
                                              (%)           density
 =========  =======  ==========  ===========  ============  ==========
-tt         20 uA    0.4766      23.6         44.5          0.050
-tt         50 uA    0.4726      23.5         59.1          0.100
-tt         200 uA   0.4739      24.2         71.8          0.400
-ss_cold    20 uA    0.4652      31.9         42.5          0.034
-ss_cold    50 uA    0.4617      34.9         57.9          0.072
-ss_cold    200 uA   0.4620      25.6         72.6          0.333
-ff_hot     20 uA    0.4790      23.2         41.6          0.062
-ff_hot     50 uA    0.4760      22.0         55.6          0.125
-ff_hot     200 uA   0.4786      20.5         67.8          0.500
+tt         20 uA    0.4741      23.5         46.3          0.050
+tt         50 uA    0.4713      20.9         59.8          0.100
+tt         200 uA   0.4738      24.3         71.6          0.400
+ss_cold    20 uA    0.4610      26.5         44.0          0.032
+ss_cold    50 uA    0.4577      28.6         59.0          0.068
+ss_cold    200 uA   0.4618      24.6         72.5          0.333
+ff_hot     20 uA    0.4770      24.5         43.2          0.062
+ff_hot     50 uA    0.4750      21.6         56.1          0.125
+ff_hot     200 uA   0.4786      20.8         67.6          0.500
 =========  =======  ==========  ===========  ============  ==========
 
 The second gives the energy account of the no-load bench, each supply group
@@ -1629,15 +1629,15 @@ on its own meter, against the first-cut blocks with the controller of 6.2
 =====================================  ==========  =========  =========  =========
 Group                                  First cut   tt         ss_cold    ff_hot
 =====================================  ==========  =========  =========  =========
-Matrix, pJ a switching period          4.85        3.24       2.85       4.93
+Matrix, pJ a switching period          4.85        3.88       3.24       5.65
 Non-overlap, pJ a cycle                0.173       0.098      0.071      0.145
 Sampling clock buffer, pJ a cycle      0.062       0.058      0.048      0.070
 Samplers and test mux, pJ a cycle      0.078       0.099      0.079      0.125
 Comparator, pJ a cycle                 0.126       0.207      0.153      0.281
 Controller buffers, pJ a cycle         0.002       0.003      0.003      0.006
-Controller, pJ a cycle                 0.324       0.262      0.214      0.356
-Clocked in all, pJ a cycle             0.766       0.727      0.568      0.983
-No-load input power, uW                17.96       16.18      12.67      22.20
+Controller, pJ a cycle                 0.324       0.284      0.231      0.387
+Clocked in all, pJ a cycle             0.766       0.749      0.585      1.015
+No-load input power, uW                17.96       16.57      12.99      22.76
 =====================================  ==========  =========  =========  =========
 
 The drawn comparator takes 0.21 pJ a cycle at tt, against 0.11 pJ for its
@@ -1646,7 +1646,14 @@ one to one and a half points (section 3.2). At ff_hot and 200 uA the loop
 now fires on the second sample after each update (section 8.2).
 
 The first-cut column already has the controller of 6.2 and one-period
-forced bursts. The first cut as it was drew 29.1 uW with no load. Both
-tables were made with the synthesised controller. The routed controller
-adds 0.017 pJ a cycle at tt with no load and 0.052 pJ at ff_hot and
-200 uA, where the efficiency reads 67.46 % (section 6.4).
+forced bursts. The first cut as it was drew 29.1 uW with no load. The
+routed controller with the fixes of section 6 takes 0.284 pJ a cycle at tt
+with no load, against 0.262 pJ for the synthesised controller before them.
+The steady runs start at 0.475 VIN with the enable latch empty (section 8.2),
+which reads 0.5 to 1 point more efficiency at tt and ff_hot and 50 uA than
+the runs before and shows the ss_cold output settling below 0.46 VIN at
+50 uA.
+The matrix figure of the no-load bench rose from 3.24 to 3.88 pJ a period
+at tt between the full run before and this one, which changed the
+controller, its netlist and the enable latch's start, while the no-load
+input power rose by 0.4 uW. That change was not split further.
