@@ -141,7 +141,7 @@ plots:
 	$(PYTHON) -m tools.plot_steady $(RUNS)/tt_iload_0.0002 doc/plots/steady_tt_200ua.png \
 	  --title "Steady state at tt, 200 uA (mux, samplers and comparator extracted, signoff run steady)"
 	$(PYTHON) -m tools.plot_datasheet $(SPEC) doc/plots \
-	  --source "front end extracted, signoff runs steady, startup and trim"
+	  --source "front end extracted"
 	$(MAKE) model-plot MODEL_RUNS=$(MODEL_RUNS)
 
 model-plot:

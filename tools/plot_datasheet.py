@@ -135,9 +135,9 @@ def main():
     spec, folder = Path(args.spec), Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     suffix = f" ({args.source})" if args.source else ""
-    plot_load(spec, folder / "load_curves.png", f"Efficiency and VOUT against load{suffix}")
-    plot_startup(spec, folder / "startup.png", f"Start-up from 0 V at 200 uA{suffix}")
-    plot_trim(spec, folder / "trim_samples.png", f"Comparator dV over 30 mismatch samples at tt{suffix}")
+    plot_load(spec, folder / "load_curves.png", f"Efficiency and VOUT against load, bench steady{suffix}")
+    plot_startup(spec, folder / "startup.png", f"Start-up from 0 V at 200 uA, bench startup{suffix}")
+    plot_trim(spec, folder / "trim_samples.png", f"dV over 30 mismatch samples at tt, bench trim{suffix}")
 
 
 if __name__ == "__main__":
