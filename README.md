@@ -46,25 +46,25 @@ Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of thes
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Regulates by pulse density at 50 uA, typical corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.47265 |  | tt iload=5e-05 | 0.47265 | 0.47265 | met on the schematic |
-| Regulates by pulse density at 50 uA, every corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.46171 |  | ss_cold iload=5e-05 | 0.46171 | 0.47601 | met on the schematic |
-| Mean Vout from 20 to 200 uA (Vout/Vin) | at least 0.46, at most 0.5 | 0.46202 |  | ss_cold iload=0.0002 | 0.46202 | 0.47898 | met on the schematic |
-| Output ripple at 200 uA, peak to peak | at most 30 | 25.607 | mV | ss_cold iload=0.0002 | 20.537 | 25.607 | met on the schematic |
-| Spread of comparator-fired burst intervals at 50 uA, (max - min) / mean | at most 0.5 | 0.14118 |  | ss_cold iload=5e-05 | 1.9111e-08 | 0.14118 | met on the schematic |
-| Start-up from 0 V with a 200 uA sink, cycle-averaged Vout within 30 mV of final | at most 10 | 1.1551 | us | ss_cold | 0.70513 | 1.1551 | met on the schematic |
-| Efficiency at 50 uA, controller included | at least 55 | 55.626 | % | ff_hot iload=5e-05 | 55.626 | 59.081 | met on the schematic |
-| Efficiency at 200 uA, controller included | at least 70 | 67.775 | % | ff_hot iload=0.0002 | 67.775 | 72.618 | missed on the schematic |
-| No-load input power, controller included | at most 24 | 16.178 | uW | tt | 16.178 | 16.178 | met on the schematic |
-| Comparator \|dV - 15 mV\| after trim, mismatch samples at typical | at most 3 | 1.5 | mV | tt sample 5 | 0 | 1.5 | met |
+| Regulates by pulse density at 50 uA, typical corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.47131 |  | tt iload=5e-05 | 0.47131 | 0.47131 | met on the schematic |
+| Regulates by pulse density at 50 uA, every corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.45773 |  | ss_cold iload=5e-05 | 0.45773 | 0.47502 | missed on the schematic |
+| Mean Vout from 20 to 200 uA (Vout/Vin) | at least 0.46, at most 0.5 | 0.46098 |  | ss_cold iload=2e-05 | 0.46098 | 0.47858 | met on the schematic |
+| Output ripple at 200 uA, peak to peak | at most 30 | 24.639 | mV | ss_cold iload=0.0002 | 20.809 | 24.639 | met on the schematic |
+| Spread of comparator-fired burst intervals at 50 uA, (max - min) / mean | at most 0.5 | 9.3583e-05 |  | ss_cold iload=5e-05 | 3.847e-08 | 9.3583e-05 | met on the schematic |
+| Start-up from 0 V with a 200 uA sink, cycle-averaged Vout within 30 mV of final | at most 10 | 1.1051 | us | ss_cold | 0.65512 | 1.1051 | met on the schematic |
+| Efficiency at 50 uA, controller included | at least 55 | 56.121 | % | ff_hot iload=5e-05 | 56.121 | 59.771 | met on the schematic |
+| Efficiency at 200 uA, controller included | at least 70 | 67.606 | % | ff_hot iload=0.0002 | 67.606 | 72.539 | missed on the schematic |
+| No-load input power, controller included | at most 24 | 16.57 | uW | tt | 16.57 | 16.57 | met on the schematic |
+| Comparator \|dV - 15 mV\| after trim, mismatch samples at typical | at most 3 | 1.5 | mV | tt sample 11 | 0 | 1.5 | met |
 | Comparator dV before trim, standard deviation over mismatch samples | no limit | 4.0086 | mV | tt, sigma of 30 samples | 4.0086 | 4.0086 | measured (stretch) |
 | Comparator dV at the nominal trim code, at each corner | no limit | 16 | mV | tt | 15 | 16 | measured (stretch) |
-| Model efficiency at 50 uA against transistors, absolute difference | at most 3 |  | points |  |  |  | not measured |
-| Model efficiency at 10 uA | at least 40 |  | % |  |  |  | not measured (stretch) |
-| Controller self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Controller outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Controller routed by the kit's stock flow, routing violations | at most 0 |  |  |  |  |  | not measured |
-| Controller worst setup and hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller worst setup and hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model efficiency at 50 uA against transistors, absolute difference | at most 3 | 0.6281 | points | ff_hot | 0.1792 | 0.6281 | met on the schematic |
+| Model efficiency at 10 uA | at least 40 | 30.635 | % | ff_hot | 30.635 | 33.16 | missed on the schematic (stretch) |
+| Controller self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller routed by the kit's stock flow, routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller worst setup and hold slack, slow corner, 5% derate | at least 0 | 0.37 | ns | tt | 0.37 | 0.37 | met |
+| Controller worst setup and hold slack, fast corner, 5% derate | at least 0 | 0.16 | ns | tt | 0.16 | 0.16 | met |
 | Switch matrix output resistance in continuous switching | at most 90 | 86.019 | Ohm | ss_cold | 54.26 | 86.019 | met on the schematic |
 | Switch matrix and drivers, energy per switching period | at most 0.8 | 2.9651 | pJ | tt | 2.9651 | 2.9651 | missed on the schematic |
 | Dead time between opposing switches, at the switch gates | at least 0.3 | 0.32049 | ns | ff_hot | 0.32049 | 0.4595 | met on the schematic |
@@ -76,10 +76,12 @@ Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of thes
 | Held V_PAST less held V_NOW after one update, same input | at most 0.3 | 0.23278 | mV | ss_cold | 0.034103 | 0.23278 | met on the schematic |
 | Held V_PAST droop over 32 cycles | at most 1 | 0.20596 | mV | ff_hot | 0.022615 | 0.20596 | met on the schematic |
 | Comparator dV at the nominal trim code, typical corner | at least 12.6, at most 18.2 | 16 | mV | tt | 16 | 16 | met |
-| Cycles from trim back to normal until the first V_PAST update | at most 33 | 8.4275 | cycles | tt | 8.4275 | 8.4275 | met on the schematic |
-| Clocked energy per cycle at no load, all blocks and the controller | at most 0.35 | 0.72673 | pJ | tt | 0.72673 | 0.72673 | missed on the schematic |
-| Clocked energy per cycle at no load, at each corner | no limit | 0.72673 | pJ | tt | 0.56814 | 0.98345 | measured on the schematic (stretch) |
-| Matrix energy per switching period in the loop at no load | no limit | 3.2407 | pJ | tt | 2.8465 | 4.9348 | measured on the schematic (stretch) |
+| Cycles from trim back to normal until the first V_PAST update | at most 33 | 4.4275 | cycles | tt | 4.4275 | 4.4275 | met on the schematic |
+| Clocked energy per cycle at no load, all blocks and the controller | at most 0.35 | 0.74902 | pJ | tt | 0.74902 | 0.74902 | missed on the schematic |
+| Clocked energy per cycle at no load, at each corner | no limit | 0.74902 | pJ | tt | 0.58538 | 1.0148 | measured on the schematic (stretch) |
+| Matrix energy per switching period in the loop at no load | no limit | 3.8767 | pJ | tt | 3.2389 | 5.6547 | measured on the schematic (stretch) |
+
+The run was made at commit 752c868; the commits after it change documents, plots and pending text only, unless the closing run of section 5 says otherwise. The model, logic and flow rows come from command benches (real-number model, Icarus and OpenROAD), and the mean Vout at ss_cold and 20 uA is still falling at the end of its run (`signoff/pending`, vout_band_ss_cold_20ua). The datasheet, `doc/datasheet.md`, gives the same figures with minimum, typical and maximum over the corners.
 
 The three drawn cells are judged in configurations of their own, and `signoff run` of `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/test_mux.toml` each ends SIGNOFF PASS. The drawn comparator decides 20 mV outside its trim range in 1.54, 3.75 and 0.96 ns at tt, ss_cold and ff_hot against its 4 ns row.
 
