@@ -187,12 +187,12 @@ read in the review of the first cut (F1 and finding 15).
      - Entering freeze or constant density: UPDATE fell about 1 ns after a rising edge, because its mask followed a mode register that changes there, so freeze held a mid-cycle sample.
      - serious
      - The mask is a register set at the falling edge from the mode that the synchroniser will hold next.
-     - tests/test_controller.py (monitor of every UPDATE fall)
+     - tests/test_controller.py (monitor of every UPDATE fall), logic (the same monitor around the model)
    * - A4
      - With only the clock pin declared, OpenSTA leaves the clock pins of pas_count[4:1] and the mode synchroniser without a clock, and with generated clocks it reports removal violations of -0.22 to -0.49 ns on the clear of bits 3 and 4.
      - serious for the flow
-     - Not fixed here. The flow's constraints must declare the generated clocks and state the clear exceptions with their reason, and the race of bit 1 with the clear (doc/failures/controller_ripple_clear_race.md) stays open.
-     - listed in ``signoff/pending`` (controller_flow)
+     - flow/controller.sdc declares the four ripple clocks as generated clocks on the clock pins they reach, with the mode gate on the inverted bit 0, and the clear released by update_mark as a false path with its reason; the clear released by update_taken stays timed. The race of bit 1 with the clear (doc/failures/controller_ripple_clear_race.md) is not a timing check and stays open.
+     - flow (route, slack_slow, slack_fast), doc/failures/controller_flow_clear_removal.md
    * - A5
      - ss_cold, 500 uA and 1 mA: the mean output is 0.444 and 0.435 VIN, and the steady bench's post-processing stops at 1 mA for too few bursts in its window.
      - minor
