@@ -90,17 +90,19 @@ The matrix run is a short form of the rout bench (four periods of settling and e
 
 The bench `model` in `signoff/amrhalfrail.toml` runs `python3 -m tools.model` once a corner. It extracts the parameters of section 4, sweeps the model from 10 uA to 1 mA of mirror reference current (13 points, each from the first update after 300 cycles over at least eight bursts and 200 cycles), and runs the transistor converter at 50 uA for the comparison. It prints `eff50_error_pts` (|model - transistors| at 50 uA), `eff10_pct`, the efficiency and pulse density of every sweep point, and the extracted parameters, and writes `model_sweep.json` in its run folder for `tools/plot_model.py`. Any failed simulation or measurement ends it with a non-zero exit.
 
-The transistor run uses the steady deck's rig, record and measurement code, but starts at the model's output level at an update, with the fly capacitors at their phase-A levels, and runs one burst of settling and two bursts of window, plus two bursts of margin. At tt it reads 59.58 %. The full steady run at tt and 50 uA reads 59.08 %, because its window opens while the output is still settling from 0.485 VIN: its own single-burst windows rise from 56.4 % to 59.8 % over the run, and its last four read 59.7 to 59.8 %. The short run therefore matches the settled loop within 0.2 points and the full run's figure within 0.5 points. Its initial conditions hold the enable latch low: with the rig's clock starting low, the latch state of `benches/include/converter_phase_a.sp` requests phase B at once and lifts the output by about 9 mV in the first 20 ns.
+The transistor run uses the steady deck's rig, record and measurement code, but starts at the model's output level at an update, with the fly capacitors at their phase-A levels and the enable latch empty, and runs one burst of settling and two bursts of window, plus two bursts of margin. Before the steady deck itself started near the operating point with the latch empty, its window at tt and 50 uA opened while the output was still settling, and its single-burst windows rose from 56.4 % to 59.8 % over the run; the short run matched the settled loop within 0.2 points.
 
-The figures below come from `make model` (`signoff sim signoff/amrhalfrail.toml model --corner tt,ss_cold,ff_hot`), with the test mux, both samplers and the comparator extracted and the switch matrix and non-overlap generator as schematics.
+The figures below come from the last full sign-off run (`.ci/run` on a clean clone, commit 752c868), with the test mux, both samplers and the comparator extracted, the switch matrix and non-overlap generator as schematics, and the routed controller.
 
 | Corner | Model at 50 uA (%) | Transistors at 50 uA (%) | Difference (points) | Model at 10 uA (%) | Density, model / transistors | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 60.07 | 59.58 | 0.48 | 33.72 | 0.111 / 0.100 | 163 |
-| ss_cold | 60.64 | 60.43 | 0.21 | 33.66 | 0.083 / 0.067 | 193 |
-| ff_hot | 56.27 | 55.73 | 0.54 | 31.17 | 0.143 / 0.125 | 146 |
+| tt | 59.66 | 59.11 | 0.54 | 33.16 | 0.111 / 0.100 | 141 |
+| ss_cold | 60.23 | 60.05 | 0.18 | 33.10 | 0.083 / 0.067 | 168 |
+| ff_hot | 55.86 | 55.23 | 0.63 | 30.63 | 0.143 / 0.125 | 126 |
 
-The specification's model row (within 3 points at 50 uA) is met at every corner. Its stretch row (40 % at 10 uA) is not: the clocked energy of 0.46 pJ and the controller's 0.24 pJ a cycle at tt draw 14 uW, against the 8.4 uW that the 14.7 uA of the sink takes at 0.575 V. The full steady runs at ss_cold and ff_hot read 57.90 % and 55.63 %, and their last windows 59.9 % and 56.1 %. The ss_cold run is still settling at its end.
+The specification's model row (within 3 points at 50 uA) is met at every corner. Its stretch row (40 % at 10 uA) is not: the clocked energy of 0.46 pJ and the controller's 0.24 pJ a cycle at tt draw 14 uW, against the 8.4 uW that the 14.7 uA of the sink takes at 0.575 V. At ss_cold the model settles at 0.4587 VIN at 50 uA and the transistors at 0.4557, below the 0.46 floor of the function row (doc/failures/converter_steady_settling.md).
+
+The parameters below were extracted by the bench's first run, before the routed controller.
 
 The extracted parameters are listed below.
 
@@ -128,4 +130,4 @@ The bench runs the model about 70 times, for the fits and the sweep, in about 3 
 - The sampler pedestals, the V_PAST droop, the sampler tracking residue and the comparator kickback are left at zero.
 - Leakage of the matrix and the charge that the sense path takes from VOUT between periods are not modelled. The no-load account puts them at about 0.5 pJ a period at tt.
 - The mirror's line is fitted from 0.4 to 0.7 V. Below it, the sink is only roughly right, so start-up from 0 V is qualitative.
-- The controller's energy is a line in cycles and switching periods, from two windows of the model's own activity on the synthesised netlist. `tools/power.py` gives it, so a routed netlist there will be taken up unchanged.
+- The controller's energy is a line in cycles and switching periods, from two windows of the model's own activity on the routed netlist with its parasitics (`tools/power.py`).
