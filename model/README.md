@@ -119,7 +119,7 @@ The extracted parameters are listed below.
 | E_CONTROL_CYCLE, E_CONTROL_PERIOD (pJ) | 0.242, 0.483 | 0.198, 0.385 | 0.336, 0.472 |
 | Controller on the transistors at 50 uA (pJ a cycle) | 0.299 | 0.228 | 0.427 |
 
-The model also lands near the transistors at 200 uA, which no row compares: 72.0, 71.5 and 68.3 % against 71.8, 72.6 and 67.8 % in the last full sign-off run (design notes, section 8.3).
+The model also lands near the transistors at 200 uA, which no row compares: 72.0, 71.5 and 68.3 % against 71.6, 72.5 and 67.6 % in the last full sign-off run (design notes, section 8.3); the model figures come from its first run.
 
 The bench runs the model about 70 times, for the fits and the sweep, in about 3 s. The CPU time above is nearly all ngspice, of which the transistor converter takes 110 to 150 s and the block runs about 40 s.
 
