@@ -65,7 +65,7 @@ build/flow/controller.v: $(FLOW_SOURCES) | setup
 
 flow-plot: flow
 	@mkdir -p doc/plots
-	$(PYTHON) flow/plot.py build/flow/controller.gds doc/plots/layout_controller.png
+	$(PYTHON) layout/plot.py build/flow/controller.gds doc/plots/layout_controller.png --wiring --width 600
 
 benches/include/trim_nominal.sp: tools/nominal_trim.json tools/trimcode.py
 	$(PYTHON) -m tools.trimcode tools/nominal_trim.json $@

@@ -3,12 +3,11 @@
 # ----------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from .power import LIBERTY_FOLDER, TOP, PowerError, check_parasitics, read_netlist
+from .power import LIBERTY_FOLDER, TOP, PowerError, check_parasitics, read_netlist, sta_report
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "build" / "flow"
@@ -25,7 +24,6 @@ CORNERS = {
 }
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
-STA_TIMEOUT_SECONDS = 300
 
 
 class FlowError(Exception):
@@ -131,17 +129,7 @@ def corner_slack(corner, folder, netlist=NETLIST, spef=SPEF, sdc=SDC):
     """Worst of setup and hold slack in ns at one Liberty corner, loaded alone."""
     script = Path(folder) / f"timing_{corner}.tcl"
     script.write_text(timing_script(liberty_for(corner), netlist, spef, sdc))
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                                capture_output=True, text=True, timeout=STA_TIMEOUT_SECONDS)
-    except FileNotFoundError:
-        raise FlowError("sta (OpenSTA) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"sta did not finish within {STA_TIMEOUT_SECONDS} s") from None
-    report = result.stdout + result.stderr
-    (Path(folder) / f"timing_{corner}.log").write_text(report)
-    if result.returncode != 0 or re.search(r"^Error", report, re.M):
-        raise FlowError(f"sta failed at the {corner} corner (exit {result.returncode}): {report.strip()[-400:]}")
+    report = sta_report(script, Path(folder) / f"timing_{corner}.log", FlowError)
     connected = {pin for members in read_netlist(netlist).pins.values() for pin in members}
     check_parasitics(report, connected)
     check_constraints(report)

@@ -401,6 +401,22 @@ def liberty_for(corner):
     return liberty
 
 
+def sta_report(script, log, error):
+    """Output of OpenSTA on a script, kept in log; error is raised on any failure."""
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                                capture_output=True, text=True, timeout=STA_TIMEOUT_SECONDS)
+    except FileNotFoundError:
+        raise error("sta (OpenSTA) is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise error(f"sta did not finish within {STA_TIMEOUT_SECONDS} s") from None
+    report = result.stdout + result.stderr
+    Path(log).write_text(report)
+    if result.returncode != 0 or re.search(r"^Error", report, re.M):
+        raise error(f"sta failed on {Path(script).name} (exit {result.returncode}): {report.strip()[-400:]}")
+    return report
+
+
 def run_sta(liberty, netlist, vcd_text, folder, spef=None, connected=()):
     vcd = Path(folder) / "window.vcd"
     vcd.write_text(vcd_text)
@@ -416,17 +432,7 @@ def run_sta(liberty, netlist, vcd_text, folder, spef=None, connected=()):
         "report_activity_annotation -report_unannotated",
         "exit",
     ]) + "\n")
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                                capture_output=True, text=True, timeout=STA_TIMEOUT_SECONDS)
-    except FileNotFoundError:
-        raise PowerError("sta (OpenSTA) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PowerError(f"sta did not finish within {STA_TIMEOUT_SECONDS} s") from None
-    report = result.stdout + result.stderr
-    (Path(folder) / "power.log").write_text(report)
-    if result.returncode != 0 or re.search(r"^Error", report, re.M):
-        raise PowerError(f"sta failed (exit {result.returncode}): {report.strip()[-400:]}")
+    report = sta_report(script, Path(folder) / "power.log", PowerError)
     if spef:
         check_parasitics(report, connected)
     annotated = re.search(r"Annotated (\d+) pin activities", report)
