@@ -12,7 +12,7 @@ The IP is meant for light loads from a few uA to 200 uA, such as the always-on d
 
 ## 2. Block diagram
 
-The converter consists of five analog blocks and one synthesised controller.
+The converter consists of five analog blocks and one placed and routed controller.
 
 ```
  VIN ──┬───────────────────────────────────────────────┐
@@ -44,7 +44,7 @@ The pins of the top cell `amrhalfrail` are listed below. Digital inputs swing fr
 | Pin | Type | Direction | Range | Function |
 |---|---|---|---|---|
 | VIN | supply | input | 1.08 to 1.32 V | input supply, also the supply of every internal block |
-| VOUT | power | output | about 0.46 to 0.50 VIN | regulated rail; 1 nF external decoupling required |
+| VOUT | power | output | about 0.46 to 0.48 VIN, see section 6 | regulated rail; 1 nF external decoupling required |
 | VSS | supply | input | 0 V | ground |
 | CK | digital | input | 20 MHz, 50 % duty | converter clock; decisions at the falling edge |
 | RST_N | digital | input | 0 or VIN | reset, active low, asynchronous assertion |
@@ -88,7 +88,7 @@ In observe mode the pads and the tester load the held nodes, so observe shows le
 The built-in offset dV is set once per die by a tester at 27 C, 1.2 V. In trim mode both samplers take the pad voltages every cycle through the same switches as in operation, so the trim covers the samplers' pedestal mismatch as well as the comparator's offset.
 
 1. Set MODE to 100 and hold PAD_NOW at 0.48 VIN, the operating level.
-2. At a trim code, step PAD_PAST upwards from below PAD_NOW, one level a clock cycle. The offset is the step at which TEST_OUT first goes high.
+2. At a trim code, step PAD_PAST upwards in 0.25 mV steps from just below the expected offset above PAD_NOW, one level a clock cycle. The offset is the step at which TEST_OUT first goes high.
 3. Start at the nominal code 01101, predict the code for 15 mV from a mean step of about 2.4 mV, and search until 15 mV is bracketed. Keep the code whose offset lies nearest to 15 mV.
 4. Program that code on TRIM[4:0] and return MODE to 000. The first V_PAST update follows within 33 cycles.
 
