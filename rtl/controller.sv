@@ -101,7 +101,10 @@ module controller #(
     // ------------------------------------------------------------ outputs
     // en is combinational in fire: the enable latch of the non-overlap
     // generator takes it at the falling edge plus D, before any register here.
-    assign en       = constant_mode || (loop_mode && active);
+    // Reset holds constant density. UPDATE is high in reset, so the loop
+    // cannot fire, and without switching the output fell about 7 mV a cycle at
+    // 200 uA.
+    assign en       = !rst_n || constant_mode || (loop_mode && active);
     assign update   = trim_mode || (update_pulse && !update_masked);
     assign trimsel  = trim_mode;
     assign obssel   = observe_mode;

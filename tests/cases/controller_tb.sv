@@ -365,7 +365,11 @@ module controller_tb;
         @(posedge clk);
         #10 rst_n = 1'b0;
         fire = 1'b0;
-        repeat (2) @(posedge clk);
+        repeat (2) begin
+            @(negedge clk);
+            expect_bit("en in reset", cycle, en, 1'b1);
+            @(posedge clk);
+        end
         #10 rst_n = 1'b1;
         start = cycle + 1;
         run(6, 1'b0);

@@ -173,7 +173,7 @@ module logic_bench;
 
         expect_bit("update", update_at_edge,
                    code == TRIM || (update_due && !masked_mode(code)));
-        expect_bit("en", en, code == CONSTANT || (loop_mode(code) && active));
+        expect_bit("en", en, !rst_n || code == CONSTANT || (loop_mode(code) && active));
         expect_bit("trimsel", trimsel, code == TRIM);
         expect_bit("obssel", obssel, code == OBSERVE);
         expect_bit("test_out", test_out, code == TRIM && fired);
