@@ -198,3 +198,59 @@ read in the review of the first cut (F1 and finding 15).
      - minor
      - None. No row covers these loads.
      - steady at ss_cold (run outside CI)
+
+4. Review of the whole converter
+================================
+
+Once the front end was drawn, the power stage redesigned and the model
+written, the whole converter was read again by a reviewer who had no part
+in it, across ordinary operation, limits, errors and mode changes, and the
+budgets. Each case below was shown by a run (a scratch copy of a bench with
+``signoff sim``, the front end extracted) before its fix. Cases that were
+only reasoned about and showed nothing (the comparator never or always
+firing, leakage at ff_hot with no load, a slowing clock, load steps) are not
+listed. A VIN step from 1.32 to 1.08 V at tt and 50 uA and a clock stopped
+for 1 us at tt and 200 uA were run and recovered within one PAS interval.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - tt, 200 uA, RST_N low for 1 us in operation: UPDATE is high in reset, so FIRE cannot rise and no burst comes, and VOUT fell from 0.576 V to 0.415 V.
+     - serious
+     - EN is high while RST_N is low, so a reset holds the matrix in constant density; the same deck held 0.587 V through the reset. It costs about 60 uW at tt while reset is held.
+     - tests/test_controller.py (case "en in reset"), logic (EN expected high in reset), startup at every corner (reset held for 200 ns), doc/failures/controller_reset_stops_matrix.md
+   * - R2
+     - Observe mode (011) at 200 uA with the 1 pF pads: the pads become the hold capacitors, V_PAST lags the output, and at ss_cold no comparator burst came and VOUT fell from 0.51 to 0.32 V. The model's test mux ignores OBSSEL.
+     - serious
+     - Not fixed. A follower per held node enabled by OBSSEL, with the T-switch on its output, is proposed. The datasheet states observe mode as valid only without load or with V_PAST frozen. Listed in ``signoff/pending`` (observe_mode_load).
+     - doc/failures/test_mux_observe_pad_load.md (runs outside CI)
+   * - R3
+     - ff_hot, 50 uA: efficiency_50ua read 55.08 % with the routed controller, 0.08 points over its limit.
+     - serious for the budget
+     - The steady deck started with the enable latch set and 0.485 VIN and measured before the output had settled. With the latch empty and a start at 0.475 VIN the same point reads 56.1 %, and at ss_cold and 50 uA the settled output is 0.4577 VIN, below the function row (listed in ``signoff/pending``).
+     - steady at every corner (efficiency_50ua, function), doc/failures/converter_steady_settling.md
+   * - R4
+     - ff_hot, VOUT at 0 V: the dead time was 0.298 ns against the 0.3 ns row (scratch copy of the deadtime deck); with VOUT precharged to 0.65 VIN at ss_cold the longest was 2.05 ns against 2 ns. The bench's start-up case sits at 0.1 V.
+     - minor
+     - Not fixed. No shoot-through was seen. Listed in ``signoff/pending`` (dead_time_extremes).
+     - deadtime (start-up case at 0.1 V only)
+   * - R5
+     - The droop bench holds VOUT at V_PAST, while in the loop VOUT sags below V_PAST between updates. With VOUT 12 and 25 mV below V_PAST at ff_hot the droop reverses sign and reads 0.24 and 0.73 mV over 32 cycles, against 0.21 mV in the bench.
+     - minor
+     - None: still inside the 1 mV of the vpast_droop row.
+     - droop (run outside CI with VOUT offset)
+
+The logic bench around the model found three further controller faults:
+UPDATE falling at a rising edge on leaving trim for freeze or constant
+density, and after a reset released while CK is low, and a mode
+synchroniser clock that could stop in freeze. Each is fixed and covered by
+the logic bench and tests/test_controller.py, and each has its failure note
+(doc/failures/controller_trim_exit_update_fall.md,
+controller_reset_release_update_fall.md, controller_mode_sync_clock.md).
