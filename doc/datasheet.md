@@ -47,7 +47,7 @@ The pins of the top cell `amrhalfrail` are listed below. Digital inputs swing fr
 | VOUT | power | output | about 0.46 to 0.48 VIN, see section 6 | regulated rail; 1 nF external decoupling required |
 | VSS | supply | input | 0 V | ground |
 | CK | digital | input | 20 MHz, 50 % duty | converter clock; decisions at the falling edge |
-| RST_N | digital | input | 0 or VIN | reset, active low, asynchronous assertion |
+| RST_N | digital | input | 0 or VIN | reset, active low, asynchronous assertion; the matrix switches at constant density while it is low |
 | TRIM[4:0] | digital | input | static | comparator trim code, offset binary; the nominal code is 01101 |
 | MODE[2:0] | digital | input | static or slow | operating mode (section 5), synchronised inside |
 | PAD_NOW | analog | bidirectional | 0 to 0.6 VIN | V_NOW sampler input in trim mode, held V_NOW in observe mode |
@@ -81,7 +81,9 @@ MODE passes through a two-stage synchroniser, and a mode change forces a V_PAST 
 | 100 | trim | stopped | every cycle | pads to the sampler inputs, decision to TEST_OUT |
 | 101, 110, 111 | spare | as normal | as normal | open |
 
-In observe mode the pads and the tester load the held nodes, so observe shows levels, not timing.
+In observe mode the pads and the tester load the held nodes, so observe shows levels, not timing, and it is valid only without load or with V_PAST frozen: under load the pad capacitance holds V_PAST behind the output and the loop stops firing (section 9).
+
+While RST_N is low the matrix switches every cycle, as in constant density, so a reset in operation holds VOUT near VIN/2 instead of letting the load drain it. This costs about 60 uW at tt with no load for as long as reset is held. A mode change and the release of reset each force a V_PAST update.
 
 ### 5.2 Trim procedure
 
@@ -213,5 +215,7 @@ The rows below are not met in the run of section 6. Each is listed with its best
 | Decision time | 4.45 ns at ss_cold | at most 4 ns | regeneration 2 mV from threshold through the drawn latch wire |
 | Input range | 2 wrong decisions at ss_cold and ff_hot | 0 | near 0 V the floating sources of unused trim segments pass charge to p1 or p2 |
 | Model efficiency at 10 uA (stretch) | 30.6 % at ff_hot | at least 40 % | the clocked energy spent every cycle |
+
+Two findings of the design review are open as well. Observe mode stops the loop under load, because the pads become the hold capacitors of the held nodes, and the dead time reaches 0.298 ns at ff_hot with VOUT at 0 V and 2.05 ns at ss_cold with VOUT precharged to 0.65 VIN, just outside the 0.3 to 2 ns of its rows.
 
 The 3:2 ratio and the fail-safe brown-out detector of the specification are not designed yet.
