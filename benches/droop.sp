@@ -17,7 +17,7 @@ vt1    trim1   0  {trim1*vdd}
 vt0    trim0   0  {trim0*vdd}
 
 * ---------------------------------------------------------------- output and pads
-* Pads sit at 0 V, the level that pulls hardest on the T-switch of V_PAST.
+* Pads sit at 0 V, where they drift in normal mode.
 vout   out_src 0  {vcm}
 rout   out_src vout 1k
 vpadn  padn_src 0 0
