@@ -48,7 +48,7 @@ nonoverlap      CK EN OFFA OFFB PA PB VIN VSS                                   
                                                                                 non-overlap gated by OFFA and OFFB
 sample_hold     IN OUT CK SAMPLE VIN VSS                                        bottom-plate sampler on a cap_cmim, placed twice
 comparator      INP INN CK TRIM4..TRIM0 FIRE VIN VSS                            PMOS-input StrongARM, SR latch, 5-bit width trim
-test_mux        VOUT PAD_NOW PAD_PAST IN_NOW IN_PAST HELD_NOW HELD_PAST         sampler input select and held-node T-switches
+test_mux        VOUT PAD_NOW PAD_PAST IN_NOW IN_PAST HELD_NOW HELD_PAST         sampler input select and held-node followers
                 TRIMSEL OBSSEL VIN VSS
 controller      clk rst_n fire mode[2:0] en update trimsel obssel test_out      burst expander, PAS counter, update strobe,
                                                                                 mode decode

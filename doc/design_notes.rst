@@ -657,13 +657,53 @@ TRIMSEL is low and from PAD_NOW and PAD_PAST when it is high, so a trim
 made from the pads includes the pedestal of the path used in operation.
 TRIMSEL and OBSSEL are inverted inside.
 
-The held nodes reach the pads through T-switches whose middle node is tied
-to VOUT by a transmission gate when OBSSEL is low. The held-side devices
-then see only the few tens of mV between the held node and VOUT, with their
-gates outside both terminals. With the middle node at VSS, as in the first
-cut, the held-side NMOS stood at zero gate voltage with 0.6 V across it,
-and a plain ngspice run of the droop deck at ff_hot lost 1.19 mV of V_PAST
-in four cycles. The held-side gates use 0.5 um channels to limit leakage.
+In observe mode each held node reaches its pad through a follower of its
+own, so the pad and the tester never become the hold capacitor. Each
+follower is a five-transistor amplifier in unity feedback with a PMOS input
+pair (4 um / 1 um, two fingers), a 2 um / 1 um tail and a 0.3 um / 4 um NMOS
+mirror, and a transmission gate on OBSSEL joins its output to the pad. The
+feedback input is taken at the pad, so the resistance of the output switch
+stays out of the error. The PMOS pair keeps its tail in saturation at
+ss_cold, where the held nodes sit about 0.52 V below VIN. There is no
+reference on the chip, so the bias comes from a 0.15 um / 12 um NMOS with
+its gate at OBSSEL. With OBSSEL low a small PMOS holds the bias line at VIN,
+and the followers draw only leakage. Both followers are identical, so the
+held nodes keep equal loads, one gate of about 10 fF each, and no
+diffusion of the multiplexer touches them.
+
+The first cut joined the held nodes to the pads through T-switches. In
+observe mode under load the 1 pF pads then held V_PAST far behind the
+output, the comparator stopped firing, and at ss_cold and 200 uA VOUT fell
+from 0.51 to 0.32 V (doc/failures/test_mux_observe_pad_load.md). The
+figures below come from ``signoff sim`` of the observe bench (entry into
+observe mode at 200 uA after the loop settles, front end extracted) and of
+the follower bench of signoff/test_mux.toml (a 20 mV step on each held
+node of the extraction into 1 pF and 100 MOhm).
+
+==================================  ========  ========  ========
+Figure                              tt        ss_cold   ff_hot
+==================================  ========  ========  ========
+VOUT in observe mode (VIN)          0.4746    0.4608    0.4781
+Comparator-fired bursts             7         6         9
+Worst pad error, V_NOW (mV)         17.2      15.8      20.5
+Worst pad error, V_PAST (mV)        10.6      8.0       13.5
+Pad difference error (mV)           7.3       8.4       7.1
+Follower step, 10 to 90 % (ns)      97        127       114
+Follower static error (mV)          0.57      0.59      1.33
+Current of both followers (uA)      8.4       5.2       10.5
+Held-node leakage, OBSSEL low (pA)  0.95      0.17      5.6
+==================================  ========  ========  ========
+
+The pad error is read at the falling clock edges from 0.5 us after entry,
+because the pads slew from the tester's level at about 2 V/us. The
+comparator lifts both held nodes by about 28 mV for the evaluation half of
+every cycle, and a follower of a few MHz shows the mean over the cycle, so
+each pad sits 8 to 21 mV above the sampled value, and the V_NOW pad lags by
+a few mV more because V_NOW moves every cycle. The observe_pad_error row
+holds the error at 20 mV, under half the 43 mV width of the output band at
+1.08 V, so a held level read at a pad still places the output in the band.
+It is missed at ff_hot and listed in signoff/pending. Observe mode shows
+levels, not timing.
 
 
 6. Controller
@@ -1334,9 +1374,9 @@ signoff/test_mux.toml.
 Check                   Result
 ======================  ==============================================
 DRC                     no violation
-LVS                     24 devices and 11 ports match
-Area                    557.9 um2 (42.3 um x 13.2 um)
-Wiring capacitance      104.8 fF in all
+LVS                     29 devices and 11 ports match
+Area                    1910.7 um2
+Wiring capacitance      237.7 fF in all
 ======================  ==============================================
 
 The bench benches/mux_ron.sp sinks 1 uA from each sampler input with the

@@ -229,8 +229,8 @@ for 1 us at tt and 200 uA were run and recovered within one PAS interval.
    * - R2
      - Observe mode (011) at 200 uA with the 1 pF pads: the pads become the hold capacitors, V_PAST lags the output, and at ss_cold no comparator burst came and VOUT fell from 0.51 to 0.32 V. The model's test mux ignores OBSSEL.
      - serious
-     - Not fixed. A follower per held node enabled by OBSSEL, with the T-switch on its output, is proposed. The datasheet states observe mode as valid only without load or with V_PAST frozen. Listed in ``signoff/pending`` (observe_mode_load).
-     - doc/failures/test_mux_observe_pad_load.md (runs outside CI)
+     - One PMOS-input follower per held node, biased by OBSSEL, with a transmission gate on its output and the feedback taken at the pad, so the held node sees only a gate. In observe mode at 200 uA the output stays at 0.461 to 0.478 VIN. Each pad shows its held node's mean over the cycle, 8 to 21 mV above the sampled value (20.5 mV at ff_hot against the 20 mV of the observe_pad_error row, listed in ``signoff/pending``).
+     - observe at every corner (observe_vout, observe_pad_error), observe_follower in signoff/test_mux.toml, doc/failures/test_mux_observe_pad_load.md
    * - R3
      - ff_hot, 50 uA: efficiency_50ua read 55.08 % with the routed controller, 0.08 points over its limit.
      - serious for the budget

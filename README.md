@@ -203,7 +203,7 @@ The comparator, the sample-and-hold and the test mux are drawn by one klayout.db
 
 ![Test mux layout](doc/plots/layout_test_mux.png)
 
-The comparator's input row is common-centroid with dummies at both ends, each larger segment split into two halves with its own source switch beside it, and the two samplers are one cell placed twice. The planted layout fault `held_switch_short_channel` draws the held-side NMOS of the V_PAST T-switch at 0.13 um instead of 0.5 um, and LVS catches it. The planted fault `trim_weights_swapped` swaps trim bits 3 and 4 in the comparator's schematic and layout, and the dv_nominal row catches it on the rebuilt extraction.
+The comparator's input row is common-centroid with dummies at both ends, each larger segment split into two halves with its own source switch beside it, and the two samplers are one cell placed twice. The planted layout fault `held_switch_short_channel` draws the input PMOS of the V_PAST follower in the test mux with a 0.13 um channel instead of 1 um, and LVS catches it. The planted fault `trim_weights_swapped` swaps trim bits 3 and 4 in the comparator's schematic and layout, and the dv_nominal row catches it on the rebuilt extraction.
 
 The controller is placed and routed by the kit's stock OpenROAD flow from `flow/config.mk` and `flow/controller.sdc` (`make flow`, part of `make build`), with the ripple clocks of the PAS counter declared as generated clocks. The routed netlist and its SPEF give the controller's energy in every converter figure, and the flow bench times the routed result. The picture is made by `make flow-plot`.
 

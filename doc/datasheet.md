@@ -81,7 +81,7 @@ MODE passes through a two-stage synchroniser, and a mode change forces a V_PAST 
 | 100 | trim | stopped | every cycle | pads to the sampler inputs, decision to TEST_OUT |
 | 101, 110, 111 | spare | as normal | as normal | open |
 
-In observe mode the pads and the tester load the held nodes, so observe shows levels, not timing, and it is valid only without load or with V_PAST frozen: under load the pad capacitance holds V_PAST behind the output and the loop stops firing (section 9).
+In observe mode each held node drives its pad through a follower of its own, so the loop keeps regulating under load (0.461 to 0.478 VIN at 200 uA, observe bench, front end extracted). Read the pads 0.5 us after entry. Each pad shows the mean of its held node over the cycle, including the comparator's kick, which puts it 8 to 21 mV above the sampled value, and the difference between the two pads is within 8.4 mV of V_PAST - V_NOW. The followers draw 5 to 11 uA from VIN in observe mode and only leakage otherwise. Observe mode shows levels, not timing.
 
 While RST_N is low the matrix switches every cycle, as in constant density, so a reset in operation holds VOUT near VIN/2 instead of letting the load drain it. This costs about 60 uW at tt with no load for as long as reset is held. A mode change and the release of reset each force a V_PAST update.
 
@@ -216,6 +216,6 @@ The rows below are not met in the run of section 6. Each is listed with its best
 | Input range | 2 wrong decisions at ss_cold and ff_hot | 0 | near 0 V the floating sources of unused trim segments pass charge to p1 or p2 |
 | Model efficiency at 10 uA (stretch) | 30.6 % at ff_hot | at least 40 % | the clocked energy spent every cycle |
 
-Two findings of the design review are open as well. Observe mode stops the loop under load, because the pads become the hold capacitors of the held nodes, and the dead time reaches 0.298 ns at ff_hot with VOUT at 0 V and 2.05 ns at ss_cold with VOUT precharged to 0.65 VIN, just outside the 0.3 to 2 ns of its rows.
+One finding of the design review is open as well. The dead time reaches 0.298 ns at ff_hot with VOUT at 0 V and 2.05 ns at ss_cold with VOUT precharged to 0.65 VIN, just outside the 0.3 to 2 ns of its rows. The pad error in observe mode is 20.5 mV at ff_hot against the 20 mV of its row.
 
 The 3:2 ratio and the fail-safe brown-out detector of the specification are not designed yet.
