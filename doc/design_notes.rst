@@ -524,10 +524,24 @@ tt extraction with its first cycle repeated five times), while at 11111 and
 x segment, through the side-by-side straps of the fingers, and with gates
 near 0 V they pass that charge to the drain. With those couplings moved to
 VSS in the netlist, the repeated 0 V decisions are right. The x segment
-therefore balances one set of codes only, and the fix is to switch each
-segment on its drain side, so that the floating node of an unused segment
-is its drain, held at the tail voltage by its own devices
-(doc/failures/layout_comparator_source_nodes.md). At ss_cold and 0.6 VIN
+therefore balances one set of codes only (failure note "layout: floating
+source nodes of unused trim segments at 0 V common mode").
+
+Switching each trim segment on its drain side instead, with every branch
+sourced from tail, leaves no floating node beside p1 or p2, but it removes
+the trim. The drain node of an enabled segment follows p1 up to the
+decision and loads it in proportion to the segment current, so the code
+hardly moves the slope of p1. Trim staircases on that extraction at tt
+read -9.75 mV at 00000, -8.75 mV at 01101 and -1.75 mV at 11111 (failure
+note "comparator: trim segments switched on the drain side"). The source
+switches are therefore kept. A second trial sourced only the main pair
+and the fixed segment from tail without a switch. The decision 2 mV from
+dV at ss_cold fell from 4.45 to 4.15 ns, still over the 4 ns row, while dV
+at the new nominal code spread from 12.5 to 18.0 mV over the corners and
+the decision at 0.1 VIN with V_PAST 15 mV below V_NOW fired at tt as well.
+A wider p2 drain dummy restored the spread but took back the faster
+decision, so that trial was not taken either (failure note "comparator:
+main pair and fixed segment without source switches"). At ss_cold and 0.6 VIN
 the decision with V_PAST 45 mV above V_NOW is not made within 20 ns. Both
 misses are listed in ``signoff/pending``. By reasoning, not by a separate
 run, the first can only keep the matrix switching while the output is near
