@@ -11,3 +11,5 @@ The converter now simulates the drawn comparator's extraction, which gives the r
 Fix: the steady deck runs at reltol 2.5e-4, as the start-up deck already did. A full sign-off with every converter bench at 2.5e-4 gave the no-load and mode-change figures within 0.1 % of the runs at 5e-4 for about 40 % more time, so those two decks stay at 5e-4. The stiff source nodes are a property of the drawn array, so the design remedy stays open in signoff/pending (converter_timestep).
 
 The next full sign-off at reltol 5e-4 gave every steady, no-load and mode-change run a value, but the start-up run at tt stopped at 1.18 us, again in a regeneration. Its deck ran to the end at 2.5e-4 (5.1 min), at 1e-4 (6.6 min) and with the breakpoint grid (5.5 min), so the start-up deck alone runs at 2.5e-4.
+
+A comparator with the main pair and the fixed segment sourced from tail without a switch removes 6 of the 15 segment source nodes. It was drawn and checked on its own, but not taken into the product, because it spread dV over the corners (failure note "comparator: main pair and fixed segment without source switches"), and no converter deck ran at reltol 5e-4 with it.
