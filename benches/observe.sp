@@ -30,18 +30,20 @@ VM0 m0 0 pwl(0 0 {tchange} 0 {tchange+0.5n} {vdd})
 set wr_singlescale
 set wr_vecnames
 run
-let vin     = v(vin)
-let vout    = v(vout)
-let ck      = v(ck)
-let en      = v(xdut.xcore.en)
-let fire    = v(xdut.xcore.fire)
-let update  = v(xdut.xcore.update)
-let obssel  = v(xdut.xcore.obssel)
-let padnow  = v(padnow)
-let padpast = v(padpast)
-let vnow    = v(xdut.xcore.vnow)
-let vpast   = v(xdut.xcore.vpast)
-linearize vin vout ck en fire update obssel padnow padpast vnow vpast
-wrdata observe.dat vin vout ck en fire update obssel padnow padpast vnow vpast
+let vin      = v(vin)
+let qload    = integ(i(vsense))
+let inominal = 0*qload + iload_nominal
+let vout     = v(vout)
+let ck       = v(ck)
+let en       = v(xdut.xcore.en)
+let fire     = v(xdut.xcore.fire)
+let update   = v(xdut.xcore.update)
+let obssel   = v(xdut.xcore.obssel)
+let padnow   = v(padnow)
+let padpast  = v(padpast)
+let vnow     = v(xdut.xcore.vnow)
+let vpast    = v(xdut.xcore.vpast)
+linearize vin vout qload inominal ck en fire update obssel padnow padpast vnow vpast
+wrdata observe.dat vin vout qload inominal ck en fire update obssel padnow padpast vnow vpast
 .endc
 .end

@@ -52,6 +52,8 @@ def test_known_run(tmp_path):
     assert found["pad_past_error_mv"] == pytest.approx(1.0, abs=1e-3)
     assert found["pad_error_mv"] == pytest.approx(2.0, abs=1e-3)
     assert found["pad_difference_error_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert found["load_ua"] == pytest.approx(50.0, rel=1e-6)
+    assert found["load_error_pct"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_common_offset_leaves_the_difference():

@@ -11,7 +11,7 @@ from tools import record
 PERIOD = 50e-9
 
 
-def synthetic(cycles=200, vin=1.2, burst_every=10, burst_length=4, load_amps=50e-6, step=0.5e-9):
+def synthetic(cycles=200, vin=1.2, burst_every=10, burst_length=4, load_amps=50e-6, step=0.5e-9, nominal_amps=50e-6):
     """A record with bursts every burst_every cycles, fired by the comparator, and an update after each."""
     time = numpy.arange(0, cycles * PERIOD, step)
     phase = (time % PERIOD) / PERIOD
@@ -24,7 +24,9 @@ def synthetic(cycles=200, vin=1.2, burst_every=10, burst_length=4, load_amps=50e
     vout = 0.58 + 0.005 * numpy.sin(2 * math.pi * time / (burst_every * PERIOD))
     qin = load_amps / 2 * time
     eload = 0.58 * load_amps * time
+    qload = load_amps * time
     columns = {"time": time, "vin": numpy.full_like(time, vin), "vout": vout, "qin": qin, "eload": eload,
+               "qload": qload, "inominal": numpy.full_like(time, nominal_amps),
                "ck": ck, "en": en, "fire": fire, "update": update, "trimsel": numpy.zeros_like(time)}
     return columns
 
@@ -130,6 +132,21 @@ def test_energies_and_stored_energy_sign():
     rising = dict(data, vout=numpy.linspace(0.5, 0.6, len(data["time"])))
     assert record.stored_energy_change(rising, 1e-6, 3e-6) > 0
     assert record.stored_energy_change(rising, 3e-6, 1e-6) < 0
+
+
+def test_load_current_against_its_nominal():
+    found, error = record.load_current(synthetic(cycles=100, load_amps=51e-6), 1e-6, 3e-6)
+    assert found == pytest.approx(51e-6, rel=1e-6)
+    assert error == pytest.approx(2.0, abs=1e-4)
+    found, error = record.load_current(synthetic(cycles=100, load_amps=69e-6), 1e-6, 3e-6)
+    assert error == pytest.approx(38.0, abs=1e-4)
+    found, error = record.load_current(synthetic(cycles=100, load_amps=49.5e-6), 1e-6, 3e-6)
+    assert error == pytest.approx(-1.0, abs=1e-4)
+
+
+def test_load_current_without_a_nominal_fails():
+    with pytest.raises(record.RecordError, match="nominal"):
+        record.load_current(synthetic(cycles=100, nominal_amps=0.0), 1e-6, 3e-6)
 
 
 def test_settling_time_finds_last_excursion():

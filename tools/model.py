@@ -357,18 +357,18 @@ echo "decision_fall_ns = $&decision_dn_ns"
 
 
 def mirror_deck(header, loads):
-    """DC sweep of the rig's mirror sink over the output level, at each reference current."""
+    """DC sweep of the rig's sink over the output level, at each nominal current."""
     low, high, step = MIRROR_LEVELS
-    sweeps = "\n".join(f"""alter IREF dc = {load:.6e}
+    sweeps = "\n".join(f"""alterparam iload = {load:.6e}
+reset
 dc VSINK {low} {high} {step}
 wrdata mirror_{index}.txt i(VSENSE)""" for index, load in enumerate(loads))
-    return f"""* model mirror sink
+    return f"""* model load sink
 .include {header}
+.param iload = 10u
 VSINK  vout 0 0.5
 VSENSE vout sink 0
-IREF   0 mref 10u
-XMREF  mref mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
-XMSINK sink mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
+.include {INCLUDES / 'load_sink.sp'}
 .control
 set num_threads=1
 {sweeps}
@@ -537,12 +537,13 @@ def converter_point(runner, header, netlist, vdd, corner, capacitor_corner, mode
     density, cycles = record.pulse_density(data, start, end)
     time_points = data["time"]
     mean_vout = record.mean_over(time_points, data["vout"], start, end)
-    load = record.value_at(time_points, data["eload"], end) - record.value_at(time_points, data["eload"], start)
+    current, error = record.load_current(data, start, end)
     return {
         "efficiency_pct": record.finite("efficiency", delivered / (supplied + controller) * 100),
         "pulse_density": density,
         "vout_ratio": mean_vout / record.mean_over(time_points, data["vin"], start, end),
-        "current_a": load / (end - start) / mean_vout,
+        "current_a": current,
+        "load_error_pct": error,
         "window_cycles": cycles,
         "window_bursts": bursts,
         "controller_pj_per_cycle": controller / cycles * 1e12,
@@ -641,6 +642,7 @@ def main(argv=None):
     print(f"ratio50_transistor = {transistors['vout_ratio']:.5f}")
     print(f"sink50_model_ua = {model_50['current_a'] * 1e6:.3f}")
     print(f"sink50_transistor_ua = {transistors['current_a'] * 1e6:.3f}")
+    print(f"load50_transistor_error_pct = {transistors['load_error_pct']:.4f}")
     for load in SWEEP_LOADS:
         print(f"eff_{load * 1e6:g}ua_pct = {sweep[load]['efficiency_pct']:.4f}")
         print(f"density_{load * 1e6:g}ua = {sweep[load]['pulse_density']:.4f}")

@@ -6,7 +6,7 @@ import numpy
 from . import record
 from .bench import main_guard, report, run_folder
 
-COLUMNS = ("time", "vin", "vout", "ck", "en", "fire", "update", "obssel", "padnow", "padpast", "vnow", "vpast")
+COLUMNS = ("time", "vin", "vout", "qload", "inominal", "ck", "en", "fire", "update", "obssel", "padnow", "padpast", "vnow", "vpast")
 
 # Whole bursts needed in observe mode
 LEAST_BURSTS = 3
@@ -46,6 +46,7 @@ def figures(data):
     start, stop, bursts = record.window(data, entry, LEAST_BURSTS)
     time = data["time"]
     errors = pad_errors(data, max(start, entry + PAD_SETTLE_SECONDS), stop)
+    current, error = record.load_current(data, start, stop)
     return {
         "vout_ratio": record.mean_over(time, data["vout"], start, stop) / record.mean_over(time, data["vin"], start, stop),
         "fired_bursts": len(record.fired_burst_starts(data, start, stop)),
@@ -55,6 +56,8 @@ def figures(data):
         "pad_past_error_mv": errors["padpast"] * 1e3,
         "pad_error_mv": max(errors["padnow"], errors["padpast"]) * 1e3,
         "pad_difference_error_mv": errors["difference"] * 1e3,
+        "load_ua": current * 1e6,
+        "load_error_pct": error,
     }
 
 

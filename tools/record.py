@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-COLUMNS = ("time", "vin", "vout", "qin", "eload", "ck", "en", "fire", "update", "trimsel")
+COLUMNS = ("time", "vin", "vout", "qin", "eload", "qload", "inominal", "ck", "en", "fire", "update", "trimsel")
 CAPACITOR_CORNERS = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
 CAPACITANCE_DECK = Path(__file__).resolve().parent.parent / "benches" / "include" / "capacitance.sp"
@@ -152,6 +152,16 @@ def energies(record, start, stop, capacitor_corner="typ"):
     supply = mean_over(time, record["vin"], start, stop)
     load = value_at(time, record["eload"], stop) - value_at(time, record["eload"], start)
     return supply * charge, load + stored_energy_change(record, start, stop, capacitor_corner)
+
+
+def load_current(record, start, stop):
+    """(mean sink current in amps, its error against the nominal in percent) over the window."""
+    time = record["time"]
+    nominal = mean_over(time, record["inominal"], start, stop)
+    if not nominal > 0:
+        raise RecordError("the record gives no nominal load current")
+    current = (value_at(time, record["qload"], stop) - value_at(time, record["qload"], start)) / (stop - start)
+    return current, (current / nominal - 1) * 100
 
 
 def supply_account(record, supplies, start, stop):

@@ -8,11 +8,17 @@ from .bench import main_guard, report, run_folder
 BAND_VOLTS = 0.030
 
 
+# Cycles whose mean is the final value
+FINAL_CYCLES = 20
+
+
 def figures(run):
     data = record.read(run / "converter.dat")
     averages = record.cycle_averages(data)
-    settled, final = record.settling_time(averages, BAND_VOLTS)
-    return {"settle_us": settled * 1e6, "final_ratio": final / float(data["vin"][-1])}
+    settled, final = record.settling_time(averages, BAND_VOLTS, FINAL_CYCLES)
+    current, error = record.load_current(data, averages[-FINAL_CYCLES - 1][0], averages[-1][0])
+    return {"settle_us": settled * 1e6, "final_ratio": final / float(data["vin"][-1]),
+            "load_ua": current * 1e6, "load_error_pct": error}
 
 
 def main(argv):

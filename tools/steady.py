@@ -32,6 +32,9 @@ def figures(run, corner, capacitor_corner, noload=False):
         found["pin_uw"] = (supplied + controller - delivered) / (stop - start) * 1e6
         found.update(account(run, data, start, stop, cycles, density, controller))
     else:
+        current, error = record.load_current(data, start, stop)
+        found["load_ua"] = current * 1e6
+        found["load_error_pct"] = error
         found["efficiency_pct"] = record.finite("efficiency", delivered / (supplied + controller) * 100)
         # At 20 uA and ss_cold most bursts are the forced ones, and a spread
         # needs three fired bursts. The stability row reads it at 50 uA, where

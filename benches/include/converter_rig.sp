@@ -27,12 +27,11 @@ RPADN padnow  0 100meg
 RPADP padpast 0 100meg
 CTEST testout 0 2p
 
-* load: 1 nF decap and a 1:1 NMOS mirror sink
+* load: 1 nF decap and a cascode mirror sink
 XDECAP vout 0 cap_cmim w=816.5u l=816.5u
 VSENSE vout sink 0
-IREF   0 mref {iload}
-XMREF  mref mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
-XMSINK sink mref 0 0 sg13_lv_nmos w=40u l=0.5u ng=8
+.include load_sink.sp
+.csparam iload_nominal = {iload}
 
 * ---------------------------------------------------------------- analysis
 * A 1 Tohm shunt on every node keeps the matrix solvable when a dynamic
