@@ -4,6 +4,7 @@
 .subckt nonoverlap CK EN OFFA OFFB PA PB VIN VSS
 
 * ---------------------------------------------------------------- clock buffer
+* CKI drives the long gates of D1 and the square-up clock devices
 XNCK1  CKB   CK    VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPCK1  CKB   CK    VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 XNCK2  CKI   CKB   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -13,7 +14,7 @@ XPCK2  CKI   CKB   VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 * Two self-loaded long-channel stages set D. The first NMOS is longer than
 * its PMOS to bring the rising delay close to the falling one. The second
 * stage is a plain inverter, so D2 is always driven. Its long channels
-* limit the through current on the slow D1 edge to a few fJ a cycle.
+* keep the through current on the slow D1 edge under 0.01 pJ a cycle.
 XND1   D1    CKI   VSS  VSS sg13_lv_nmos w=0.15u l=6u    ng=1
 XPD1   D1    CKI   VIN  VIN sg13_lv_pmos w=0.15u l=3.25u ng=1
 XND2   D2    D1    VSS  VSS sg13_lv_nmos w=0.15u l=4u    ng=1
@@ -24,8 +25,8 @@ XPD2   D2    D1    VIN  VIN sg13_lv_pmos w=0.15u l=4u    ng=1
 * enabled only while CK is high and its pull-up only while CK is low, and
 * CKDB floats until D2 arrives. Each CK edge kicks D2 by up to 0.6 V for
 * about 0.5 ns through the long gates, which leaves CKDB up to 0.26 V off
-* its rail at ff_hot. The CKD inverter is minimum size to keep its leakage
-* from that offset small.
+* its rail at ff_hot. The CKD inverter is minimum size to keep the current
+* it draws from that offset small.
 XNSQ1  CKDB  D2    NSQ  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNCSQ  NSQ   CKI   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPSQ1  CKDB  D2    PSQ  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
