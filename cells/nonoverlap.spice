@@ -11,12 +11,13 @@ XNCK2  CKI   CKB   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPCK2  CKI   CKB   VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * ---------------------------------------------------------------- delay D
-* Two self-loaded long-channel stages set D. The first NMOS is longer than
-* its PMOS to bring the rising delay close to the falling one. The second
+* Two self-loaded long-channel stages set D. The first NMOS is about twice
+* as long as its PMOS, so the rising delay, which ends phase B, is close to
+* the falling one and phase B keeps the length R_out needs at ss_cold. The second
 * stage is a plain inverter, so D2 is always driven. Its long channels
 * keep the through current on the slow D1 edge under 0.01 pJ a cycle.
-XND1   D1    CKI   VSS  VSS sg13_lv_nmos w=0.15u l=6u    ng=1
-XPD1   D1    CKI   VIN  VIN sg13_lv_pmos w=0.15u l=3.25u ng=1
+XND1   D1    CKI   VSS  VSS sg13_lv_nmos w=0.15u l=6.5u  ng=1
+XPD1   D1    CKI   VIN  VIN sg13_lv_pmos w=0.15u l=3u    ng=1
 XND2   D2    D1    VSS  VSS sg13_lv_nmos w=0.15u l=4u    ng=1
 XPD2   D2    D1    VIN  VIN sg13_lv_pmos w=0.15u l=4u    ng=1
 

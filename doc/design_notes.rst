@@ -97,9 +97,9 @@ The following figures come from signoff sim on the schematic (rout bench).
 =========  ===========  ===========  ============
 Corner     R_out (Ohm)  Energy (pJ)  Clocked (pJ)
 =========  ===========  ===========  ============
-tt         54.3         2.96         0.079
-ss_cold    86.3         2.36         0.066
-ff_hot     55.8         3.68         0.135
+tt         54.4         2.94         0.079
+ss_cold    85.8         2.36         0.061
+ff_hot     55.8         3.69         0.147
 =========  ===========  ===========  ============
 
 The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ. An
@@ -321,15 +321,15 @@ further. Both terms are spread over more periods as the load rises, and at
 CK is buffered and delayed by two long-channel inverters to give CKD. The
 delay of such a self-loaded chain depends on the channel length, not on the
 width, and for a given D two long stages switch less gate area than more
-short ones. The first stage has a 6 um NMOS and a 3.25 um PMOS, which
+short ones. The first stage has a 6.5 um NMOS and a 3 um PMOS, which
 brings the delay after a rising CK edge close to the one after a falling
 edge, and the second stage is a plain inverter of two 4 um devices. Its
 long channels limit the through current on the slow edge of D1, and D2 is
 always driven. The first square-up inverter sees the slow D2, so it is a
 clocked inverter whose pull-down is enabled only while CK is high and
 whose pull-up only while it is low, and the CKD inverter behind it is of
-minimum size. With EN low the generator takes 0.112 pJ a cycle at ff_hot,
-0.079 pJ at tt and 0.059 pJ at ss_cold, against 0.134, 0.091 and 0.066 pJ
+minimum size. With EN low the generator takes 0.114 pJ a cycle at ff_hot,
+0.081 pJ at tt and 0.060 pJ at ss_cold, against 0.134, 0.091 and 0.066 pJ
 for the cell with a clocked second stage and square-up keepers (scratch
 deck of the generator alone, trapezoidal, reltol 1e-5, 20 ps steps). The
 next table splits the supply at ff_hot.
@@ -339,20 +339,19 @@ Group                                       Clocked stage   Plain stage
                                             and keepers     (pJ)
                                             (pJ)
 ==========================================  ==============  =============
-Clock buffer and the gates of D1            0.039           0.038
+Clock buffer and the gates of D1            0.039           0.039
 First stage and the gates of D2             0.029           0.034
 Second stage                                0.014           0.007
 Square-up, CKD and CKDB loads               0.051           0.032
 Enable latch and the rest                   0.002           0.002
-Total                                       0.134           0.112
+Total                                       0.134           0.114
 ==========================================  ==============  =============
 
-The rout bench (signoff sim, schematic) reads 0.135 pJ a cycle at ff_hot
-and 0.079 pJ at tt against 0.163 and 0.092 pJ before. At ss_cold it reads
-0.066 pJ against 0.065 pJ, because its time step of up to 0.5 ns misplaces
-up to 7 fJ a cycle on the slow D1 node. The scratch deck with 20 ps steps
-gives the figures above, and gear with reltol 1e-3 agrees with it within
-2.3 fJ at every corner.
+The rout bench (signoff sim, schematic) reads 0.147 pJ a cycle at ff_hot,
+0.079 pJ at tt and 0.061 pJ at ss_cold against 0.163, 0.092 and 0.065 pJ
+before. Its time step of up to 0.5 ns misplaces up to 10 fJ a cycle on the
+slow D1 node, so the scratch deck with 20 ps steps gives the figures above,
+and gear with reltol 1e-3 agrees with it within 2.3 fJ at every corner.
 
 Each CK edge kicks D1 about 0.7 V beyond the rails through the long gates
 of the first stage, and D1 kicks D2 by up to 0.6 V for about 0.5 ns through
@@ -389,17 +388,19 @@ crossing is searched from 4 ns after the CK edge that starts its swap.
 
 The following figures come from signoff sim on the schematic (deadtime
 bench). Every corner is inside the 0.3 to 2 ns window and D is inside 7 to
-15 ns. The delay after a rising CK edge, which ends phase B, is 0.5, 1.3
-and 2.4 ns shorter than D at ff_hot, tt and ss_cold, so phase B is about
-0.5 ns shorter at ss_cold than with the clocked second stage, and R_out
-there reads 86.3 Ohm against 86.0 Ohm (rout bench).
+15 ns. In the scratch deck the delay after a rising CK edge, which ends
+phase B, is 0.25 ns longer than D at ff_hot and 0.6 and 1.5 ns shorter at
+tt and ss_cold. A first stage of 6 um and 3.25 um made it 2.4 ns shorter at
+ss_cold, so phase B lost 0.5 ns there and R_out rose to 86.3 Ohm, and to
+90.9 Ohm at ss with bcs capacitors (section 8.1). With 6.5 um and 3 um
+R_out reads 85.8 Ohm at ss_cold and 90.3 Ohm at ss with bcs capacitors.
 
 =========  ========  ===============  ==============  ==============
 Corner     D (ns)    CK to PB (ns)    Dead min (ns)   Dead max (ns)
 =========  ========  ===============  ==============  ==============
-tt         8.82      10.42            0.46            1.32
-ss_cold    11.25     13.54            0.44            1.94
-ff_hot     7.84      9.08             0.32            0.99
+tt         8.52      10.10            0.47            1.30
+ss_cold    10.83     13.14            0.46            1.94
+ff_hot     7.55      8.83             0.32            0.99
 =========  ========  ===============  ==============  ==============
 
 The longest dead times are at the bottom node. The bottom NMOS counts as
