@@ -1273,7 +1273,7 @@ rtl/controller.sv with flow/config.mk and flow/controller.sdc, from
 synthesis with read_slang to the routed and filled layout, in about one
 minute on two threads. The flow keeps all its outputs in build/orfs, and
 the ODB, GDS, routed netlist, SPEF and logs are copied to build/flow. The
-core is 68 um square inside the platform's power ring and holds 1410 um2
+core is 66 by 64 um inside the platform's power ring and holds 1332 um2
 of cells (32 %). The settings that differ from the platform's are listed
 in the table.
 
@@ -1286,6 +1286,9 @@ ABC_AREA = 1                            2 % less energy than the speed script, a
                                         50 ns period leaves slack at any depth
 DONT_BUFFER_PORTS = 1                   the wrapper and the top level drive each output
                                         through a kit buffer already
+DONT_USE_CELLS = the double- and        logic gates of one drive only, which the 50 ns
+quadruple-drive logic gates             period allows, for less input capacitance and
+                                        leakage
 CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE  the Liberty fanout limit of 8 binds a clock tree
 = 100                                   too
 PRE_CTS_TCL (flow/pre_cts.tcl)          no clock tree on the controller's clock nets
