@@ -1111,6 +1111,31 @@ Steady at 50 uA, Vout/Vin                   0.4728      0.4728
 Steady at 50 uA, ripple (mV)                23.50       23.50
 ==========================================  ==========  ==========
 
+The flow maps the logic to gates of one drive only (6.7). ABC had taken
+double-drive gates for nets of three or four loads, and one of them, the
+NAND of the mode-change decode, put 7 fF of the 25 fF on pas_count[0],
+which toggles in every cycle. With single-drive gates that net carries
+19 fF, and the cells leak less. The RTL is unchanged. The table gives the
+routed controller over the 70-cycle window of a steady run at ff_hot and
+50 uA (signoff sim, front end extracted), whose clock, reset, FIRE and MODE
+were replayed into the RTL in Icarus, and tools/power.py on each netlist.
+
+==========================================  =========  =========  =========
+Routed controller, steady at 50 uA          tt         ss_cold    ff_hot
+                                            (pJ)       (pJ)       (pJ)
+==========================================  =========  =========  =========
+Logic gates of any drive                    0.320      0.258      0.431
+Logic gates of one drive                    0.314      0.254      0.422
+==========================================  =========  =========  =========
+
+At ff_hot pas_count[0] takes 2.6 uW of the 7.8 uW that OpenSTA reports
+before the leakage scaling, and bit 1, whose clock is the inverted bit 0,
+another 1.1 uW. Most of it is the clock pin, where OpenSTA adds the
+unconditional group to the conditional ones. A scratch ngspice run of the
+kit's sg13g2_dfrbpq_1 netlist as a toggle with an sg13g2_inv_1 and 10 fF on
+Q, at ff, 1.32 V and 70 C, drew 73 fJ a cycle for flip-flop, inverter and
+load together, where OpenSTA gives 116 fJ for the flip-flop alone.
+
 6.5 Verification
 ----------------
 
@@ -1344,8 +1369,8 @@ behind it.
 Flow bench                                  slow        fast
 ==========================================  ==========  ==========
 Routing violations                          0
-Worst setup slack (ns)                      9.27        9.69
-Worst hold slack (ns)                       0.38        0.16
+Worst setup slack (ns)                      9.35        9.71
+Worst hold slack (ns)                       0.37        0.16
 ==========================================  ==========  ==========
 
 The worst setup path runs from FIRE to ``en`` within the port budgets and
