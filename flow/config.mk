@@ -25,13 +25,16 @@ export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.li
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Logic cells of one drive only. ABC took double-drive gates for nets of
+# ---------------------------------------------------------------- cells
+# Logic gates of one drive only. ABC took double-drive gates for nets of
 # three or four loads, which the 50 ns period does not need, and one of
 # them loaded pas_count[0] with 7 fF where a single-drive gate has 3 fF.
-export DONT_USE_CELLS = sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_nand2_2 sg13g2_nor2_2 sg13g2_nor3_2 \
-                        sg13g2_nand2b_2 sg13g2_nor2b_2 sg13g2_a21oi_2 sg13g2_nor4_2 \
-                        sg13g2_and2_2 sg13g2_and3_2 sg13g2_and4_2 sg13g2_or2_2 \
-                        sg13g2_or3_2 sg13g2_or4_2 sg13g2_a21o_2 sg13g2_mux2_2
+export DONT_USE_CELLS = sg13g2_inv_2   sg13g2_inv_4    sg13g2_inv_8   \
+                        sg13g2_nand2_2 sg13g2_nand2b_2 sg13g2_nor2_2  \
+                        sg13g2_nor2b_2 sg13g2_nor3_2   sg13g2_nor4_2  \
+                        sg13g2_and2_2  sg13g2_and3_2   sg13g2_and4_2  \
+                        sg13g2_or2_2   sg13g2_or3_2    sg13g2_or4_2   \
+                        sg13g2_a21o_2  sg13g2_a21oi_2  sg13g2_mux2_2
 
 # ---------------------------------------------------------------- floorplan
 export CORE_UTILIZATION  = 30
