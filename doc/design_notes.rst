@@ -1128,6 +1128,10 @@ Logic gates of any drive                    0.320      0.258      0.431
 Logic gates of one drive                    0.314      0.254      0.422
 ==========================================  =========  =========  =========
 
+The steady bench itself at ff_hot and 50 uA read 51.54 % with 0.422 pJ a
+cycle, against 51.40 % and 0.431 pJ, with the same output ratio (0.4770),
+ripple (20.9 mV) and pulse density (0.1).
+
 At ff_hot pas_count[0] takes 2.6 uW of the 7.8 uW that OpenSTA reports
 before the leakage scaling, and bit 1, whose clock is the inverted bit 0,
 another 1.1 uW. Most of it is the clock pin, where OpenSTA adds the
