@@ -1554,6 +1554,32 @@ tail       26.3         ckd        11.4
 p2 carries 3 fF more wire than p1 and p1 carries more drain junction, and
 the drain dummy sets the balance (doc/failures/layout_comparator_offset_drift.md).
 
+The wire costs energy every cycle. In a transient of the extracted cell at
+ff_hot, with both inputs at 0.477 VIN and a 20 MHz clock through an
+sg13g2_buf_1, the comparator takes 0.290 pJ a cycle from its own supply,
+0.173 pJ with all wire removed and 0.212 pJ as its schematic (plain
+ngspice). The table gives the energy saved when the wire of one group of
+nodes is removed.
+
+=====================  ===========
+Wire removed           Saved (pJ)
+=====================  ===========
+ckd                    0.037
+p1 and p2              0.030
+x1 and x2              0.025
+ckd1                   0.019
+y1 and y2              0.012
+tail and sources       0.010
+=====================  ===========
+
+The clock nodes cost most for each femtofarad, since their slow edges also
+drive current through the clock stages, the tail and the reset devices.
+Their wire is also part of the delay that holds the evaluation until the
+sampler plates are grounded again, so a shorter clock route needs a longer
+first stage to keep that delay. An input array in two rows shortens the
+p1, p2 and tail tracks but saved at most 2 % and decided later at ss_cold
+(doc/failures/layout_comparator_two_row_array.md).
+
 The first drawing put the pair in one row of 0.15 um fingers, 130 um long,
 with the switches at one end and four long-channel clock stages. It decided
 in 5.33, 10.41 and 3.78 ns at tt, ss_cold and ff_hot against 1.66, 3.35
