@@ -12,8 +12,8 @@ module load_model #(
     input  real vout,
     output real current
 );
-    // iload is the mirror's reference current. In saturation the sink draws
-    // it scaled by a line in VOUT, its output conductance, and below V_KNEE
+    // iload is the sink's nominal current. Above V_KNEE the sink draws it
+    // scaled by a line in VOUT, fitted to the transistor sink, and below V_KNEE
     // it falls to zero like a resistor, so a start from 0 V draws no charge
     // from an empty output.
     real saturated;

@@ -13,7 +13,7 @@ The analog blocks are hand-written SPICE subcircuits on sg13_lv MOS and cap_cmim
 ```
  VIN ──┬───────────────────────────────────────────────┐
        │                                               │
-  CK ──┴─► nonoverlap ──PA,PB──► switch_matrix ───────┴──► VOUT ──► 1 nF decap + mirror sink (bench)
+  CK ──┴─► nonoverlap ──PA,PB──► switch_matrix ───────┴──► VOUT ──► 1 nF decap + cascode sink (bench)
             ▲     ▲               C1, C2 = 100 pF           │
             │EN   └──OFFA,OFFB──  300 pF output             │
             │                         ┌──────── test_mux ◄─┘
@@ -124,7 +124,7 @@ The configuration `signoff/amrhalfrail.toml` includes the locked limits `signoff
 
 ## 5. Benches
 
-The benches are plain ngspice decks in `benches/`, except those that must be commands (the trim search, the decision bench, the model, the logic benches and the flow). The converter decks share `benches/include/converter_rig.sp` (supply, 20 MHz clock through 50 Ohm, reset, trim pins, pads, 1 nF decap and mirror sink, analysis options), and `benches/include/capacitance.sp` holds the output and fly capacitance for every stored-energy correction. The table says what each bench measures.
+The benches are plain ngspice decks in `benches/`, except those that must be commands (the trim search, the decision bench, the model, the logic benches and the flow). The converter decks share `benches/include/converter_rig.sp` (supply, 20 MHz clock through 50 Ohm, reset, trim pins, pads, 1 nF decap, analysis options), `benches/include/load_sink.sp` the cascode mirror sink, which takes the nominal load current at any output level from about 0.3 V up, and `benches/include/capacitance.sp` holds the output and fly capacitance for every stored-energy correction. The table says what each bench measures.
 
 | Bench | Configuration | Measures |
 |---|---|---|

@@ -60,7 +60,7 @@ The non-overlap model delays CK by D: the matrix goes to phase B at F + D if EN 
 
 ### 3.3 Load and energy
 
-The load is the testbenches' mirror sink: iload is its reference current, and in saturation it draws iload (SINK_OFFSET + SINK_SLOPE VOUT). Below 0.1 V it falls linearly to zero. The decap model reports its capacitance to the matrix, which owns the output node.
+The load is the testbenches' cascode mirror sink: iload is its nominal current, and above 0.1 V it draws iload (SINK_OFFSET + SINK_SLOPE VOUT). Below 0.1 V it falls linearly to zero. The decap model reports its capacitance to the matrix, which owns the output node.
 
 The energy drawn from VIN is the charge of the series loops times VIN, plus E_DRIVE for each period, E_CLOCKED and E_CONTROL_CYCLE for each cycle, E_CONTROL_PERIOD for each period and E_UPDATE for each V_PAST update. The delivered energy is the integral of I VOUT plus the change of energy stored on the output, the decap and the fly capacitors. Efficiency is taken from one update to a later one, as on the transistors.
 
@@ -81,14 +81,14 @@ The energy drawn from VIN is the charge of the series loops times VIN, plus E_DR
 | E_CLOCKED | energy of every cycle: sampling clock buffer, samplers, test mux, comparator, non-overlap generator with EN low | front-end run (cycles without update or decision) and matrix run with EN low |
 | E_UPDATE | extra energy of a V_PAST update | front-end run |
 | E_CONTROL_CYCLE, E_CONTROL_PERIOD | controller energy a cycle and a switching period | OpenSTA through `tools/power.py` on the model's own controller activity in two windows, at 10 uA and 1 mA |
-| SINK_OFFSET, SINK_SLOPE | the mirror's current against VOUT | DC sweep of the testbenches' mirror from 0.4 to 0.7 V at each reference current, fitted by a line |
+| SINK_OFFSET, SINK_SLOPE | the sink's current against VOUT | DC sweep of the testbenches' sink (`benches/include/load_sink.sp`) from 0.4 to 0.7 V at each nominal current, fitted by a line |
 | PEDESTAL_NOW, PEDESTAL_PAST, DROOP | sampler pedestals and V_PAST droop | left at zero: the trim staircase takes both samplers through their hold sequence, so the pedestal difference is part of dV, and the droop bench reads at most 0.21 mV over 32 cycles |
 
 The matrix run is a short form of the rout bench (four periods of settling and eight measured, at 200 uA and at no load, and four with EN low). The front-end run holds the test mux, both samplers, the sampling clock buffer and the comparator at 0.475 VIN for eight cycles, with one update and a 30 mV step that fires the comparator.
 
 ## 5. Bench and results
 
-The bench `model` in `signoff/amrhalfrail.toml` runs `python3 -m tools.model` once a corner. It extracts the parameters of section 4, sweeps the model from 10 uA to 1 mA of mirror reference current (13 points, each from the first update after 300 cycles over at least eight bursts and 200 cycles), and runs the transistor converter at 50 uA for the comparison. It prints `eff50_error_pts` (|model - transistors| at 50 uA), `eff10_pct`, the efficiency and pulse density of every sweep point, and the extracted parameters, and writes `model_sweep.json` in its run folder for `tools/plot_model.py`. Any failed simulation or measurement ends it with a non-zero exit.
+The bench `model` in `signoff/amrhalfrail.toml` runs `python3 -m tools.model` once a corner. It extracts the parameters of section 4, sweeps the model from 10 uA to 1 mA of nominal load current (13 points, each from the first update after 300 cycles over at least eight bursts and 200 cycles), and runs the transistor converter at 50 uA for the comparison. It prints `eff50_error_pts` (|model - transistors| at 50 uA), `eff10_pct`, the efficiency and pulse density of every sweep point, and the extracted parameters, and writes `model_sweep.json` in its run folder for `tools/plot_model.py`. Any failed simulation or measurement ends it with a non-zero exit.
 
 The transistor run uses the steady deck's rig, record and measurement code, but starts at the model's output level at an update, with the fly capacitors at their phase-A levels and the enable latch empty, and runs one burst of settling and two bursts of window, plus two bursts of margin. Before the steady deck itself started near the operating point with the latch empty, its window at tt and 50 uA opened while the output was still settling, and its single-burst windows rose from 56.4 % to 59.8 % over the run; the short run matched the settled loop within 0.2 points.
 
@@ -129,5 +129,5 @@ The bench runs the model about 70 times, for the fits and the sweep, in about 3 
 - Both loops of the matrix share one R_LOOP, and the dead time is not modelled. The phase edges are the fixed delay from CK to PB.
 - The sampler pedestals, the V_PAST droop, the sampler tracking residue and the comparator kickback are left at zero.
 - Leakage of the matrix and the charge that the sense path takes from VOUT between periods are not modelled. The no-load account puts them at about 0.5 pJ a period at tt.
-- The mirror's line is fitted from 0.4 to 0.7 V. Below it, the sink is only roughly right, so start-up from 0 V is qualitative.
+- The sink's line is fitted from 0.4 to 0.7 V. Below it, the sink is only roughly right, so start-up from 0 V is qualitative.
 - The controller's energy is a line in cycles and switching periods, from two windows of the model's own activity on the routed netlist with its parasitics (`tools/power.py`).
