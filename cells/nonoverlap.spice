@@ -86,6 +86,8 @@ XNBB   PB    PBN   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
 XPBB   PB    PBN   VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- wire loads
+XWD1   D1    VSS   cparasitic c=1f
+XWD2   D2    VSS   cparasitic c=1f
 XWCKD  CKD   VSS   cparasitic c=5f
 XWCKDB CKDB  VSS   cparasitic c=5f
 XWPA   PA    VSS   cparasitic c=20f
