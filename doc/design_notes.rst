@@ -97,9 +97,9 @@ The following figures come from signoff sim on the schematic (rout bench).
 =========  ===========  ===========  ============
 Corner     R_out (Ohm)  Energy (pJ)  Clocked (pJ)
 =========  ===========  ===========  ============
-tt         54.4         2.94         0.079
-ss_cold    85.8         2.36         0.061
-ff_hot     55.8         3.69         0.147
+tt         54.3         2.95         0.086
+ss_cold    85.8         2.37         0.064
+ff_hot     55.8         3.76         0.142
 =========  ===========  ===========  ============
 
 The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ. An
@@ -328,11 +328,12 @@ long channels limit the through current on the slow edge of D1, and D2 is
 always driven. The first square-up inverter sees the slow D2, so it is a
 clocked inverter whose pull-down is enabled only while CK is high and
 whose pull-up only while it is low, and the CKD inverter behind it is of
-minimum size. With EN low the generator takes 0.114 pJ a cycle at ff_hot,
-0.081 pJ at tt and 0.060 pJ at ss_cold, against 0.134, 0.091 and 0.066 pJ
-for the cell with a clocked second stage and square-up keepers (scratch
-deck of the generator alone, trapezoidal, reltol 1e-5, 20 ps steps). The
-next table splits the supply at ff_hot.
+minimum size. D1 and D2 carry 1 fF of estimated wire each. With EN low
+the generator takes 0.117 pJ a cycle at ff_hot, 0.084 pJ at tt and
+0.063 pJ at ss_cold, against 0.134, 0.091 and 0.066 pJ for the cell with a
+clocked second stage and square-up keepers (scratch deck of the generator
+alone, trapezoidal, reltol 1e-5, 20 ps steps). The next table splits the
+supply at ff_hot.
 
 ==========================================  ==============  =============
 Group                                       Clocked stage   Plain stage
@@ -340,15 +341,15 @@ Group                                       Clocked stage   Plain stage
                                             (pJ)
 ==========================================  ==============  =============
 Clock buffer and the gates of D1            0.039           0.039
-First stage and the gates of D2             0.029           0.034
-Second stage                                0.014           0.007
-Square-up, CKD and CKDB loads               0.051           0.032
+First stage and the gates of D2             0.029           0.036
+Second stage                                0.014           0.009
+Square-up, CKD and CKDB loads               0.051           0.031
 Enable latch and the rest                   0.002           0.002
-Total                                       0.134           0.114
+Total                                       0.134           0.117
 ==========================================  ==============  =============
 
-The rout bench (signoff sim, schematic) reads 0.147 pJ a cycle at ff_hot,
-0.079 pJ at tt and 0.061 pJ at ss_cold against 0.163, 0.092 and 0.065 pJ
+The rout bench (signoff sim, schematic) reads 0.142 pJ a cycle at ff_hot,
+0.086 pJ at tt and 0.064 pJ at ss_cold against 0.163, 0.092 and 0.065 pJ
 before. Its time step of up to 0.5 ns misplaces up to 10 fJ a cycle on the
 slow D1 node, so the scratch deck with 20 ps steps gives the figures above,
 and gear with reltol 1e-3 agrees with it within 2.3 fJ at every corner.
@@ -393,14 +394,18 @@ phase B, is 0.25 ns longer than D at ff_hot and 0.6 and 1.5 ns shorter at
 tt and ss_cold. A first stage of 6 um and 3.25 um made it 2.4 ns shorter at
 ss_cold, so phase B lost 0.5 ns there and R_out rose to 86.3 Ohm, and to
 90.9 Ohm at ss with bcs capacitors (section 8.1). With 6.5 um and 3 um
-R_out reads 85.8 Ohm at ss_cold and 90.3 Ohm at ss with bcs capacitors.
+R_out reads 85.8 Ohm at ss_cold and 90.2 Ohm at ss with bcs capacitors.
+The wire loads on D1 and D2 lengthen D by about 1 ns at every corner. Without
+them each CK edge drove D1 0.46 V below VSS and D2 0.23 V above VIN at
+ff_hot, and the steady run at 200 uA there stopped with "timestep too
+small" (doc/failures/nonoverlap_plain_stage_timestep.md).
 
 =========  ========  ===============  ==============  ==============
 Corner     D (ns)    CK to PB (ns)    Dead min (ns)   Dead max (ns)
 =========  ========  ===============  ==============  ==============
-tt         8.52      10.10            0.47            1.30
-ss_cold    10.83     13.14            0.46            1.94
-ff_hot     7.55      8.83             0.32            0.99
+tt         9.49      11.07            0.47            1.30
+ss_cold    12.22     14.53            0.47            1.94
+ff_hot     8.34      9.60             0.32            0.99
 =========  ========  ===============  ==============  ==============
 
 The longest dead times are at the bottom node. The bottom NMOS counts as
