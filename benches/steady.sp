@@ -19,9 +19,10 @@ amrhalfrail steady state at one load current
 .param trst  = 22n
 * Five or more bursts after 0.6 us of settling, one burst being the
 * droop to dV plus the burst, or the periodic activation. The interval
-* follows the slowest corner, ss_cold, where bursts came every 1.4 to
-* 1.6 us at 20 uA, 0.6 to 0.75 us at 50 uA and 0.3 us at 200 uA.
-.param tburst = {min(1.6u, 25p/iload + 0.2u)}
+* follows the slowest corner, ss_cold, where bursts came every 1.6 to
+* 1.8 us at 20 uA, 0.7 to 0.85 us at 50 uA and 0.3 us at 200 uA with the
+* sink at its nominal current.
+.param tburst = {min(1.8u, max(25p/iload + 0.2u, 35p/iload))}
 .param tstop  = {0.8u + 6*tburst}
 * The loop settles at 0.46 to 0.48 VIN over the corners. From 0.485 VIN
 * the runs at ss_cold were still falling at their end.

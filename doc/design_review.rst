@@ -246,6 +246,11 @@ for 1 us at tt and 200 uA were run and recovered within one PAS interval.
      - minor
      - None: still inside the 1 mV of the vpast_droop row.
      - droop (run outside CI with VOUT offset)
+   * - R6
+     - ff_hot, 50 uA: the benches' plain mirror sank 68.6 uA, so efficiency_50ua read 56.1 %; at 50 uA it is 51.8 %.
+     - serious
+     - Cascode sink at the nominal current; efficiency_50ua pending.
+     - load_steady, load_startup, load_observe, load_model
 
 The logic bench around the model found three further controller faults:
 UPDATE falling at a rising edge on leaving trim for freeze or constant
