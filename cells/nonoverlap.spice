@@ -4,36 +4,38 @@
 .subckt nonoverlap CK EN OFFA OFFB PA PB VIN VSS
 
 * ---------------------------------------------------------------- clock buffer
-* CKI drives the long gates of D1 and the square-up clock devices
-XNCK1  CKB   CK    VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPCK1  CKB   CK    VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
-XNCK2  CKI   CKB   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPCK2  CKI   CKB   VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
+XNCK1  CKB   CK    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPCK1  CKB   CK    VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
+XNCK2  CKI   CKB   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPCK2  CKI   CKB   VIN VIN sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- delay D
-* Two self-loaded long-channel stages set D. The first NMOS is about twice
-* as long as its PMOS, so the rising delay, which ends phase B, is close to
-* the falling one and phase B keeps the length R_out needs at ss_cold. The second
-* stage is a plain inverter, so D2 is always driven. Its long channels
-* keep the through current on the slow D1 edge under 0.01 pJ a cycle.
-XND1   D1    CKI   VSS  VSS sg13_lv_nmos w=0.15u l=6.5u  ng=1
-XPD1   D1    CKI   VIN  VIN sg13_lv_pmos w=0.15u l=3u    ng=1
-XND2   D2    D1    VSS  VSS sg13_lv_nmos w=0.15u l=4u    ng=1
-XPD2   D2    D1    VIN  VIN sg13_lv_pmos w=0.15u l=4u    ng=1
+* Two long-channel stages set D. The second stage and the square-up see
+* slow inputs, so they are clocked inverters whose pull-up and pull-down
+* are never enabled together, which removes their through current. Each is
+* clocked so that its edge after a CK edge is the enabled one. D2 therefore
+* floats for up to D after each CK edge, at its last level.
+XND1   D1    CKI   VSS  VSS sg13_lv_nmos w=0.15u l=4u   ng=1
+XPD1   D1    CKI   VIN  VIN sg13_lv_pmos w=0.15u l=4u   ng=1
+
+XND2   D2    D1    ND2  VSS sg13_lv_nmos w=0.15u l=4u   ng=1
+XNC2   ND2   CKB   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPD2   D2    D1    PD2  VIN sg13_lv_pmos w=0.15u l=4u   ng=1
+XPC2   PD2   CKB   VIN  VIN sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * square-up, CKDB and CKD
-* The first inverter sees the slow D2, so it is clocked: its pull-down is
-* enabled only while CK is high and its pull-up only while CK is low, and
-* CKDB floats until D2 arrives. Each CK edge kicks D2 by up to 0.6 V for
-* about 0.5 ns through the long gates, which leaves CKDB up to 0.26 V off
-* its rail at ff_hot. The CKD inverter is minimum size to keep the current
-* it draws from that offset small.
+* Each CK edge kicks D2 by about 0.5 V through the long gates. At ff_hot the
+* enabled half then pulled the floating CKDB 0.35 V off its rail for all of
+* D, and every gate on CKDB drew a through current. The weak keepers, gated
+* by CKD, let the D2 device that holds the present level keep holding it.
 XNSQ1  CKDB  D2    NSQ  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNCSQ  NSQ   CKI   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XNKSQ  NSQ   CKD   VSS  VSS sg13_lv_nmos w=0.15u l=0.5u  ng=1
 XPSQ1  CKDB  D2    PSQ  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XPCSQ  PSQ   CKI   VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XNSQ2  CKD   CKDB  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPSQ2  CKD   CKDB  VIN  VIN sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XPKSQ  PSQ   CKD   VIN  VIN sg13_lv_pmos w=0.15u l=0.5u  ng=1
+XNSQ2  CKD   CKDB  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XPSQ2  CKD   CKDB  VIN  VIN sg13_lv_pmos w=0.6u  l=0.13u ng=1
 
 * ---------------------------------------------------------------- enable latch
 XNEN1  ENB   EN    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -86,8 +88,6 @@ XNBB   PB    PBN   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1
 XPBB   PB    PBN   VIN VIN sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- wire loads
-XWD1   D1    VSS   cparasitic c=1f
-XWD2   D2    VSS   cparasitic c=1f
 XWCKD  CKD   VSS   cparasitic c=5f
 XWCKDB CKDB  VSS   cparasitic c=5f
 XWPA   PA    VSS   cparasitic c=20f

@@ -142,10 +142,10 @@ the other blocks as schematics.
 ==================================  ====================  ==========================  ===============
 Quantity                            Target                Reached                     Bench
 ==================================  ====================  ==========================  ===============
-R_out in continuous switching       90 Ohm at ss_cold     85.8 Ohm at ss_cold         rout
-Switching energy a period           0.8 pJ                2.95 pJ                     rout
+R_out in continuous switching       90 Ohm at ss_cold     86.0 Ohm at ss_cold         rout
+Switching energy a period           0.8 pJ                2.97 pJ                     rout
 Dead time at the switch gates       0.3 to 2 ns           0.32 to 1.94 ns             deadtime
-Delay D                             7 to 15 ns            8.3 to 12.2 ns              deadtime
+Delay D                             7 to 15 ns            7.8 to 11.0 ns              deadtime
 Clocked energy a cycle, all blocks  0.35 pJ               0.74 pJ                     noload
 Controller energy a cycle           0.4 pJ                0.28 pJ (0.69 at ff_hot)    noload, steady
 Comparator energy a cycle           0.08 pJ               0.21 pJ                     noload

@@ -97,18 +97,16 @@ The following figures come from signoff sim on the schematic (rout bench).
 =========  ===========  ===========  ============
 Corner     R_out (Ohm)  Energy (pJ)  Clocked (pJ)
 =========  ===========  ===========  ============
-tt         54.3         2.95         0.086
-ss_cold    85.8         2.37         0.064
-ff_hot     55.8         3.76         0.142
+tt         54.3         2.97         0.092
+ss_cold    86.0         2.36         0.065
+ff_hot     55.8         3.71         0.163
 =========  ===========  ===========  ============
 
 The first cut read 51.9, 76.4 and 54.0 Ohm and 4.66, 3.61 and 5.89 pJ. An
 earlier revision, with larger step devices, sense stacks and phase
 buffers, read 54.0, 85.8 and 55.3 Ohm and 3.12, 2.46 and 4.06 pJ. The cell
-before the square-up keepers of section 2 read 54.3, 86.0 and 55.8 Ohm,
-2.96, 2.36 and 3.83 pJ, and 0.086, 0.063 and 0.164 pJ a cycle. The cell
-with those keepers and a clocked second delay stage read the same R_out,
-2.97, 2.36 and 3.71 pJ, and 0.092, 0.065 and 0.163 pJ a cycle.
+before the square-up keepers of section 2 read R_out within 0.1 Ohm of
+these, 2.96, 2.36 and 3.83 pJ, and 0.086, 0.063 and 0.164 pJ a cycle.
 
 1.4 Energy
 ----------
@@ -254,13 +252,12 @@ The rout bench read 3.83 pJ a period at ff_hot against 2.96 pJ at tt, 29 %
 more where the square of VIN explains 21 %. The supply of a scratch copy of
 the rout deck was split by device group at both corners, as in 1.4, with a
 0 V meter on every device that touches VIN. The next table gives the
-cell with the square-up keepers at tt and ff_hot, and ff_hot before them.
-Section 2 gives the generator as it is now, which takes 0.028 pJ a cycle
-less at ff_hot in the rout bench with EN low.
+present cell at tt and ff_hot, and ff_hot before the square-up keepers of
+section 2.
 
 =====================================================  =======  =========  =========
 Group                                                  tt       ff_hot     ff_hot
-                                                       (pJ)     before     keepers
+                                                       (pJ)     before     present
                                                                 (pJ)       (pJ)
 =====================================================  =======  =========  =========
 Full-swing gates, step and rail devices                0.92     1.17       1.16
@@ -318,59 +315,46 @@ further. Both terms are spread over more periods as the load rises, and at
 2. Non-overlap generator
 ========================
 
-CK is buffered and delayed by two long-channel inverters to give CKD. The
-delay of such a self-loaded chain depends on the channel length, not on the
-width, and for a given D two long stages switch less gate area than more
-short ones. The first stage has a 6.5 um NMOS and a 3 um PMOS, which
-brings the delay after a rising CK edge close to the one after a falling
-edge, and the second stage is a plain inverter of two 4 um devices. Its
-long channels limit the through current on the slow edge of D1, and D2 is
-always driven. The first square-up inverter sees the slow D2, so it is a
-clocked inverter whose pull-down is enabled only while CK is high and
-whose pull-up only while it is low, and the CKD inverter behind it is of
-minimum size. D1 and D2 carry 1 fF of estimated wire each. With EN low
-the generator takes 0.117 pJ a cycle at ff_hot, 0.084 pJ at tt and
-0.063 pJ at ss_cold, against 0.134, 0.091 and 0.066 pJ for the cell with a
-clocked second stage and square-up keepers (scratch deck of the generator
-alone, trapezoidal, reltol 1e-5, 20 ps steps). The next table splits the
-supply at ff_hot.
-
-==========================================  ==============  =============
-Group                                       Clocked stage   Plain stage
-                                            and keepers     (pJ)
-                                            (pJ)
-==========================================  ==============  =============
-Clock buffer and the gates of D1            0.039           0.039
-First stage and the gates of D2             0.029           0.036
-Second stage                                0.014           0.009
-Square-up, CKD and CKDB loads               0.051           0.031
-Enable latch and the rest                   0.002           0.002
-Total                                       0.134           0.117
-==========================================  ==============  =============
-
-The rout bench (signoff sim, schematic) reads 0.142 pJ a cycle at ff_hot,
-0.086 pJ at tt and 0.064 pJ at ss_cold against 0.163, 0.092 and 0.065 pJ
-before. Its time step of up to 0.5 ns misplaces up to 10 fJ a cycle on the
-slow D1 node, so the scratch deck with 20 ps steps gives the figures above,
-and gear with reltol 1e-3 agrees with it within 2.3 fJ at every corner.
+CK is buffered and delayed by two long-channel inverters (0.15 um / 4 um
+NMOS and PMOS) to give CKD. The delay of such a self-loaded chain depends
+on the channel length, not on the width, and for a given D two long stages
+switch less gate area than more short ones. The second stage and both
+square-up inverters see slow inputs, so each is a clocked inverter whose
+pull-up is enabled only while CK is at one level and whose pull-down only
+while it is at the other. A stage is clocked so that the edge it makes after
+a CK edge is the enabled one. No stage then carries a through current on
+a slow edge, and the clocked energy is 0.092 pJ a cycle at tt with EN low
+(rout bench), against 0.154 pJ for the first cut in a scratch copy of the
+rout deck. The same scratch deck puts 0.028 pJ in the clock buffer,
+0.032 pJ in the two delay stages and 0.031 pJ in the square-up and its
+loads, so the 0.05 pJ aimed at is not reached. Most of what is left is the
+gate area of the long stages and the load of the enable latch. D2 floats at
+its last level for up to D after each CK edge, which is short against the
+leakage of that node.
 
 Each CK edge kicks D1 about 0.7 V beyond the rails through the long gates
-of the first stage, and D1 kicks D2 by up to 0.6 V for about 0.5 ns through
-the long gates of the second, before the second stage pulls it back. The
-half of the square-up that the new clock level enables conducts during
-that kick, and CKDB then floats up to 0.26 V off its rail until D2
-arrives at ff_hot, 0.07 V at tt and 5 mV at ss_cold. Only the CKD inverter
-draws current from that offset, and at minimum size it draws less than
-the keepers of the clocked stage cost. Those keepers, 0.15 um / 0.5 um
-devices gated by CKD beside each clock device of the square-up, held CKDB
-at its rail but fought each slow D2 edge and took 0.010 to 0.013 pJ a
-cycle at ff_hot with the plain second stage. With the clock devices of the
-square-up next to CKDB, CKDB shared charge with the inner node at each CK
-edge and sat 0.39 V off its rail. Neither is used
-(doc/failures/nonoverlap_square_up_hold.md).
+of the first stage, and D1 kicks the floating D2 by about 0.5 V through the
+long gates of the second. At ff_hot the half of the square-up that the new
+clock level enables then pulled CKDB 0.35 V off its rail for the 6 to 7 ns
+until the real edge. The CKD inverter, the request NAND and the gates behind
+it drew a through current, and the PMOS of the enable latch, gated by CKDB,
+sat 0.35 V from off while the latch was closed. A weak keeper beside each
+clock device of the square-up (0.15 um / 0.5 um, gated by CKD) lets the D2
+device that holds the present level keep holding it and turns off once CKD
+follows the new level, so CKDB now dips for less than 1 ns. The keepers cut
+0.12 pJ a period at ff_hot in the rout bench, where EN stays high. Their
+own gate and fight cost a little on every cycle, and in the no-load bench
+the non-overlap group read 0.098, 0.071 and 0.144 pJ a cycle at tt,
+ss_cold and ff_hot against 0.093, 0.070 and 0.142 pJ before. Moving the clock devices of the second stage next to D2 removed the
+kick itself and brought the clocked energy at ff_hot to 0.135 pJ a cycle,
+but the inner nodes of that stage then shared their charge with D2 at each
+CK edge. D fell to 6.87 ns at ff_hot, phase B lost 2.5 ns at ss_cold and
+R_out there rose to 88.2 Ohm, and the longer stages that restored D took
+back the saving, so that order was not kept.
 
-The delay D is defined from CK falling at the pin to CKD falling, the
-instant at which the enable latch closes, as in the architecture, section 3. An enable latch, transparent while CKD is
+The delay D is defined from CK falling
+at the pin to CKD falling, the instant at which the enable latch closes, as
+in the architecture, section 3. An enable latch, transparent while CKD is
 high, holds EN, and the gating reads LATQ, an inverter behind the latch, so
 that no gate load sits on the storage node. Phase B is requested while the
 latch holds EN high and CKD is low, so a switching period is phase B from
@@ -389,23 +373,14 @@ crossing is searched from 4 ns after the CK edge that starts its swap.
 
 The following figures come from signoff sim on the schematic (deadtime
 bench). Every corner is inside the 0.3 to 2 ns window and D is inside 7 to
-15 ns. In the scratch deck the delay after a rising CK edge, which ends
-phase B, is 0.25 ns longer than D at ff_hot and 0.6 and 1.5 ns shorter at
-tt and ss_cold. A first stage of 6 um and 3.25 um made it 2.4 ns shorter at
-ss_cold, so phase B lost 0.5 ns there and R_out rose to 86.3 Ohm, and to
-90.9 Ohm at ss with bcs capacitors (section 8.1). With 6.5 um and 3 um
-R_out reads 85.8 Ohm at ss_cold and 90.2 Ohm at ss with bcs capacitors.
-The wire loads on D1 and D2 lengthen D by about 1 ns at every corner. Without
-them each CK edge drove D1 0.46 V below VSS and D2 0.23 V above VIN at
-ff_hot, and the steady run at 200 uA there stopped with "timestep too
-small" (doc/failures/nonoverlap_plain_stage_timestep.md).
+15 ns.
 
 =========  ========  ===============  ==============  ==============
 Corner     D (ns)    CK to PB (ns)    Dead min (ns)   Dead max (ns)
 =========  ========  ===============  ==============  ==============
-tt         9.49      11.07            0.47            1.30
-ss_cold    12.22     14.53            0.47            1.94
-ff_hot     8.34      9.60             0.32            0.99
+tt         8.65      10.22            0.45            1.29
+ss_cold    11.03     13.32            0.46            1.94
+ff_hot     7.82      9.06             0.32            0.99
 =========  ========  ===============  ==============  ==============
 
 The longest dead times are at the bottom node. The bottom NMOS counts as
@@ -422,9 +397,10 @@ of benches/deadtime.sp took about 15 CPU-seconds in plain ngspice.
 
 At the crossing of fast devices and hot with the low supply (ff, 1.08 V,
 70 C, bcs capacitors), signoff sim runs of the schematic at ff_hot with vdd
-set to 1.08 gave D = 10.05 ns and 0.54 to 1.44 ns of dead time (deadtime
-bench), and 59.4 Ohm, 2.41 pJ and 0.089 pJ a cycle with EN low (rout
-bench).
+set to 1.08 gave D = 9.91 ns and 0.53 to 1.42 ns of dead time (deadtime
+bench), and 59.4 Ohm, 2.41 pJ and 0.098 pJ a cycle with EN low (rout
+bench). Before the square-up keepers the same runs read 9.77 ns, 0.55 to
+1.42 ns, 2.39 pJ and 0.094 pJ.
 
 3. Comparator
 =============

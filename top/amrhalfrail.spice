@@ -33,6 +33,9 @@ Xcompare  VPAST VNOW CKS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FIRE VIN_COMPARE VSS comp
 * wire loads
 * The sense line runs from the output bus to the mux, about 200 um on Metal2.
 Xw_sense  VOUT VSS cparasitic c=20f
+* CK runs from its pin to the non-overlap generator and the sampling clock
+* buffer, about 100 um on Metal2.
+Xw_ck     CK   VSS cparasitic c=10f
 Xw_cks    CKS  VSS cparasitic c=15f
 Xw_en     EN   VSS cparasitic c=10f
 Xw_update UPDATE VSS cparasitic c=10f
