@@ -147,15 +147,15 @@ Switching energy a period           0.8 pJ                2.97 pJ               
 Dead time at the switch gates       0.3 to 2 ns           0.32 to 1.94 ns             deadtime
 Delay D                             7 to 15 ns            7.8 to 11.0 ns              deadtime
 Clocked energy a cycle, all blocks  0.35 pJ               0.74 pJ                     noload
-Controller energy a cycle           0.4 pJ                0.28 pJ (0.69 at ff_hot)    noload, steady
+Controller energy a cycle           0.4 pJ                0.28 pJ (0.59 at ff_hot)    noload, steady
 Comparator energy a cycle           0.08 pJ               0.21 pJ                     noload
 No-load input power                 16 uW                 16.5 uW                     noload
-Decision time                       4 ns at ss_cold       4.45 ns at ss_cold          decision
+Decision time                       4 ns at ss_cold       4.47 ns at ss_cold          decision
 dV at the nominal code              15 mV                 16.0 mV (code 01101)        drift
 dV over corners                     13.6 to 17.2 mV       15.0 to 16.0 mV             drift
 Trim range and step                 -10 to +40 mV, 1.7    -12 to 42 mV or more, 2.75  trim staircases
-dV before trim, sigma               5 mV                  4.01 mV                     trim
-V_PAST droop over 32 cycles         1 mV at ff_hot        0.20 mV at ff_hot           droop
+dV before trim, sigma               5 mV                  3.07 mV                     trim
+V_PAST droop over 32 cycles         1 mV at ff_hot        0.16 mV at ff_hot           droop
 ==================================  ====================  ==========================  ===============
 
 The clocked energy is the sum of the controller (0.28 pJ, routed netlist

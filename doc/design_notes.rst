@@ -294,8 +294,9 @@ the 45-cycle window the losses were 61.6 pJ in switching, 59.1 pJ clocked
 is worth about 0.28 points of efficiency there. The keepers saved only
 0.009 pJ a cycle in the non-overlap group of that run (0.242 against
 0.232 pJ) and moved the efficiency from 70.07 % to 70.13 %, far less than
-the 0.12 pJ a period of the rout bench, where EN stays high. The bench's
-mirror sink drew 234 uA at that corner.
+the 0.12 pJ a period of the rout bench, where EN stays high. That run's
+sink was the plain mirror of the benches at the time, which drew 234 uA
+(doc/failures/converter_load_sink.md).
 
 The no-load account of 8.3 read 4.93 pJ a period at ff_hot before and after
 the keepers (noload bench, signoff sim, schematic). It divides the whole
@@ -1692,20 +1693,22 @@ stopped at 5e-4 at the start of a regeneration, and ran to the end at
 the steady run at 5e-4 fired on the third sample after each update (pulse
 density 0.4, ripple 29.1 mV, 69.7 %) and at 2.5e-4 on the second (0.5,
 20.5 mV, 67.8 %), so that point lies on the boundary between the two, with
-dV at ff_hot (16.5 mV) close to two cycles of droop at the sink's 234 uA.
+dV at ff_hot (16.5 mV) close to two cycles of droop at the 234 uA that the
+plain mirror of those runs sank (doc/failures/converter_load_sink.md).
 
 The step is capped at 1 ns, not at the 0.25 ns print step. The error control
 sets the step through every edge, and steady at tt and 50 uA gave 59.081 %
 with either cap, in 308 s against 418 s (signoff sim, same load on the
 machine), and at tt and ff_hot and 200 uA the same figures as the last full
-run. Each steady run lasts 0.8 us plus six burst intervals of
-25 pC / I + 0.2 us, which holds five bursts at ss_cold (bursts every 1.4 to
-1.6 us at 20 uA, 0.6 to 0.75 us at 50 uA and 0.3 us at 200 uA), and the
-start-up run lasts 2.8 us, since the slowest start settles in 1.16 us and the
-final value is the mean of the last 20 cycles. The no-load run holds three
-periodic activations in its window (6.6 us), with the same figures as four.
-Together with the trim search of section 3.4 these brought a whole
-``.ci/run`` to 91 CPU-minutes.
+run. Each steady run lasts 0.8 us plus six burst intervals of the greater
+of 25 pC / I + 0.2 us and 35 pC / I, at most 1.8 us, which holds five bursts
+at ss_cold with the sink at its nominal current (bursts every 1.6 to 1.8 us
+at 20 uA, 0.7 to 0.85 us at 50 uA and 0.3 us at 200 uA). With 25 pC / I +
+0.2 us alone the run at ss_cold and 20 uA held only four. The start-up run
+lasts 2.8 us, since the slowest start settles in 1.8 us and the final value
+is the mean of the last 20 cycles. The no-load run holds three periodic
+activations in its window (6.6 us), with the same figures as four. The CPU
+time of a whole ``.ci/run`` is given in the README, section 5.
 
 The steady deck starts at 0.475 VIN with the non-overlap generator's enable
 latch empty. It started at 0.485 VIN with the latch set, which swapped the
@@ -1716,56 +1719,59 @@ whole window (doc/failures/converter_steady_settling.md).
 ---------------------------------
 
 The tables come from the last full ``signoff run`` by ``.ci/run`` on a clean
-clone, with the test mux, both samplers and the comparator extracted and the
-routed controller. The first gives the steady runs.
+clone (commit 20aba4a), with the test mux, both samplers and the comparator
+extracted and the routed controller. Each load is the mean current of the
+cascode sink over the window, within 1 % of the nominal. The first table
+gives the steady runs.
 
 =========  =======  ==========  ===========  ============  ==========
 Corner     Load     Vout/Vin    Ripple (mV)  Efficiency    Pulse
                                              (%)           density
 =========  =======  ==========  ===========  ============  ==========
-tt         20 uA    0.4741      23.5         46.3          0.050
-tt         50 uA    0.4713      20.9         59.8          0.100
-tt         200 uA   0.4738      24.3         71.6          0.400
-ss_cold    20 uA    0.4610      26.5         44.0          0.032
-ss_cold    50 uA    0.4577      28.6         59.0          0.068
-ss_cold    200 uA   0.4618      24.6         72.5          0.333
-ff_hot     20 uA    0.4770      24.5         43.2          0.062
-ff_hot     50 uA    0.4750      21.6         56.1          0.125
-ff_hot     200 uA   0.4786      20.8         67.6          0.500
+tt         20 uA    0.4737      23.0         40.3          0.036
+tt         50 uA    0.4720      22.7         56.9          0.083
+tt         200 uA   0.4764      22.1         70.4          0.400
+ss_cold    20 uA    0.4648      19.1         41.9          0.031
+ss_cold    50 uA    0.4582      29.6         57.2          0.060
+ss_cold    200 uA   0.4628      23.9         72.3          0.333
+ff_hot     20 uA    0.4775      25.4         35.8          0.043
+ff_hot     50 uA    0.4770      20.9         51.5          0.100
+ff_hot     200 uA   0.4768      25.3         67.4          0.400
 =========  =======  ==========  ===========  ============  ==========
 
-The second gives the energy account of the no-load bench, each supply group
-on its own meter, against the first-cut blocks with the controller of 6.2
-(a plain ``signoff sim`` of the same bench at tt).
+Until the sink was corrected (doc/failures/converter_load_sink.md), the
+benches loaded VOUT with a plain mirror that took 14 to 54 % more than the
+nominal at 20 and 50 uA, and the efficiency rows were read at those higher
+loads. At ss_cold and 20 uA the output now settles at 0.4646 VIN, where the
+plain mirror's 24 uA left it falling below 0.46 VIN. At ff_hot and 50 uA
+the clocked blocks take 22 uW of the 31 uW of losses, and efficiency_50ua is
+missed there (doc/failures/converter_efficiency_50ua_ff_hot.md).
+
+The second table gives the energy account of the no-load bench, each supply
+group on its own meter, against the first-cut blocks with the controller of
+6.2 (a plain ``signoff sim`` of the same bench at tt).
 
 =====================================  ==========  =========  =========  =========
 Group                                  First cut   tt         ss_cold    ff_hot
 =====================================  ==========  =========  =========  =========
-Matrix, pJ a switching period          4.85        3.88       3.24       5.65
+Matrix, pJ a switching period          4.85        3.87       3.24       5.41
 Non-overlap, pJ a cycle                0.173       0.098      0.071      0.145
 Sampling clock buffer, pJ a cycle      0.062       0.058      0.048      0.070
 Samplers and test mux, pJ a cycle      0.078       0.099      0.079      0.125
 Comparator, pJ a cycle                 0.126       0.207      0.153      0.281
 Controller buffers, pJ a cycle         0.002       0.003      0.003      0.006
-Controller, pJ a cycle                 0.324       0.284      0.231      0.387
-Clocked in all, pJ a cycle             0.766       0.749      0.585      1.015
-No-load input power, uW                17.96       16.57      12.99      22.76
+Controller, pJ a cycle                 0.324       0.278      0.226      0.378
+Clocked in all, pJ a cycle             0.766       0.743      0.581      1.006
+No-load input power, uW                17.96       16.46      12.89      22.57
 =====================================  ==========  =========  =========  =========
 
 The drawn comparator takes 0.21 pJ a cycle at tt, against 0.11 pJ for its
-schematic in the run before, and with it the efficiency at 50 uA fell by
-one to one and a half points (section 3.2). At ff_hot and 200 uA the loop
-now fires on the second sample after each update (section 8.2).
+schematic, and with it the efficiency at 50 uA fell by one to one and a half
+points (section 3.2). At ff_hot and 200 uA the loop fires on the second
+sample after each update (section 8.2).
 
 The first-cut column already has the controller of 6.2 and one-period
 forced bursts. The first cut as it was drew 29.1 uW with no load. The
-routed controller with the fixes of section 6 takes 0.284 pJ a cycle at tt
-with no load, against 0.262 pJ for the synthesised controller before them.
-The steady runs start at 0.475 VIN with the enable latch empty (section 8.2),
-which reads 0.5 to 1 point more efficiency at tt and ff_hot and 50 uA than
-the runs before and shows the ss_cold output settling below 0.46 VIN at
-50 uA.
-The matrix figure of the no-load bench rose from 3.24 to 3.88 pJ a period
-at tt between the full run before and this one, which changed the
-controller, its netlist and the enable latch's start, while the no-load
-input power rose by 0.4 uW. That change was not split further.
+routed controller with the fixes of section 6 and the single-drive gates of
+section 6.7 takes 0.278 pJ a cycle at tt with no load. The steady runs
+start at 0.475 VIN with the enable latch empty (section 8.2).

@@ -247,7 +247,7 @@ for 1 us at tt and 200 uA were run and recovered within one PAS interval.
      - None: still inside the 1 mV of the vpast_droop row.
      - droop (run outside CI with VOUT offset)
    * - R6
-     - ff_hot, 50 uA: the benches' plain mirror sank 68.6 uA, so efficiency_50ua read 56.1 %; at 50 uA it is 51.8 %.
+     - ff_hot, 50 uA: the benches' plain mirror sank 68.6 uA, so efficiency_50ua read 56.1 %; at 50 uA it is 51.5 %.
      - serious
      - Cascode sink at the nominal current; efficiency_50ua pending.
      - load_steady, load_startup, load_observe, load_model

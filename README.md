@@ -46,20 +46,20 @@ Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of thes
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Regulates by pulse density at 50 uA, typical corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.47131 |  | tt iload=5e-05 | 0.47131 | 0.47131 | met on the schematic |
-| Regulates by pulse density at 50 uA, every corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.45773 |  | ss_cold iload=5e-05 | 0.45773 | 0.47502 | missed on the schematic |
-| Mean Vout from 20 to 200 uA (Vout/Vin) | at least 0.46, at most 0.5 | 0.46098 |  | ss_cold iload=2e-05 | 0.46098 | 0.47858 | met on the schematic |
-| Output ripple at 200 uA, peak to peak | at most 30 | 24.639 | mV | ss_cold iload=0.0002 | 20.809 | 24.639 | met on the schematic |
-| Spread of comparator-fired burst intervals at 50 uA, (max - min) / mean | at most 0.5 | 9.3583e-05 |  | ss_cold iload=5e-05 | 3.847e-08 | 9.3583e-05 | met on the schematic |
-| Start-up from 0 V with a 200 uA sink, cycle-averaged Vout within 30 mV of final | at most 10 | 1.1051 | us | ss_cold | 0.65512 | 1.1051 | met on the schematic |
-| Efficiency at 50 uA, controller included | at least 55 | 56.121 | % | ff_hot iload=5e-05 | 56.121 | 59.771 | met on the schematic |
-| Efficiency at 200 uA, controller included | at least 70 | 67.606 | % | ff_hot iload=0.0002 | 67.606 | 72.539 | missed on the schematic |
-| No-load input power, controller included | at most 24 | 16.57 | uW | tt | 16.57 | 16.57 | met on the schematic |
-| Comparator \|dV - 15 mV\| after trim, mismatch samples at typical | at most 3 | 1.5 | mV | tt sample 11 | 0 | 1.5 | met |
-| Comparator dV before trim, standard deviation over mismatch samples | no limit | 4.0086 | mV | tt, sigma of 30 samples | 4.0086 | 4.0086 | measured (stretch) |
+| Regulates by pulse density at 50 uA, typical corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.47202 |  | tt iload=5e-05 | 0.47202 | 0.47202 | met on the schematic |
+| Regulates by pulse density at 50 uA, every corner (Vout/Vin) | at least 0.46, at most 0.5 | 0.45818 |  | ss_cold iload=5e-05 | 0.45818 | 0.47696 | missed on the schematic |
+| Mean Vout from 20 to 200 uA (Vout/Vin) | at least 0.46, at most 0.5 | 0.46284 |  | ss_cold iload=0.0002 | 0.46284 | 0.47747 | met on the schematic |
+| Output ripple at 200 uA, peak to peak | at most 30 | 25.278 | mV | ff_hot iload=0.0002 | 22.108 | 25.278 | met on the schematic |
+| Spread of comparator-fired burst intervals at 50 uA, (max - min) / mean | at most 0.5 | 0.059436 |  | ss_cold iload=5e-05 | 1.5249e-08 | 0.059436 | met on the schematic |
+| Start-up from 0 V with a 200 uA sink, cycle-averaged Vout within 30 mV of final | at most 10 | 1.7051 | us | ss_cold | 1.3051 | 1.7051 | met on the schematic |
+| Efficiency at 50 uA, controller included | at least 55 | 51.54 | % | ff_hot iload=5e-05 | 51.54 | 57.206 | missed on the schematic |
+| Efficiency at 200 uA, controller included | at least 70 | 67.424 | % | ff_hot iload=0.0002 | 67.424 | 72.299 | missed on the schematic |
+| No-load input power, controller included | at most 24 | 16.457 | uW | tt | 16.457 | 16.457 | met on the schematic |
+| Comparator \|dV - 15 mV\| after trim, mismatch samples at typical | at most 3 | 1.5 | mV | tt sample 18 | 0 | 1.5 | met |
+| Comparator dV before trim, standard deviation over mismatch samples | no limit | 3.0701 | mV | tt, sigma of 30 samples | 3.0701 | 3.0701 | measured (stretch) |
 | Comparator dV at the nominal trim code, at each corner | no limit | 16 | mV | tt | 15 | 16 | measured (stretch) |
-| Model efficiency at 50 uA against transistors, absolute difference | at most 3 | 0.6281 | points | ff_hot | 0.1792 | 0.6281 | met on the schematic |
-| Model efficiency at 10 uA | at least 40 | 30.635 | % | ff_hot | 30.635 | 33.16 | missed on the schematic (stretch) |
+| Model efficiency at 50 uA against transistors, absolute difference | at most 3 | 0.4587 | points | tt | 0.2414 | 0.4587 | met on the schematic |
+| Model efficiency at 10 uA | at least 40 | 21.976 | % | ff_hot | 21.976 | 28.471 | missed on the schematic (stretch) |
 | Controller self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller routed by the kit's stock flow, routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -70,18 +70,26 @@ Every figure below comes from one `signoff run signoff/amrhalfrail.toml` of thes
 | Dead time between opposing switches, at the switch gates | at least 0.3 | 0.32049 | ns | ff_hot | 0.32049 | 0.4595 | met on the schematic |
 | Longest dead time between opposing switches | at most 2 | 1.9411 | ns | ss_cold | 0.98568 | 1.9411 | met on the schematic |
 | Non-overlap delay D from CK to the phase edge | at least 7, at most 15 | 7.8248 | ns | ff_hot | 7.8248 | 11.025 | met on the schematic |
-| Comparator decision time after the falling clock edge | at most 4 | 4.453 | ns | ss_cold | 1.063 | 4.453 | missed |
+| Comparator decision time after the falling clock edge | at most 4 | 4.474 | ns | ss_cold | 1.062 | 4.474 | missed |
 | Comparator decisions 0.05 mV from dV with a runt or an unfinished FIRE edge | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Wrong comparator decisions, common mode from 0 V to 0.6 VIN | at most 0 | 2 |  | ss_cold | 1 | 2 | missed |
-| Held V_PAST less held V_NOW after one update, same input | at most 0.3 | 0.23278 | mV | ss_cold | 0.034103 | 0.23278 | met on the schematic |
-| Held V_PAST droop over 32 cycles | at most 1 | 0.20596 | mV | ff_hot | 0.022615 | 0.20596 | met on the schematic |
+| Held V_PAST less held V_NOW after one update, same input | at most 0.3 | 0.21481 | mV | ss_cold | 0.033677 | 0.21481 | met on the schematic |
+| Held V_PAST droop over 32 cycles | at most 1 | 0.15613 | mV | ff_hot | 0.01539 | 0.15613 | met on the schematic |
 | Comparator dV at the nominal trim code, typical corner | at least 12.6, at most 18.2 | 16 | mV | tt | 16 | 16 | met |
 | Cycles from trim back to normal until the first V_PAST update | at most 33 | 4.4275 | cycles | tt | 4.4275 | 4.4275 | met on the schematic |
-| Clocked energy per cycle at no load, all blocks and the controller | at most 0.35 | 0.74902 | pJ | tt | 0.74902 | 0.74902 | missed on the schematic |
-| Clocked energy per cycle at no load, at each corner | no limit | 0.74902 | pJ | tt | 0.58538 | 1.0148 | measured on the schematic (stretch) |
-| Matrix energy per switching period in the loop at no load | no limit | 3.8767 | pJ | tt | 3.2389 | 5.6547 | measured on the schematic (stretch) |
+| Clocked energy per cycle at no load, all blocks and the controller | at most 0.35 | 0.7434 | pJ | tt | 0.7434 | 0.7434 | missed on the schematic |
+| Clocked energy per cycle at no load, at each corner | no limit | 0.7434 | pJ | tt | 0.58068 | 1.0056 | measured on the schematic (stretch) |
+| Matrix energy per switching period in the loop at no load | no limit | 3.8677 | pJ | tt | 3.2385 | 5.4121 | measured on the schematic (stretch) |
+| Mean Vout in observe mode at 200 uA, entry included (Vout/Vin) | at least 0.46, at most 0.5 | 0.46179 |  | ss_cold | 0.46179 | 0.4775 | met on the schematic |
+| Worst pad less held node at the sampling instants, 0.5 us after entry into observe mode | at most 20 | 20.158 | mV | ff_hot | 15.559 | 20.158 | missed on the schematic |
+| Steady runs, mean sink current over the window against the nominal | at least -1, at most 1 | 0.63017 | % | ff_hot iload=0.0002 | 0.055014 | 0.63017 | met on the schematic |
+| Start-up run, mean sink current over the final cycles against the nominal | at least -1, at most 1 | 0.63065 | % | ff_hot | 0.10499 | 0.63065 | met on the schematic |
+| Observe-mode run, mean sink current over the window against the nominal | at least -1, at most 1 | 0.63099 | % | ff_hot | 0.10399 | 0.63099 | met on the schematic |
+| Model comparison run on transistors, mean sink current over the window against the nominal | at least -1, at most 1 | 0.4528 | % | ff_hot | 0.0556 | 0.4528 | met on the schematic |
 
-The run was made at commit 752c868; the commits after it change documents, plots and pending text only, unless the closing run of section 5 says otherwise. The model, logic and flow rows come from command benches (real-number model, Icarus and OpenROAD), and the mean Vout at ss_cold and 20 uA is still falling at the end of its run (`signoff/pending`, vout_band_ss_cold_20ua). The datasheet, `doc/datasheet.md`, gives the same figures with minimum, typical and maximum over the corners.
+The run was made at commit 20aba4a; the commits after it change documents, plots and pending text only. The model, logic and flow rows come from command benches (real-number model, Icarus and OpenROAD). Each load is the mean current of the bench's cascode sink over the measured window, within 1 % of the nominal load at every point (the four load rows). The datasheet, `doc/datasheet.md`, gives the same figures with minimum, typical and maximum over the corners.
+
+The row "Mean Vout from 20 to 200 uA" is read at 20 and 200 uA only. At ss_cold the output is below 0.46 VIN between those points, from 50 to 120 uA: 0.4582 VIN at 50 uA in this run and 0.4508 VIN at 120 uA in a steady run at ss_cold with the sink at 120 uA (signoff sim, front end extracted). Both are listed in `signoff/pending` (function, vout_band_midload).
 
 The three drawn cells are judged in configurations of their own, and `signoff run` of `signoff/comparator.toml`, `signoff/sample_hold.toml` and `signoff/test_mux.toml` each ends SIGNOFF PASS. The drawn comparator decides 20 mV outside its trim range in 1.54, 3.75 and 0.96 ns at tt, ss_cold and ff_hot against its 4 ns row.
 
@@ -124,14 +132,15 @@ The configuration `signoff/amrhalfrail.toml` includes the locked limits `signoff
 
 ## 5. Benches
 
-The benches are plain ngspice decks in `benches/`, except those that must be commands (the trim search, the decision bench, the model, the logic benches and the flow). The converter decks share `benches/include/converter_rig.sp` (supply, 20 MHz clock through 50 Ohm, reset, trim pins, pads, 1 nF decap, analysis options), `benches/include/load_sink.sp` the cascode mirror sink, which takes the nominal load current at any output level from about 0.3 V up, and `benches/include/capacitance.sp` holds the output and fly capacitance for every stored-energy correction. The table says what each bench measures.
+The benches are plain ngspice decks in `benches/`, except those that must be commands (the trim search, the decision bench, the model, the logic benches and the flow). The converter decks share `benches/include/converter_rig.sp` (supply, 20 MHz clock through 50 Ohm, reset, trim pins, pads, 1 nF decap, analysis options) and its load, `benches/include/load_sink.sp`, a cascode mirror sink that takes the nominal load current at any output level from about 0.3 V up. `benches/include/capacitance.sp` holds the output and fly capacitance for every stored-energy correction. The table says what each bench measures.
 
 | Bench | Configuration | Measures |
 |---|---|---|
-| steady | amrhalfrail | Vout/Vin, ripple, efficiency with the controller, pulse density and burst spread of the whole converter at 20, 50 and 200 uA |
-| startup | amrhalfrail | settling of the cycle-averaged Vout from 0 V with a 200 uA sink |
+| steady | amrhalfrail | Vout/Vin, ripple, efficiency with the controller, pulse density, burst spread and the sink's mean current against the nominal, whole converter at 20, 50 and 200 uA |
+| startup | amrhalfrail | settling of the cycle-averaged Vout from 0 V with a 200 uA sink, and the sink's mean current over the final cycles |
 | noload | amrhalfrail | no-load input power, and the energy account: each supply group metered, energy a cycle of every clocked group and a switching period of the matrix |
 | modechange | amrhalfrail | cycles from trim mode back to normal until the first V_PAST update |
+| observe | amrhalfrail | Vout/Vin in observe mode at 200 uA, the pad error against the held nodes, and the sink's mean current |
 | trim | amrhalfrail | the tester's trim search over 30 fixed-seed mismatch samples at tt: dV before trim and the trimmed error |
 | drift | amrhalfrail | dV at the nominal code at each corner |
 | decision | amrhalfrail | dV at its corner, decision time, comparator energy and near-threshold decisions |
@@ -150,48 +159,51 @@ The bench times of the last full run are given below, from the writing of each d
 
 | Bench | Point | Cycles | Seconds |
 |---|---|---|---|
-| deadtime | ff_hot |  | 11 |
-| deadtime | ss_cold |  | 12 |
-| deadtime | tt |  | 12 |
-| droop | ff_hot |  | 39 |
-| droop | ss_cold |  | 36 |
-| droop | tt |  | 37 |
-| inputrange | ff_hot |  | 22 |
-| inputrange | ss_cold |  | 22 |
-| inputrange | tt |  | 22 |
-| modechange | tt | 70 | 127 |
-| noload | ff_hot | 132 | 226 |
-| noload | ss_cold | 132 | 213 |
-| noload | tt | 132 | 229 |
-| rout | ff_hot |  | 33 |
-| rout | ss_cold |  | 29 |
-| rout | tt |  | 28 |
-| startup | ff_hot | 56 | 212 |
-| startup | ss_cold | 56 | 172 |
-| startup | tt | 56 | 185 |
-| steady | ff_hot_iload_0.0002 | 55 | 208 |
-| steady | ff_hot_iload_2e-05 | 190 | 446 |
-| steady | ff_hot_iload_5e-05 | 100 | 268 |
-| steady | ss_cold_iload_0.0002 | 55 | 185 |
-| steady | ss_cold_iload_2e-05 | 190 | 410 |
-| steady | ss_cold_iload_5e-05 | 100 | 241 |
-| steady | tt_iload_0.0002 | 55 | 193 |
-| steady | tt_iload_2e-05 | 190 | 427 |
-| steady | tt_iload_5e-05 | 100 | 255 |
-| decision | ff_hot |  | 31 |
-| decision | ss_cold |  | 31 |
-| decision | tt |  | 32 |
-| drift | ff_hot |  | 7 |
-| drift | ss_cold |  | 6 |
-| drift | tt |  | 8 |
-| flow | tt |  | 0 |
-| logic | tt |  | 4 |
-| model | ff_hot | 35 | 127 |
-| model | ss_cold | 60 | 169 |
-| model | tt | 45 | 142 |
-| trim | tt, 30 samples |  | 505 in all, 6 to 44 a sample |
+| deadtime | ff_hot |  | 21 |
+| deadtime | ss_cold |  | 25 |
+| deadtime | tt |  | 21 |
+| droop | ff_hot |  | 126 |
+| droop | ss_cold |  | 116 |
+| droop | tt |  | 110 |
+| inputrange | ff_hot |  | 61 |
+| inputrange | ss_cold |  | 44 |
+| inputrange | tt |  | 51 |
+| modechange | tt | 70 | 388 |
+| noload | ff_hot | 132 | 571 |
+| noload | ss_cold | 132 | 554 |
+| noload | tt | 132 | 588 |
+| observe | ff_hot |  | 482 |
+| observe | ss_cold |  | 498 |
+| observe | tt |  | 532 |
+| rout | ff_hot |  | 66 |
+| rout | ss_cold |  | 58 |
+| rout | tt |  | 53 |
+| startup | ff_hot | 56 | 467 |
+| startup | ss_cold | 56 | 387 |
+| startup | tt | 56 | 433 |
+| steady | ff_hot_iload_0.0002 | 55 | 485 |
+| steady | ff_hot_iload_2e-05 | 226 | 1312 |
+| steady | ff_hot_iload_5e-05 | 100 | 654 |
+| steady | ss_cold_iload_0.0002 | 55 | 467 |
+| steady | ss_cold_iload_2e-05 | 226 | 1233 |
+| steady | ss_cold_iload_5e-05 | 100 | 564 |
+| steady | tt_iload_0.0002 | 55 | 513 |
+| steady | tt_iload_2e-05 | 226 | 1251 |
+| steady | tt_iload_5e-05 | 100 | 636 |
+| decision | ff_hot |  | 80 |
+| decision | ss_cold |  | 80 |
+| decision | tt |  | 79 |
+| drift | ff_hot |  | 13 |
+| drift | ss_cold |  | 12 |
+| drift | tt |  | 14 |
+| flow | tt |  | 1 |
+| logic | tt |  | 9 |
+| model | ff_hot | 50 | 443 |
+| model | ss_cold | 70 | 517 |
+| model | tt | 55 | 430 |
+| trim | tt, 30 samples |  | 1208 in all, 18 to 77 a sample |
 
-The runs add up to 89 minutes of run time, eight at a time on this machine. The whole `.ci/run` of that commit, on a clean clone with an empty HOME, took 91 CPU-minutes (user and system time of `/usr/bin/time`, 16 minutes of wall time on eight cores), inside the project's budget of 150 CPU-minutes. The steady and start-up decks run at reltol 2.5e-4 with the step capped at 1 ns, and each steady run lasts five bursts at the slowest corner (design notes, section 8.2).
+The runs add up to 261 minutes of run time, eight at a time on this machine. The whole `.ci/run` of that commit, on a clean clone with an empty HOME, took 267 CPU-minutes (user and system time of `/usr/bin/time`, 41 minutes of wall time on eight cores), over the project's budget of 150 CPU-minutes, which `signoff/pending` lists (ci_time). The steady and start-up decks run at reltol 2.5e-4 with the step capped at 1 ns, and each steady run lasts five bursts at the slowest corner (design notes, section 8.2).
 
 ## 6. Layout
 

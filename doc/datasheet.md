@@ -44,7 +44,7 @@ The pins of the top cell `amrhalfrail` are listed below. Digital inputs swing fr
 | Pin | Type | Direction | Range | Function |
 |---|---|---|---|---|
 | VIN | supply | input | 1.08 to 1.32 V | input supply, also the supply of every internal block |
-| VOUT | power | output | about 0.46 to 0.48 VIN, see section 6 | regulated rail; 1 nF external decoupling required |
+| VOUT | power | output | 0.45 to 0.48 VIN, see sections 6 and 9 | regulated rail; 1 nF external decoupling required |
 | VSS | supply | input | 0 V | ground |
 | CK | digital | input | 20 MHz, 50 % duty | converter clock; decisions at the falling edge |
 | RST_N | digital | input | 0 or VIN | reset, active low, asynchronous assertion; the matrix switches at constant density while it is low |
@@ -98,43 +98,43 @@ The procedure is `python3 -m tools.trim`, run by the sign-off bench trim on the 
 
 ## 6. Electrical characteristics
 
-The figures below come from one full sign-off run of the converter (`.ci/run` on a clean clone, commit 752c868, `signoff run signoff/amrhalfrail.toml`). Min and max are the extremes over the three corners of section 4, and typ is the tt corner. The column Source names the bench and the netlist: "front end extracted" means the test mux, both samplers and the comparator from their extracted layouts with the switch matrix and non-overlap generator as schematics and the routed controller in co-simulation, "extracted" a block bench on the extracted cells alone, "schematic" a block bench on schematics, and "model" the real-number model. A figure in bold misses its limit, and section 9 lists it.
+The figures below come from one full sign-off run of the converter (`.ci/run` on a clean clone, commit 20aba4a, `signoff run signoff/amrhalfrail.toml`). Min and max are the extremes over the three corners of section 4, and typ is the tt corner. Each load is the mean current of the bench's cascode mirror sink over the measured window, within 1 % of the nominal at every point. The column Source names the bench and the netlist: "front end extracted" means the test mux, both samplers and the comparator from their extracted layouts with the switch matrix and non-overlap generator as schematics and the routed controller in co-simulation, "extracted" a block bench on the extracted cells alone, "schematic" a block bench on schematics, and "model" the real-number model. A figure in bold misses its limit, and section 9 lists it.
 
 ### 6.1 Output and efficiency
 
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| VOUT / VIN | 20 uA | 0.4610 | 0.4741 | 0.4770 | 0.46 to 0.50 | | steady, front end extracted |
-| VOUT / VIN | 50 uA | **0.4577** | 0.4713 | 0.4750 | 0.46 to 0.50 | | steady, front end extracted |
-| VOUT / VIN | 200 uA | 0.4618 | 0.4738 | 0.4786 | 0.46 to 0.50 | | steady, front end extracted |
-| Output ripple, peak to peak | 200 uA | 20.8 | 24.3 | 24.6 | at most 30 | mV | steady, front end extracted |
-| Efficiency, controller included | 10 uA | 30.6 | 33.2 | 33.2 | at least 40 (stretch) | % | model |
-| Efficiency, controller included | 20 uA | 43.2 | 46.3 | 46.3 | | % | steady, front end extracted |
-| Efficiency, controller included | 50 uA | 56.1 | 59.8 | 59.8 | at least 55 | % | steady, front end extracted |
-| Efficiency, controller included | 200 uA | **67.6** | 71.6 | 72.5 | at least 70 | % | steady, front end extracted |
-| Model against transistors, efficiency | 50 uA | 0.18 | 0.54 | 0.63 | at most 3 | points | model |
-| Pulse density | 50 uA | 0.068 | 0.100 | 0.125 | | | steady, front end extracted |
-| Burst interval spread, (max - min) / mean | 50 uA | 0.0000 | 0.0000 | 0.0001 | at most 0.5 | | steady, front end extracted |
-| Start-up to within 30 mV of final | 0 V, 200 uA | 0.66 | 0.66 | 1.11 | at most 10 | us | startup, front end extracted |
-| No-load input power | no load | 12.99 | 16.57 | 22.76 | at most 24 at tt | uW | noload, front end extracted |
-| Clocked energy, all blocks and controller | no load | 0.585 | **0.749** | 1.015 | at most 0.35 at tt | pJ a cycle | noload, front end extracted |
-| Controller energy | no load | 0.231 | 0.284 | 0.387 | | pJ a cycle | noload, routed netlist |
+| VOUT / VIN | 20 uA | 0.4648 | 0.4737 | 0.4775 | 0.46 to 0.50 | | steady, front end extracted |
+| VOUT / VIN | 50 uA | **0.4582** | 0.4720 | 0.4770 | 0.46 to 0.50 | | steady, front end extracted |
+| VOUT / VIN | 200 uA | 0.4628 | 0.4764 | 0.4768 | 0.46 to 0.50 | | steady, front end extracted |
+| Output ripple, peak to peak | 200 uA | 22.1 | 22.1 | 25.3 | at most 30 | mV | steady, front end extracted |
+| Efficiency, controller included | 10 uA | 22.0 | 25.9 | 28.5 | at least 40 (stretch) | % | model |
+| Efficiency, controller included | 20 uA | 35.8 | 40.3 | 41.9 | | % | steady, front end extracted |
+| Efficiency, controller included | 50 uA | **51.5** | 56.9 | 57.2 | at least 55 | % | steady, front end extracted |
+| Efficiency, controller included | 200 uA | **67.4** | 70.4 | 72.3 | at least 70 | % | steady, front end extracted |
+| Model against transistors, efficiency | 50 uA | 0.24 | 0.46 | 0.46 | at most 3 | points | model |
+| Pulse density | 50 uA | 0.060 | 0.083 | 0.100 | | | steady, front end extracted |
+| Burst interval spread, (max - min) / mean | 50 uA | 0.0000 | 0.0000 | 0.0594 | at most 0.5 | | steady, front end extracted |
+| Start-up to within 30 mV of final | 0 V, 200 uA | 1.31 | 1.46 | 1.71 | at most 10 | us | startup, front end extracted |
+| No-load input power | no load | 12.89 | 16.46 | 22.57 | at most 24 at tt | uW | noload, front end extracted |
+| Clocked energy, all blocks and controller | no load | 0.581 | **0.743** | 1.006 | at most 0.35 at tt | pJ a cycle | noload, front end extracted |
+| Controller energy | no load | 0.226 | 0.278 | 0.378 | | pJ a cycle | noload, routed netlist |
 | Cycles from trim mode to the first update | 50 uA | | 4.4 | | at most 33 | cycles | modechange, front end extracted |
 
-The tt efficiency at 20 and 50 uA is also the greatest of the three corners, so Typ and Max agree there.
+The VOUT row at 20 to 200 uA is read at 20 and 200 uA. Between those points the output at ss_cold is below 0.46 VIN from 50 to 120 uA (section 9).
 
 ### 6.2 Comparator and samplers
 
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
 | dV at the nominal code 01101 | | 15.0 | 16.0 | 16.0 | 12.6 to 18.2 at tt | mV | drift, extracted |
-| dV before trim, standard deviation | 30 mismatch samples | | 4.01 | | | mV | trim, extracted |
+| dV before trim, standard deviation | 30 mismatch samples | | 3.07 | | | mV | trim, extracted |
 | dV - 15 mV after trim | 30 mismatch samples | | | 1.5 | at most 3 | mV | trim, extracted |
 | Trim range | codes 00000 to 11110 | -12 or less | | 42 or more | | mV | trim staircases, extracted |
-| Decision time, 2 mV from threshold | | 1.06 | 1.72 | **4.45** | at most 4 | ns | decision, extracted |
+| Decision time, 2 mV from threshold | | 1.06 | 1.72 | **4.47** | at most 4 | ns | decision, extracted |
 | Wrong decisions, 0 V to 0.6 VIN | | **1** | **1** | **2** | 0 | | inputrange, extracted |
-| Held V_PAST droop over 32 cycles | | 0.02 | 0.03 | 0.21 | at most 1 | mV | droop, extracted samplers |
-| Pedestal, V_PAST less V_NOW | same input | 0.03 | 0.04 | 0.23 | at most 0.3 | mV | droop, extracted samplers |
+| Held V_PAST droop over 32 cycles | | 0.02 | 0.02 | 0.16 | at most 1 | mV | droop, extracted samplers |
+| Pedestal, V_PAST less V_NOW | same input | 0.03 | 0.04 | 0.21 | at most 0.3 | mV | droop, extracted samplers |
 
 ### 6.3 Power stage
 
@@ -208,14 +208,16 @@ The rows below are not met in the run of section 6. Each is listed with its best
 
 | Row | Best figure | Limit | Cause |
 |---|---|---|---|
-| VOUT / VIN at 50 uA, every corner | 0.4577 at ss_cold | at least 0.46 | one-period bursts at light load sag at ss_cold, where the top switch to VOUT has only VIN - VOUT of gate drive; the 20 uA point reads 0.4610 but is still falling at the end of its run |
-| Efficiency at 200 uA | 67.6 % at ff_hot | at least 70 % | the drawn comparator's wire and the loop firing on the second sample after each update at ff_hot |
-| Clocked energy a cycle | 0.749 pJ at tt | at most 0.35 pJ | controller 0.28, comparator 0.21, samplers and mux 0.10, non-overlap 0.10, clock buffer 0.06 pJ |
+| VOUT / VIN at 50 uA, every corner | 0.4582 at ss_cold | at least 0.46 | one-period bursts at light load sag at ss_cold, where the top switch to VOUT has only VIN - VOUT of gate drive |
+| VOUT / VIN from 50 to 120 uA, every corner | 0.4508 at ss_cold and 120 uA | at least 0.46 | as at 50 uA; the vout_band row reads 20 and 200 uA only (steady at ss_cold and 120 uA, signoff sim, front end extracted) |
+| Efficiency at 50 uA | 51.5 % at ff_hot | at least 55 % | the clocked energy spent every cycle, 22 uW of the 31 uW of losses at ff_hot, mostly in the controller and the drawn comparator |
+| Efficiency at 200 uA | 67.4 % at ff_hot | at least 70 % | the drawn comparator's wire and the loop firing on the second sample after each update at ff_hot |
+| Clocked energy a cycle | 0.743 pJ at tt | at most 0.35 pJ | controller 0.28, comparator 0.21, samplers and mux 0.10, non-overlap 0.10, clock buffer 0.06 pJ |
 | Switching energy a period | 2.97 pJ at tt | at most 0.8 pJ | the gates and plates of switches sized for R_out at ss_cold |
-| Decision time | 4.45 ns at ss_cold | at most 4 ns | regeneration 2 mV from threshold through the drawn latch wire |
+| Decision time | 4.47 ns at ss_cold | at most 4 ns | regeneration 2 mV from threshold through the drawn latch wire |
 | Input range | 2 wrong decisions at ss_cold and ff_hot | 0 | near 0 V the floating sources of unused trim segments pass charge to p1 or p2 |
-| Model efficiency at 10 uA (stretch) | 30.6 % at ff_hot | at least 40 % | the clocked energy spent every cycle |
+| Model efficiency at 10 uA (stretch) | 22.0 % at ff_hot | at least 40 % | the clocked energy spent every cycle |
 
-One finding of the design review is open as well. The dead time reaches 0.298 ns at ff_hot with VOUT at 0 V and 2.05 ns at ss_cold with VOUT precharged to 0.65 VIN, just outside the 0.3 to 2 ns of its rows. The pad error in observe mode is 20.5 mV at ff_hot against the 20 mV of its row.
+One finding of the design review is open as well. The dead time reaches 0.298 ns at ff_hot with VOUT at 0 V and 2.05 ns at ss_cold with VOUT precharged to 0.65 VIN, just outside the 0.3 to 2 ns of its rows. The pad error in observe mode is 20.2 mV at ff_hot against the 20 mV of its row.
 
 The 3:2 ratio and the fail-safe brown-out detector of the specification are not designed yet.

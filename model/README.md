@@ -92,19 +92,17 @@ The bench `model` in `signoff/amrhalfrail.toml` runs `python3 -m tools.model` on
 
 The transistor run uses the steady deck's rig, record and measurement code, but starts at the model's output level at an update, with the fly capacitors at their phase-A levels and the enable latch empty, and runs one burst of settling and two bursts of window, plus two bursts of margin. Before the steady deck itself started near the operating point with the latch empty, its window at tt and 50 uA opened while the output was still settling, and its single-burst windows rose from 56.4 % to 59.8 % over the run; the short run matched the settled loop within 0.2 points.
 
-The figures below come from the last full sign-off run (`.ci/run` on a clean clone, commit 752c868), with the test mux, both samplers and the comparator extracted, the switch matrix and non-overlap generator as schematics, and the routed controller.
+The figures below come from the last full sign-off run (`.ci/run` on a clean clone, commit 20aba4a), with the test mux, both samplers and the comparator extracted, the switch matrix and non-overlap generator as schematics, and the routed controller. Both the model and the transistor run load VOUT with the benches' cascode sink at its nominal current.
 
 | Corner | Model at 50 uA (%) | Transistors at 50 uA (%) | Difference (points) | Model at 10 uA (%) | Density, model / transistors | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 59.66 | 59.11 | 0.54 | 33.16 | 0.111 / 0.100 | 141 |
-| ss_cold | 60.23 | 60.05 | 0.18 | 33.10 | 0.083 / 0.067 | 168 |
-| ff_hot | 55.86 | 55.23 | 0.63 | 30.63 | 0.143 / 0.125 | 126 |
+| tt | 56.25 | 55.79 | 0.46 | 25.95 | 0.091 / 0.083 | 430 |
+| ss_cold | 58.60 | 58.84 | 0.24 | 28.47 | 0.071 / 0.059 | 517 |
+| ff_hot | 51.25 | 50.99 | 0.26 | 21.98 | 0.100 / 0.100 | 443 |
 
-The specification's model row (within 3 points at 50 uA) is met at every corner. Its stretch row (40 % at 10 uA) is not: the clocked energy of 0.46 pJ and the controller's 0.24 pJ a cycle at tt draw 14 uW, against the 8.4 uW that the 14.7 uA of the sink takes at 0.575 V. At ss_cold the model settles at 0.4587 VIN at 50 uA and the transistors at 0.4557, below the 0.46 floor of the function row (doc/failures/converter_steady_settling.md).
+The specification's model row (within 3 points at 50 uA) is met at every corner. Its stretch row (40 % at 10 uA) is not: at tt the clocked energy of 0.46 pJ and the controller's 0.26 pJ a cycle draw about 14 uW, against the 5.7 uW that 10 uA takes at 0.57 V. At ss_cold the model settles at 0.4573 VIN at 50 uA and the transistors at 0.4548, below the 0.46 floor of the function row (doc/failures/converter_steady_settling.md).
 
-The parameters below were extracted by the bench's first run, before the routed controller.
-
-The extracted parameters are listed below.
+The parameters that the same run extracted are listed below.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -112,16 +110,16 @@ The extracted parameters are listed below.
 | R_LOOP (Ohm) | 47.6 | 163.6 | 28.6 |
 | Q_RETURN (pC) | 1.59 | 1.48 | 1.86 |
 | E_DRIVE (pJ) | 3.55 | 2.87 | 4.49 |
-| dV (mV) | 15.55 | 14.65 | 15.05 |
-| DECISION_NS (ns) | 1.64 | 3.47 | 1.03 |
-| E_CLOCKED (pJ) | 0.457 | 0.345 | 0.646 |
+| dV (mV) | 15.55 | 14.65 | 15.15 |
+| DECISION_NS (ns) | 1.64 | 3.49 | 1.03 |
+| E_CLOCKED (pJ) | 0.457 | 0.346 | 0.646 |
 | E_UPDATE (pJ) | 0.134 | 0.102 | 0.163 |
-| E_CONTROL_CYCLE, E_CONTROL_PERIOD (pJ) | 0.242, 0.483 | 0.198, 0.385 | 0.336, 0.472 |
-| Controller on the transistors at 50 uA (pJ a cycle) | 0.299 | 0.228 | 0.427 |
+| E_CONTROL_CYCLE, E_CONTROL_PERIOD (pJ) | 0.258, 0.460 | 0.210, 0.363 | 0.357, 0.450 |
+| Controller on the transistors at 50 uA (pJ a cycle) | 0.303 | 0.231 | 0.422 |
 
-The model also lands near the transistors at 200 uA, which no row compares: 72.0, 71.5 and 68.3 % against 71.6, 72.5 and 67.6 % in the last full sign-off run (design notes, section 8.3); the model figures come from its first run.
+The model also lands near the transistors at 200 uA, which no row compares: 70.6, 71.9 and 67.9 % at tt, ss_cold and ff_hot against 70.4, 72.3 and 67.4 % in the steady runs of the same sign-off run (design notes, section 8.3).
 
-The bench runs the model about 70 times, for the fits and the sweep, in about 3 s. The CPU time above is nearly all ngspice, of which the transistor converter takes 110 to 150 s and the block runs about 40 s.
+The bench runs the model about 70 times, for the fits and the sweep, in about 3 s. The CPU time above is nearly all ngspice, most of it in the transistor converter run, and was taken with eight runs at a time on an eight-core machine.
 
 ## 6. What the model leaves out
 
