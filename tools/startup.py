@@ -7,7 +7,6 @@ from .bench import main_guard, report, run_folder
 # Band around the final cycle-averaged output
 BAND_VOLTS = 0.030
 
-
 # Cycles whose mean is the final value
 FINAL_CYCLES = 20
 
